@@ -1,0 +1,127 @@
+Design review
+=============
+
+This is the project's own record of the faults found in "Design review of the architecture", with the test or run that must cover each one and where it stands in this release.
+
+This release contains the skeleton and the first cells only, so most covering tests belong to a later part of the work. The status column names the rows of ``signoff/pending`` under which each fault stays open.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 24 24 18 10
+
+   * - id
+     - fault
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - R1
+     - M1 slews and the top plate is kicked above VDD
+     - high
+     - At ss_cold with about 2.35 pF a side, a full-scale step from 0.1 V to 1.7 V kicks the top plate to about 2.4 V, where an NMOS M1 on vcm carries only 1 to 4 uA/um. The 6.9 um M1 of the linear RC budget leaves 320 mV (about 410 LSB) at 200 ns, while 15 um is needed.
+     - M1 and M1L become transmission gates on vcm. The engine sizes M1 by integrating the kick and the discharge with drain-current tables from the worst previous state, and the top-plate peak must stay inside -0.3 V to VDD + 0.3 V at every corner.
+     - Not built yet. The engine unit test at ss_cold (2.35 pF, 1.5 V kick, 6.9 um must predict over 100 mV left and 15 um under 0.5 LSB) comes with the sizing engine, and the settling bench at ss_cold on the schematic comes with the benches.
+     - open (engine:devices, engine:sizing, benches:templates)
+   * - R2
+     - On-resistance per um taken from a 1 um device is 2.6 to 4.7 times off
+     - high
+     - For nfet_01v8 at L = 0.15 um, ss_cold and 0.9 V on the channel, the on-resistance is 266, 56.2, 23.9 and 19.3 kohm um at W = 0.42, 1, 5 and 100 um. A switch at the 0.42 um floor is then 4.7 times weaker than assumed, and ``m1_quarter_width`` lands in a bin 7.9 times weaker instead of 4.
+     - Every switch is drawn as fingers of one fixed width per device class. The device data are swept at that finger width and at the 0.42 um floor, the engine scales by finger count only, and the cache is keyed by the finger width.
+     - Layout half in this release: every switch is drawn as fingers of one fixed width per device class, and ``tests/test_cells.py`` checks the finger count and width in the Tcl and the schematic. Device-data half not built yet: the comparison of the engine's on-resistance of every sized switch with an ngspice operating point at ss_cold, within 5 percent, comes with the device sweeps.
+     - layout half in this release, device-data half open (engine:devices)
+   * - R3
+     - ``best_case_ron`` cannot fail settling, and a stale cache hides the patch
+     - high
+     - THD sets the transmission gate at about 100/300 um at ss_cold. Swapping its worst on-resistance (0.97 kohm) for its best (7 ohm) frees under 10 percent of the 11 kohm budget, so with a 20 percent margin the faulted copy still settles to 0.0013 LSB and the fault entry fails on a healthy design. The cache key also had no code hash, so a patch in the device code never ran.
+     - Every sizing path reads on-resistance through one accessor, and the fault patches it to return the minimum as a flat curve. The cache key holds the source hash of the device code, every included model file, the ngspice version and the finger width.
+     - Not built yet. The test that sizes the patched copy and requires a predicted error above 0.5 LSB at ss_cold, the ``[[fault]]`` run and the test that touching an included model file forces a rebuild come with the device sweeps, the sizing engine and the fault.
+     - open (engine:devices, engine:sizing, fault:best_case_ron)
+   * - R4
+     - The noise bench reads one group's voltage, not the sampled charge
+     - high
+     - Each MSB group's bottom plate is a node of its own. A two-group ``.noise`` deck at 125 C (1 pF + 1 pF) reads 74.1 uV across one group against 52.4 uV charge-weighted, and ``frontend12`` at its minimum size reads 113 uV from the MSB group alone, which fails the 80 uV row.
+     - Per side, a noiseless source forms the input-referred charge from every group's bottom-plate voltage, weighted by C_k/C_msb, plus the bridge and parasitic terms. The figure is the difference of the two sides, and the engine predicts sqrt(2kT C_T)/C_msb.
+     - Not built yet. The pytest that runs the two-group deck through ``pawsizer.measure`` and requires 52.4 uV +/- 2 percent (with the per-group reading as a case that must fail) comes with the benches, and so does the extracted noise at ff_hot against the formula.
+     - open (engine:sizing, benches:templates)
+   * - R5
+     - Benches read nets that a layout fault makes unreadable
+     - high
+     - signoff can probe only nets labelled in the top cell. The benches read internal bottom plates and gate nets, so under ``m1_quarter_width``, ``best_case_ron`` and ``bottom_plate_order`` ngspice prints "no such vector" and exits 0, signoff voids the run, and a void run catches nothing.
+     - The settling figure is read at the ports and referred to the input by the attenuation measured in the same bench. Every group's bottom-plate net and the phase nets ``phi_top`` and ``phi_bottom`` are labelled in the top cell.
+     - Not built yet. Each fault run with ``-v`` must show a failed item and not a void run, which comes with the top cell, the benches and the planted faults.
+     - open (layout:array, benches:templates, fault:m1_quarter_width, fault:best_case_ron, fault:bottom_plate_order)
+   * - R6
+     - The pedestal bench cannot reconnect the bottom plates, and its levels miss the gate's peak
+     - high
+     - M1 and M2/M3 both take their gates from ``sample``, so no port state recloses M2/M3 while M1 stays open. The nine levels put each side at 0.9 V or 1.1 V, while the gate's on-resistance peaks near 1.0 V at ss_cold (920 ohm against 190 and 224 ohm).
+     - The phase generator gets a ``test_hold`` input that keeps M1 and M1L open while ``sample`` recloses M2/M3, and it is low in use and in every other bench. The bench uses at least eleven levels, including +/-0.2 V differential.
+     - Not built yet. The pedestal bench at tt on the schematic against the hand value of M1's channel charge, and the ``bottom_plate_order`` fault run, come with the phase generator, the benches and the fault.
+     - open (benches:templates, fault:bottom_plate_order)
+   * - R7
+     - A damping bound of zeta 0.7 cannot be met, and the DAC switches were sized from a state they never see
+     - high
+     - With the package model (0.4 ohm, 2 nH, 0.2 pF at the pin) and about 0.5 pF of switched load, the best zeta over every switch resistance is 0.44 (at 102 ohm), so a bound of 0.7 stops the engine. M5's on-resistance was taken at 0.9 V with 1 mV across it, which makes M5 about 370 times too wide.
+     - No zeta bound. M5 and M6 are sized by a time-domain model of the MSB step (pin capacitance, bond wire, the switch's drain-current table at its reference, the array's series capacitance, the bottom-plate junctions), from the error and overshoot at 40 ns.
+     - Not built yet. The unit test at 0.5 pF that finds the best zeta at 0.44 +/- 0.02 and the engine run on ``specs/frontend12.toml`` come with the sizing engine, and the ``msb`` bench against the engine's prediction comes with the benches.
+     - open (engine:devices, engine:sizing, benches:templates)
+   * - R8
+     - M4 carries the MSB step's return current but was sized from hold alone
+     - medium
+     - When the MSB group switches, the top plate moves by about 0.4 V and kicks the bottom plates of every other group, which return to vcm through their M4 into about 0.59 pF. At ss_cold a 10 um NMOS M4 takes 45 to 60 ns, against 26 ns from the linear estimate.
+     - M4 is a transmission gate, sized from the larger of the hold settling and the MSB step's return, in the same time-domain model as R7.
+     - Not built yet. The ``msb`` bench at ss_cold comes with the benches.
+     - open (engine:sizing, benches:templates). ``group_slice`` already draws M4 as a transmission gate.
+   * - R9
+     - The array does not fit its area line with the kit generator's MiM pitch
+     - medium
+     - Magic's generator draws a cap_mim_m3_1 in w + 3.06 um by l + 1.6 um. With the correct noise figure, the two arrays with one dummy ring need 9,800 um2 at zero noise margin and 10,900 um2 at 20 percent, over the 10,000 um2 line that must also hold the routing.
+     - The layout generator draws the unit MiM from its layers at the tightest legal pitch, and the engine's area model is the generator's own pitch function.
+     - Layout half in this release: the unit MiM is drawn from its layers, and ``tests/test_mim.py`` checks the pitch against a hand calculation from the kit's rules. Area-model half not built yet: the test that the area model and the generated layout agree within 5 percent comes with the engine, and the signoff area row with the array.
+     - layout half in this release, area-model half open (engine:sizing, layout:array)
+   * - R10
+     - CI fits 60 minutes only on 8 cores, and the studies were not budgeted
+     - high
+     - The plan runs 78 benches on the extracted netlist and 3 faults that each rebuild and re-extract the layout, plus studies that were left out of the table. Its 25 plus 10 minutes on 8 cores is about 280 core-minutes, or about 155 minutes on 2 cores.
+     - The budget is counted in core-minutes for a 2-core machine, at most 90 for all simulation and extraction. Extraction uses ``parasitics = "c"``, THD benches take 32 coherent samples after 4 start-up samples, and the studies run at tt and two extremes.
+     - ``doc/ci_time.md``, read at every review. In this release ``.ci/run`` prints the wall and CPU time of every stage and writes them to ``build/ci/stages.txt``, and ``doc/ci_time.md`` has a row for every stage. The simulation budget can only be judged once the benches and studies exist.
+     - stage record in this release, budget open (benches:templates, study:frontend10, study:width_trend, study:split_noise)
+   * - R11
+     - A corner list in the specification file could size without -40 C
+     - medium
+     - A sizing corner list kept apart from the locked seven, and lacking -40 C, sizes the gate 26 dB short of the THD row at ss_cold.
+     - The engine takes its corners from the limits file that the specification names, never from a list of its own.
+     - Not built yet. The test that the engine's corners equal the limits file's comes with the sizing engine.
+     - open (engine:sizing)
+   * - R12
+     - One missing MiM unit is below LVS's 1 percent tolerance in a group of 100 units or more
+     - medium
+     - LVS merges parallel MiMs and allows 1 percent, so a unit missing from a group of 100 units or more passes.
+     - The ``missing_mim_unit`` patch removes one unit from a group of fewer than 100 units, such as the group of two units.
+     - Not built yet. The ``[[fault]]`` run comes with the array and the fault.
+     - open (layout:array, fault:missing_mim_unit)
+
+Second review
+-------------
+
+Nothing was simulated for this case in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 30 12 10
+
+   * - case
+     - fault
+     - failing case
+     - fix (planned)
+     - covered by
+     - status
+   * - 1
+     - Charge leaking through M1 during a full-scale hold is neither sized nor measured
+     - At ff_hot, after sampling vinp = 1.7 V and vinn = 0.1 V, the hold puts topp near 0.1 V and topn near 1.7 V. M1's off NMOS on topp then has 0.8 V across it and -0.1 V from gate to source, and about 4 nA a side over the first 80 ns loses 0.5 LSB at 1.7 pF a side. The plan has no off-current data and no bench sees it.
+     - The device data tabulate M1's off current and the engine sizes with it. A full-scale bench plays a conversion's codes before reclosing the inputs under ``test_hold``, and fails when the charge lost exceeds 0.5 LSB.
+     - Not built yet. The full-scale bench comes with the benches.
+     - open (engine:devices, engine:sizing, benches:templates)

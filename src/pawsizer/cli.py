@@ -1,0 +1,51 @@
+"""Command line"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from .cells import ParameterError, load_cells
+from .layout.magic import LayoutError
+
+
+def netlist(args):
+    from .netlist import write_all
+
+    for path in write_all(args.spec, args.out):
+        print(f"netlist: wrote {path}")
+
+
+def layout(args):
+    from .layout.build import build_all
+
+    cells = load_cells(args.spec)
+    for name, count in build_all(cells, args.build, args.cell):
+        print(f"layout: {name}: Magic DRC errors {count}, GDS in {args.build}/gds/{name}.gds")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="pawsizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    sub = commands.add_parser("netlist", help="render the cell schematics")
+    sub.add_argument("spec", type=Path)
+    sub.add_argument("--out", type=Path, default=Path("build/netlist"))
+    sub.set_defaults(run=netlist)
+
+    sub = commands.add_parser("layout", help="draw the cell layouts in batch Magic")
+    sub.add_argument("spec", type=Path)
+    sub.add_argument("--build", type=Path, default=Path("build"))
+    sub.add_argument("--cell", action="append", help="draw only this cell")
+    sub.set_defaults(run=layout)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (ParameterError, LayoutError) as error:
+        print(f"pawsizer: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,277 @@
+"""Cell layouts"""
+
+from .magic import Tcl
+from .mim import CAPM_TO_OTHER_MET3_NM, draw_unit, footprint_nm, unit_pitch_nm
+from .mos import Rect, paint_array, array_extent, STRIP_GAP, STRIP, DRAIN_BUS_GAP, BUS
+
+ROUTE = 340
+ROUTE_GAP = 300
+GATE_REACH = 800
+
+
+def stack_offset(n, p):
+    """Diffusion bottom of a flipped PMOS whose drain bus lies on the NMOS one."""
+    reach = STRIP_GAP + STRIP + DRAIN_BUS_GAP
+    return n.finger_nm + p.finger_nm + 2 * reach + BUS
+
+
+def gate_route(tcl, gate, left):
+    """Run a gate pad out to the left edge on metal1."""
+    route = Rect(left, gate.y0, gate.x1, gate.y1)
+    tcl.paint("metal1", *route.tuple())
+    return route
+
+
+def label(tcl, name, layer, rect, use=None):
+    tcl.label(name, layer, *rect.tuple(), use=use)
+
+
+def pair(tcl, n, p, source_on_rail):
+    """NMOS at the bottom and a flipped PMOS above, drains on one bus."""
+    nmos = paint_array(tcl, n, 0, 0, source_on_rail=source_on_rail)
+    pmos = paint_array(tcl, p, 0, stack_offset(n, p), flip=True,
+                       source_on_rail=source_on_rail)
+    drain = nmos.drain.union(pmos.drain)
+    tcl.paint("metal1", *drain.tuple())
+    return nmos, pmos, drain
+
+
+def tgate(gate, name="tgate"):
+    tcl = Tcl(name)
+    nmos, pmos, drain = pair(tcl, gate.n, gate.p, source_on_rail=False)
+    left = min(array_extent(gate.n.fingers)[0], array_extent(gate.p.fingers)[0]) - GATE_REACH
+    right = max(array_extent(gate.n.fingers)[1], array_extent(gate.p.fingers)[1]) + ROUTE_GAP
+
+    # Join the sources on the right
+    strap = Rect(right, nmos.source.y0, right + ROUTE, pmos.source.y1)
+    tcl.paint("metal1", *strap.tuple())
+    tcl.paint("metal1", *Rect(nmos.source.x0, nmos.source.y0, right, nmos.source.y1).tuple())
+    tcl.paint("metal1", *Rect(pmos.source.x0, pmos.source.y0, right, pmos.source.y1).tuple())
+
+    # Gates to the left edge
+    gn = gate_route(tcl, nmos.gate, left)
+    gp = gate_route(tcl, pmos.gate, left)
+
+    label(tcl, "a", "metal1", strap)
+    label(tcl, "b", "metal1", drain)
+    label(tcl, "gn", "metal1", gn, use="signal")
+    label(tcl, "gp", "metal1", gp, use="signal")
+    label(tcl, "vdd", "metal1", pmos.rail, use="power")
+    label(tcl, "vss", "metal1", nmos.rail, use="ground")
+    return tcl
+
+
+def single(mos, name, rail_name):
+    tcl = Tcl(name)
+    array = paint_array(tcl, mos, 0, 0)
+    left = array_extent(mos.fingers)[0] - GATE_REACH
+    gate = gate_route(tcl, array.gate, left)
+    label(tcl, "a", "metal1", array.source)
+    label(tcl, "b", "metal1", array.drain)
+    label(tcl, "g", "metal1", gate, use="signal")
+    label(tcl, rail_name, "metal1", array.rail,
+          use="ground" if rail_name == "vss" else "power")
+    return tcl
+
+
+def nswitch(mos):
+    return single(mos, "nswitch", "vss")
+
+
+def pswitch(mos):
+    return single(mos, "pswitch", "vdd")
+
+
+def inverter(inv):
+    tcl = Tcl("inverter")
+    nmos, pmos, drain = pair(tcl, inv.n, inv.p, source_on_rail=True)
+
+    # Tie the gates over column 0
+    joined = nmos.gate.union(pmos.gate)
+    tcl.paint("metal1", *joined.tuple())
+
+    label(tcl, "in", "metal1", joined, use="signal")
+    label(tcl, "out", "metal1", drain, use="signal")
+    label(tcl, "vdd", "metal1", pmos.rail, use="power")
+    label(tcl, "vss", "metal1", nmos.rail, use="ground")
+    return tcl
+
+
+# Group slice floorplan
+COLUMN_GAP = 700
+BAND = 340
+VIA_PAD = 340
+
+# Magic's via types carry their metal enclosure, so they are drawn larger than the cut
+VIA1 = 260
+VIA2 = 280
+
+
+VIA1_PAD = 320
+VIA2_PAD = 400
+
+
+def square(tcl, layer, x, y, size):
+    tcl.paint(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+
+def via1(tcl, x, y):
+    square(tcl, "metal1", x, y, VIA1_PAD)
+    square(tcl, "via1", x, y, VIA1)
+    square(tcl, "metal2", x, y, VIA1_PAD)
+
+
+def via_stack(tcl, x, y, top):
+    """Drop a stack of vias centred at x, y from metal1 up to the named metal."""
+    via1(tcl, x, y)
+    square(tcl, "metal2", x, y, VIA2_PAD)
+    square(tcl, "via2", x, y, VIA2)
+    square(tcl, "metal3", x, y, VIA2_PAD)
+
+
+class Column:
+    """One switch or driver column: NMOS below, a flipped PMOS above."""
+
+    def __init__(self, tcl, n, p, x, top, source_on_rail=False, strap=False):
+        self.nmos = paint_array(tcl, n, x, 0, source_on_rail=source_on_rail) if n else None
+        self.pmos = (paint_array(tcl, p, x, top, flip=True, source_on_rail=source_on_rail)
+                     if p else None)
+        arrays = [a for a in (self.nmos, self.pmos) if a]
+        self.drain = arrays[0].drain
+        for array in arrays[1:]:
+            self.drain = self.drain.union(array.drain)
+        tcl.paint("metal1", *self.drain.tuple())
+        edges = [array_extent(d.fingers) for d in (n, p) if d]
+        self.left = x + min(edge[0] for edge in edges) - GATE_REACH
+        self.right = x + max(edge[1] for edge in edges)
+        self.strap = None
+        if strap:
+            x0 = self.right + ROUTE_GAP
+            self.strap = Rect(x0, self.nmos.source.y0, x0 + ROUTE, self.pmos.source.y1)
+            tcl.paint("metal1", *self.strap.tuple())
+            for array in (self.nmos, self.pmos):
+                tcl.paint("metal1", *Rect(array.source.x0, array.source.y0,
+                                          x0, array.source.y1).tuple())
+            self.right = self.strap.x1
+        self.gn = gate_route(tcl, self.nmos.gate, self.left) if n else None
+        self.gp = gate_route(tcl, self.pmos.gate, self.left) if p else None
+        self.x = x
+
+
+def column_reach(n, p):
+    return -min(array_extent(d.fingers)[0] for d in (n, p) if d) + GATE_REACH
+
+
+def group_slice(group):
+    tcl = Tcl("group_slice")
+    inv = group.driver
+    devices = [(inv.n, inv.p), (group.m23.n, group.m23.p), (group.m4.n, group.m4.p),
+               (group.m6, group.m5)]
+    top = max(stack_offset(n, p) for n, p in devices)
+
+    # Place the columns from left to right
+    order = ["B1", "B2", "M23", "B3", "B4", "M4", "B5", "B6", "B7", "M56"]
+    shapes = {"B": (inv.n, inv.p, True, False), "M23": (group.m23.n, group.m23.p, False, True),
+              "M4": (group.m4.n, group.m4.p, False, True), "M56": (group.m6, group.m5, False, False)}
+    columns = {}
+    right = 0
+    for name in order:
+        n, p, on_rail, strap = shapes["B" if name.startswith("B") else name]
+        x = right + COLUMN_GAP + column_reach(n, p)
+        x = x // 5 * 5
+        columns[name] = Column(tcl, n, p, x, top, source_on_rail=on_rail, strap=strap)
+        right = columns[name].right
+
+    # Tie each driver's gates over column 0
+    for name in order:
+        if name.startswith("B"):
+            column = columns[name]
+            column.input = column.nmos.gate.union(column.pmos.gate)
+            tcl.paint("metal1", *column.input.tuple())
+
+    # Chain B1 to B2, B3 to B4, B6 to B7 on metal1 through the drain band
+    band_y = (top // 2) // 5 * 5
+    for source, sink in (("B1", "B2"), ("B3", "B4"), ("B6", "B7")):
+        tcl.paint("metal1", columns[source].drain.x0, band_y,
+                  columns[sink].input.x1, band_y + BAND)
+
+    # Drive a gate band of the next column from a driver's drain
+    def jog(driver, gate):
+        region = Rect(columns[driver].drain.x0, min(gate.y0, columns[driver].drain.y0),
+                      gate.x0 + ROUTE, max(gate.y1, columns[driver].drain.y0 + BAND))
+        tcl.paint("metal1", *region.tuple())
+
+    jog("B2", columns["M23"].gn)
+    jog("B4", columns["M4"].gn)
+    jog("B7", columns["M56"].gn)
+
+    # Cross a column on metal2 from a driver input strap or drain to a gate route
+    def cross(start_x, gate, y0):
+        y1 = y0 + BAND
+        tcl.paint("metal2", start_x - VIA_PAD // 2, y0, gate.x0 + VIA_PAD, y1)
+        for x in (start_x, gate.x0 + VIA_PAD // 2):
+            via1(tcl, x, y0 + BAND // 2)
+
+    cross(columns["B2"].input.cx, columns["M23"].gp, columns["M23"].gp.y0)
+    cross(columns["B4"].input.cx, columns["M4"].gp, columns["M4"].gp.y0)
+
+    # Carry up_b over B6 and B7, then step up to the M5 gate route
+    b5 = columns["B5"].drain
+    up_y0 = b5.y1 - BAND
+    m5 = columns["M56"].gp
+    landing = Rect(m5.x0, up_y0, m5.x0 + ROUTE, m5.y1)
+    tcl.paint("metal1", *landing.tuple())
+    tcl.paint("metal2", b5.cx - VIA_PAD // 2, up_y0, landing.x1, up_y0 + BAND)
+    for x in (b5.cx, landing.cx):
+        via1(tcl, x, up_y0 + BAND // 2)
+
+    # Bottom plate bus on metal3 over every switch drain
+    drains = [columns[name].drain for name in ("M23", "M4", "M56")]
+    bus_y0 = max(d.y0 for d in drains)
+    bus = Rect(drains[0].x0, bus_y0, right + COLUMN_GAP, bus_y0 + BAND)
+    for drain in drains:
+        via_stack(tcl, drain.cx, bus_y0 + BAND // 2, "metal3")
+    tcl.paint("metal3", *bus.tuple())
+
+    # Rails and one well over every column
+    first, last = columns[order[0]], columns[order[-1]]
+    vss = Rect(first.nmos.rail.x0, first.nmos.rail.y0, last.nmos.rail.x1, first.nmos.rail.y1)
+    vdd = Rect(first.pmos.rail.x0, first.pmos.rail.y0, last.pmos.rail.x1, first.pmos.rail.y1)
+    tcl.paint("metal1", *vss.tuple())
+    tcl.paint("metal1", *vdd.tuple())
+    well_bottom = min(c.pmos.box.y0 for c in columns.values())
+    tcl.paint("nwell", first.pmos.box.x0, well_bottom, last.pmos.box.x1, vdd.y1 + 200)
+
+    # Unit capacitors beside the switches
+    width, height = footprint_nm(group.unit)
+    pitch = unit_pitch_nm(group.unit)[0]
+    unit_x = bus.x1 + CAPM_TO_OTHER_MET3_NM
+    unit_y = (bus.cy - height // 2) // 5 * 5
+    units = [draw_unit(tcl, group.unit, unit_x + k * pitch, unit_y) for k in range(group.units)]
+
+    # Join the bottom plates on metal2 from the end of the bus, which keeps its distance
+    # from the capm because Magic counts a joined met3 bus as unrelated metal
+    pads = [unit["bot"] for unit in units]
+    end_x = bus.x1 - VIA2_PAD // 2
+    square(tcl, "metal2", end_x, bus.cy, VIA2_PAD)
+    square(tcl, "via2", end_x, bus.cy, VIA2)
+    tcl.paint("metal2", end_x, pads[0][1], pads[-1][2], pads[0][3])
+    plates = [unit["top"] for unit in units]
+    middle = (plates[0][1] + plates[0][3]) // 2 // 5 * 5
+    top_strap = Rect(plates[0][0], middle - BAND, plates[-1][2], middle + BAND)
+    tcl.paint("metal4", *top_strap.tuple())
+
+    # Ports
+    label(tcl, "top", "metal4", Rect(*plates[0]))
+    label(tcl, "bot", "metal3", bus)
+    label(tcl, "trk", "metal1", columns["B1"].input, use="signal")
+    label(tcl, "z", "metal1", columns["B3"].input, use="signal")
+    label(tcl, "up", "metal1", columns["B5"].input, use="signal")
+    label(tcl, "dn", "metal1", columns["B6"].input, use="signal")
+    label(tcl, "vin", "metal1", columns["M23"].strap)
+    label(tcl, "vcm", "metal1", columns["M4"].strap)
+    label(tcl, "vrefp", "metal1", columns["M56"].pmos.source)
+    label(tcl, "vrefm", "metal1", columns["M56"].nmos.source)
+    label(tcl, "vdd", "metal1", vdd, use="power")
+    label(tcl, "vss", "metal1", vss, use="ground")
+    return tcl

@@ -1,0 +1,43 @@
+"""Schematic netlists from Jinja2 templates"""
+
+from pathlib import Path
+
+import jinja2
+
+from .cells import load_cells
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+
+def environment():
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+        undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def render_all(cells, source):
+    """Return every cell's schematic as text, by cell name."""
+    env = environment()
+    context = {
+        "unitcap": {"unit": cells.unitcap},
+        "tgate": {"gate": cells.tgate},
+        "nswitch": {"dev": cells.nswitch},
+        "pswitch": {"dev": cells.pswitch},
+        "inverter": {"inv": cells.inverter},
+        "group_slice": {"group": cells.group_slice},
+    }
+    return {name: env.get_template(f"{name}.spice.j2").render(source=source, **values)
+            for name, values in context.items()}
+
+
+def write_all(spec, folder):
+    """Render every schematic into folder and return the paths written."""
+    cells = load_cells(spec)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, text in render_all(cells, Path(spec).as_posix()).items():
+        path = folder / f"{name}.spice"
+        path.write_text(text)
+        written.append(path)
+    return written

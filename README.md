@@ -1,0 +1,85 @@
+# pawsizer
+
+pawsizer sizes the sampling front end of a charge-redistribution SAR ADC from a specification file, writes its netlists and its layout, and hands the block to `signoff` for DRC, LVS, extraction and simulation over corners. The first block is `frontend12`, the 12-bit, 1 MS/s differential front end at 1.8 V on SKY130. It contains two capacitor DACs with their bottom-plate sampling switches, the DAC reference switches, the switch drivers and a sampling-phase generator.
+
+This release contains the skeleton of the tool and the first cells of the block. The sizing engine, the full array, the benches and the views come in later releases, and every item that is not built yet is listed on `signoff/pending`.
+
+## Install
+
+You need a Debian machine with `make`, `patch`, `rsync`, `git`, `time` and Python 3.11 or later with its `venv` module:
+
+```sh
+sudo apt-get install make patch rsync git time python3-venv
+```
+
+The project also needs a kit that it does not ship. You must install it yourself:
+
+- magic, netgen, ngspice and klayout on your `PATH`
+- the SKY130 PDK under `$PDK_ROOT`
+- the `signoff` command on your `PATH`
+
+Then install pawsizer into a virtual environment in the repository:
+
+```sh
+python3 -m venv .venv && .venv/bin/pip install -e '.[test]'
+```
+
+Put `.venv/bin` on your `PATH` (for example with `. .venv/bin/activate`) before you run `make`.
+
+## Commands
+
+You need two commands, both run from the repository root.
+
+| command | what it does |
+|---|---|
+| `make` | builds every netlist and every layout from source into `netlist/` and `build/` |
+| `make test` | the same build, then pytest, then `signoff run signoff/frontend12.toml`, and prints `signoff/pending` at the end |
+
+CI runs `bash .ci/run` on a fresh clone. It installs what is missing, creates `.venv`, runs `make test` with an empty home folder and prints the time of every stage.
+
+## Sign-off
+
+The block is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that some items fail and that every failing item is listed on `signoff/pending` with its reason. Any other last line means the run itself went wrong.
+
+The limits are locked. `signoff/frontend12.limits.toml` is a copy of the locked limits file and is never edited. `signoff/frontend12.toml` includes it and lists the cells.
+
+## Cells
+
+Every switch uses L = 0.15 um and is drawn as fingers of one fixed width per device class. Every capacitor is a `sky130_fd_pr__cap_mim_m3_1`. The first-cut widths live in `specs/first_cut.toml`. They are hand estimates, which the sizing engine will replace.
+
+| cell | contents | ports |
+|---|---|---|
+| `unitcap` | one `sky130_fd_pr__cap_mim_m3_1` drawn from its layers (met3, capm, via3, met4) | `top bot` |
+| `tgate` | transmission gate, NMOS and PMOS fingers with their own gate pins | `a b gn gp vdd vss` |
+| `nswitch` | NMOS switch (M6) | `a b g vss` |
+| `pswitch` | PMOS switch (M5) | `a b g vdd` |
+| `inverter` | driver stage | `in out vdd vss` |
+| `group_slice` | one DAC group on one side (thesis Figure 5.17): the M2/M3 input gate, M4 to `vcm`, M5 to `vrefp`, M6 to `vrefm`, their drivers and two unit capacitors | `vin vcm vrefp vrefm top bot trk z up dn vdd vss` |
+
+The device names M1 to M6 follow the reference thesis, *Applying the "Split-ADC" Architecture to a 16 bit, 1MS/s differential Successive Approximation Analog-to-Digital Converter* (C. K. Y. Chan, M.S. thesis, Worcester Polytechnic Institute, 2008).
+
+## Outputs
+
+| path | contents | committed |
+|---|---|---|
+| `netlist/*.spice` | one SPICE netlist per cell, whose first line names the generator that wrote it | yes |
+| `build/gds/` | the GDS of every cell | no |
+| `build/mag/` | the Magic view of every cell | no |
+| `build/signoff/` | the reports and run folders of `signoff` | no |
+
+When you change a generator, run `make` and commit the netlists it rewrites. Never commit anything under `build/`.
+
+## Repository layout
+
+| folder | contents |
+|---|---|
+| `specs/` | specification files, and `first_cut.toml` with the first-cut cell sizes |
+| `src/pawsizer/` | the Python package: cell parameters, netlist and layout generators |
+| `netlist/` | the generated SPICE netlists |
+| `signoff/` | the signoff configuration, the locked limits copy and `pending` |
+| `tests/` | the pytest tests |
+| `tests/cases/` | input files that the tests read |
+| `tests/fixtures/` | reference data that the tests compare against |
+| `tests/faults/` | the planted faults that signoff must catch |
+| `doc/` | the design review table (`design_review.rst`) and the CI time record (`ci_time.md`) |
+| `.ci/` | the CI script `run` |

@@ -1,0 +1,78 @@
+# Layout
+
+## Unit capacitor
+
+The unit capacitor `unitcap` is a `sky130_fd_pr__cap_mim_m3_1` drawn from its layers by `pawsizer.layout.mim`, so that units of different DAC groups can sit at the tightest pitch the kit allows. The capm rectangle (w by l) sits on a met3 bottom plate that encloses it by 0.14 um. Magic's `mimcc` is painted over the capm less 0.08 um on every side, and Magic cuts it into a grid of 0.2 um via3 at 0.4 um pitch (81 cuts in a 4 x 4 um unit), which keeps the top-plate resistance low. Metal4 covers the whole capm and is the top plate that the array joins.
+
+The bottom plate is reached from below. A met3 tab leaves the plate on the right side at mid-height and carries one via2, 0.1 um clear of the capm in Magic's units, and a met2 landing pad of 0.28 x 0.37 um for the met2 column track. The tab is the only reason that the pitch differs between x and y.
+
+| port | layer | net |
+|---|---|---|
+| `top` | metal4 | top plate (capm), listed first as LVS expects for a MiM |
+| `bot` | metal2 | bottom plate (met3) through the via2 |
+
+The functions that other code calls are listed below. Lengths are in nm and every unit is a `Mim` from `pawsizer.cells` (w and l from 2 to 30 um on the 5 nm grid, anything else raises `ParameterError`).
+
+| function | returns |
+|---|---|
+| `unit_pitch_nm(mim)` | pitch (x, y) of units whose bottom plates are all separate, used by the engine's area model |
+| `draw_unit(tcl, mim, x, y)` | paints one unit with its footprint's lower left corner at (x, y) and returns the rectangles `top` (metal4), `bot` (met2 pad) and `footprint` |
+| `unitcap_tcl(mim)` | the Magic script of the standalone cell `unitcap` |
+| `generator_footprint_nm(mim)` | the kit generator's footprint, w + 3.06 um by l + 1.6 um |
+
+### Rules that set the pitch
+
+Every neighbour is assumed to belong to another DAC group, so its bottom plate is a separate met3 shape. Magic's deck measures capm.11 from a capm to any met3 that does not enclose it, including a neighbour's plate and tab. The KLayout deck checks the plates with capm.2b instead and needs only its met3 spacing (at most 0.4 um, m3.3cd) between a tab and the next plate, so Magic's deck sets the pitch in x. Magic draws a via as the cut plus its metal enclosure, so its values for via2 and mimcc are the kit's values less via2.4 (0.04 um) or via3.4 (0.06 um).
+
+| rule | deck | kit value | value in Magic | sets |
+|---|---|---|---|---|
+| capm.3, met3 enclosure of capm | both | 0.14 um | 0.14 um | plate edge |
+| capm.8, via2 to capm | Magic | 0.14 um | 0.10 um | tab |
+| via2.1a, via2 size | both | 0.2 um | 0.28 um | tab |
+| met3.4, met3 enclosure of via2 | both | 0.065 um | 0.025 um | tab |
+| capm.11, capm to other met3 | Magic | 1.34 um | 1.34 um | spacing in x and y |
+| capm.2b, between bottom plates (capm grown by capm.3) | KLayout | 1.2 um | | spacing in y |
+| capm.4, capm enclosure of via3 | both | 0.14 um | 0.08 um | contact grid only |
+
+The footprint of one unit is (w + 0.545 um) by (l + 0.28 um), and every footprint keeps 1.2 um (capm.11 less capm.3, equal to capm.2b) from the next, so the pitch is
+
+    pitch_x = 0.14 + w + (0.10 + 0.28 + 0.025) + 1.2 = w + 1.745 um
+    pitch_y = 0.14 + l + 0.14 + 1.2                  = l + 1.48 um
+
+With the tab beside the plate, this is the tightest legal pitch on the 5 nm grid. A 3 x 3 array at this pitch has no Magic DRC errors, and the same array 5 nm tighter in either direction has errors.
+
+| unit (um) | drawn footprint (um) | pitch (um) | pitch area (um2) | generator footprint (um) | generator area (um2) | saving |
+|---|---|---|---|---|---|---|
+| 4 x 4 | 4.545 x 4.28 | 5.745 x 5.48 | 31.48 | 7.06 x 5.6 | 39.54 | 20.4 % |
+| 6 x 5 | 6.545 x 5.28 | 7.745 x 6.48 | 50.19 | 9.06 x 6.6 | 59.80 | 16.1 % |
+
+The saving compares the drawn pitch, spacing included, with the generator's footprint without any spacing.
+
+### Checking the unit
+
+The unit tests build `unitcap` and 3 x 3 arrays of units in batch Magic and need `PDK_ROOT` and `magic` on the path. Without them the tests fail and name what is missing.
+
+    pytest tests/test_mim.py -v
+
+Sign-off DRC, LVS and extraction were run on a 4 x 4 um `unitcap`, built with `build_cell(unitcap_tcl(Mim.from_um(4, 4)), "build")` into `build/gds/unitcap.gds`, with a scratch configuration `build/scratch/unitcap.toml`:
+
+    include = "signoff/frontend12.limits.toml"
+    name = "frontend12-unitcap"
+    [library]
+    cells = ["unitcap"]
+    layout = "build/gds/{cell}.gds"
+    schematic = "build/scratch/{cell}.spice"
+    parasitics = "c"
+
+The schematic `build/scratch/unitcap.spice` holds one `XC1 top bot sky130_fd_pr__cap_mim_m3_1 w=4 l=4` in `.subckt unitcap top bot`. The command was
+
+    signoff run build/scratch/unitcap.toml --only drc,lvs,pex -v
+
+| check | result |
+|---|---|
+| drc | pass, no violation in the KLayout deck or Magic's full rules |
+| lvs | pass, 1 device and 2 ports match |
+| pex | pass, 3.10 fF of wiring capacitance |
+| area | 19.45 um2 (the drawn footprint) |
+
+The same `signoff run ... --only drc -v` on the 3 x 3 arrays of 4 x 4 um and 6 x 5 um units at the pitch above passed with no violation.
