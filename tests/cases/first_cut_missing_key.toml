@@ -1,0 +1,39 @@
+# first_cut.toml with the finger width of m5 left out
+[unitcap]
+w_um = 4.0
+l_um = 4.0
+[tgate_n]
+fingers = 4
+finger_um = 2.0
+[tgate_p]
+fingers = 4
+finger_um = 4.0
+[nswitch]
+fingers = 2
+finger_um = 1.0
+[pswitch]
+fingers = 2
+finger_um = 2.0
+[inverter_n]
+fingers = 1
+finger_um = 1.0
+[inverter_p]
+fingers = 1
+finger_um = 2.0
+[m2]
+fingers = 4
+finger_um = 2.0
+[m3]
+fingers = 6
+finger_um = 4.0
+[m4_n]
+fingers = 2
+finger_um = 1.0
+[m4_p]
+fingers = 2
+finger_um = 2.0
+[m5]
+fingers = 2
+[m6]
+fingers = 2
+finger_um = 1.0

@@ -1,5 +1,61 @@
 # Layout
 
+Every cell is drawn by `pawsizer.layout` as a Magic Tcl script from the cell sizes in `specs/first_cut.toml`, and batch Magic runs the script with the kit's rc file in a folder of its own under `build/layout/`. Each run writes `build/gds/CELL.gds` and `build/mag/CELL.mag`, which `signoff` checks for DRC, LVS and extraction. The same sizes feed the Jinja2 schematics in `netlist/`, so the two views cannot drift apart. You build both with `make`.
+
+## Switches and drivers
+
+Every switch is a finger array at L = 0.15 um with one finger width per device class (design review R2). A device of W = 8 um in the netlist is, for example, `W=2 m=4`, four fingers of 2 um, and the layout has exactly four gates over one diffusion. LVS merges the parallel fingers and compares the total.
+
+The arrays are painted from Magic's layers with the finger pitch (0.48 um) and contact spacings of the kit's device generator. The generator itself is not used for the transistors, because at L = 0.15 um it alternates the gate contacts between the top and the bottom of the fingers, so that neither the source nor the drain can leave the device on metal1 without crossing a gate pad. The painted array has these parts:
+
+| part | layer | placed |
+|---|---|---|
+| gate strip | poly with a contact over every finger, local interconnect | above the diffusion |
+| gate pad | metal1 | over column 0, which carries a source and stops at the diffusion |
+| source bus | metal1, even columns | below the diffusion |
+| drain bus | metal1, odd columns | above the gate strip |
+| tap row and rail | p-tap to `vss` or n-tap to `vdd`, metal1 | below the source bus |
+| well | nwell around the PMOS and its tap | PMOS only |
+
+A cell with both device types places the NMOS at the bottom and mirrors the PMOS above it, so the two drain buses meet in the middle and the rails lie at the bottom (`vss`) and the top (`vdd`). The cells are listed below.
+
+| cell | devices | ports |
+|---|---|---|
+| `tgate` | NMOS and PMOS, sources joined on the right | `a b gn gp vdd vss` |
+| `nswitch` | NMOS (M6) | `a b g vss` |
+| `pswitch` | PMOS (M5) | `a b g vdd` |
+| `inverter` | NMOS and PMOS, sources on the rails | `in out vdd vss` |
+
+## Group slice
+
+`group_slice` is one DAC group on one side, as in the thesis's DAC cell of segment 1 (Figure 5.17), with the thesis's device names. Its switches and drivers stand in a row of columns, each an NMOS array under a mirrored PMOS array, all with the same rails. From left to right:
+
+| column | devices | gate driven from |
+|---|---|---|
+| B1, B2 | two inverters | `trk` |
+| M23 | input gate, M2 (NMOS) and M3 (PMOS), `vin` to `bot` | B2 (M2) and B1 (M3) |
+| B3, B4 | two inverters | `z` |
+| M4 | hold gate, `vcm` to `bot` | B4 (NMOS) and B3 (PMOS) |
+| B5 | inverter | `up` |
+| B6, B7 | two inverters | `dn` |
+| M56 | M6 (NMOS, `vrefm` to `bot`) under M5 (PMOS, `vrefp` to `bot`) | B7 (M6) and B5 (M5) |
+
+A driver output reaches the next column on metal1 and crosses a column on metal2. The drains of M23, M4 and M56 rise through via stacks to a met3 bus, which ends 1.34 um short of the capacitors (Magic's capm.11 counts a joined met3 bus as unrelated metal) and drops to a met2 strip that joins the bottom-plate pads of the two unit capacitors. Their top plates join on metal4, where `top` is labelled. One nwell covers the PMOS band of every column.
+
+## First-cut widths
+
+The widths below are hand estimates that let the cells be drawn and signed off before the sizing engine exists. The engine replaces all of them.
+
+| device | first cut | estimate |
+|---|---|---|
+| unit capacitor | 4 x 4 um (about 35 fF) | The MiM gives about 2 fF/um2. The second review puts the noise row at about 1.7 pF on each side, which is about 27 fF a unit with a 6-bit MSB array of 64 units, so 4 x 4 um leaves margin. |
+| M2/M3 (group slice) | 4 x 2 um NMOS, 6 x 4 um PMOS | The design review puts the input gate near 100/300 um at ss_cold for THD. A group of 2 units holds about 1/32 of the MSB array, which scales that to about 3/9 um, and the first cut takes almost three times more. |
+| M4 | 2 x 1 um NMOS, 2 x 2 um PMOS | Hold settling of about 70 fF to 0.5 LSB in 40 ns (9 time constants) allows about 60 kohm. A 2 um device has a few kohm at mid-rail, which leaves room for the MSB step's return current (R8). |
+| M5, M6 | 2 x 2 um PMOS, 2 x 1 um NMOS | The MSB step through the package model must settle in 40 ns (section 5.7 of the thesis). The group's share of the array is small, so the switch is near the width floor. |
+| driver inverter | 1 x 1 um NMOS, 1 x 2 um PMOS | The largest gate in the slice is M3, about 24 um or 30 fF, which a 1 um NMOS drives in well under a nanosecond. |
+| `tgate` | 4 x 2 um NMOS, 4 x 4 um PMOS | A first M1 of one side. The design review's R1 needs 15 um for an NMOS-only M1 at ss_cold, and the transmission gate shares the load. |
+| `nswitch`, `pswitch` | 2 x 1 um, 2 x 2 um | The same as M6 and M5 in the slice. |
+
 ## Unit capacitor
 
 The unit capacitor `unitcap` is a `sky130_fd_pr__cap_mim_m3_1` drawn from its layers by `pawsizer.layout.mim`, so that units of different DAC groups can sit at the tightest pitch the kit allows. The capm rectangle (w by l) sits on a met3 bottom plate that encloses it by 0.14 um. Magic's `mimcc` is painted over the capm less 0.08 um on every side, and Magic cuts it into a grid of 0.2 um via3 at 0.4 um pitch (81 cuts in a 4 x 4 um unit), which keeps the top-plate resistance low. Metal4 covers the whole capm and is the top plate that the array joins.
