@@ -107,7 +107,7 @@ First review
 Second review
 -------------
 
-Nothing was simulated for this case in this release.
+One probe was run for this case. The deck ``doc/review/m1_leak.sp`` holds an off transmission-gate M1 of 10 fingers of 1.5 um per half on each side at ff_hot, with ``topp`` at 0.1 V, ``topn`` at 1.7 V and ``vcm`` at 0.9 V. ``ngspice -b doc/review/m1_leak.sp`` at commit 4070dac printed 0.16 nA on ``topp`` and 65 nA on ``topn``. The larger leak is the PMOS half on ``topn``, whose source-to-gate voltage is 0.1 V, rather than the NMOS half on ``topp`` that the case names. Over 80 ns the two sides lose about 5.2 fC, against 0.66 fC for 0.5 LSB at 1.7 pF, so the case holds for a transmission-gate M1 too.
 
 .. list-table::
    :header-rows: 1
@@ -123,5 +123,5 @@ Nothing was simulated for this case in this release.
      - Charge leaking through M1 during a full-scale hold is neither sized nor measured
      - At ff_hot, after sampling vinp = 1.7 V and vinn = 0.1 V, the hold puts topp near 0.1 V and topn near 1.7 V. M1's off NMOS on topp then has 0.8 V across it and -0.1 V from gate to source, and about 4 nA a side over the first 80 ns loses 0.5 LSB at 1.7 pF a side. The plan has no off-current data and no bench sees it.
      - The device data tabulate M1's off current and the engine sizes with it. A full-scale bench plays a conversion's codes before reclosing the inputs under ``test_hold``, and fails when the charge lost exceeds 0.5 LSB.
-     - Not built yet. The full-scale bench comes with the benches.
+     - The probe above shows the loss. The sizing against the off current and the full-scale bench are not built yet.
      - open (engine:devices, engine:sizing, benches:templates)
