@@ -1,18 +1,28 @@
 # pawsizer
 
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
 SPEC := specs/first_cut.toml
 CONFIG := signoff/frontend12.toml
 CELLS := unitcap tgate nswitch pswitch inverter group_slice
 
-.PHONY: all netlists layouts views test pytest signoff pending clean
+.PHONY: all venv netlists layouts views test pytest signoff pending clean
 
 all: netlists layouts
 
-netlists:
+# Install the package and its test tools into the project's own environment
+venv: $(STAMP)
+
+$(STAMP): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+netlists: $(STAMP)
 	$(PYTHON) -m pawsizer netlist $(SPEC) --out build/netlist
 
-layouts:
+layouts: $(STAMP)
 	$(PYTHON) -m pawsizer layout $(SPEC) --build build
 
 # Copy the rebuilt netlists over the committed views
@@ -21,10 +31,10 @@ views: netlists
 
 test: all pytest signoff pending
 
-pytest:
+pytest: $(STAMP)
 	$(PYTHON) -m pytest
 
-signoff:
+signoff: all
 	signoff run $(CONFIG)
 
 pending:

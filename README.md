@@ -6,25 +6,13 @@ This release contains the skeleton of the tool and the first cells of the block.
 
 ## Install
 
-You need a Debian machine with `make`, `patch`, `rsync`, `git`, `time` and Python 3.11 or later with its `venv` module:
-
-```sh
-sudo apt-get install make patch rsync git time python3-venv
-```
-
-The project also needs a kit that it does not ship. You must install it yourself:
+You need a Debian machine with `make` and Python 3.11 or later with its `venv` module (`apt-get install make python3-venv`). The project also needs tools that it does not ship, which you install yourself:
 
 - magic, netgen, ngspice and klayout on your `PATH`
 - the SKY130 PDK under `$PDK_ROOT`
 - the `signoff` command on your `PATH`
 
-Then install pawsizer into a virtual environment in the repository:
-
-```sh
-python3 -m venv .venv && .venv/bin/pip install -e '.[test]'
-```
-
-Put `.venv/bin` on your `PATH` (for example with `. .venv/bin/activate`) before you run `make`.
+Nothing else needs setting up. The first `make` creates a virtual environment in `.venv` and installs pawsizer with numpy, scipy, jinja2, matplotlib and pytest into it.
 
 ## Commands
 
@@ -32,10 +20,10 @@ You need two commands, both run from the repository root.
 
 | command | what it does |
 |---|---|
-| `make` | builds every netlist and every layout from source into `netlist/` and `build/` |
+| `make` | builds every netlist and every layout from source into `build/` |
 | `make test` | the same build, then pytest, then `signoff run signoff/frontend12.toml`, and prints `signoff/pending` at the end |
 
-CI runs `bash .ci/run` on a fresh clone. It installs what is missing, creates `.venv`, runs `make test` with an empty home folder and prints the time of every stage.
+CI runs `bash .ci/run` on a fresh clone. It installs the Debian packages that are missing, runs `make test` with an empty home folder and prints the time of every stage and the open items.
 
 ## Sign-off
 
@@ -67,7 +55,7 @@ The device names M1 to M6 follow the reference thesis, *Applying the "Split-ADC"
 | `build/mag/` | the Magic view of every cell | no |
 | `build/signoff/` | the reports and run folders of `signoff` | no |
 
-When you change a generator, run `make` and commit the netlists it rewrites. Never commit anything under `build/`.
+`signoff` checks the committed netlists against the ones that `make` has just built. When you change a generator or a size, run `make views`, which copies the rebuilt netlists into `netlist/`, and commit them. Never commit anything under `build/`.
 
 ## Repository layout
 
