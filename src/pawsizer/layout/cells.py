@@ -48,7 +48,7 @@ def tgate(gate, name="tgate"):
     tcl.paint("metal1", *Rect(nmos.source.x0, nmos.source.y0, right, nmos.source.y1).tuple())
     tcl.paint("metal1", *Rect(pmos.source.x0, pmos.source.y0, right, pmos.source.y1).tuple())
 
-    # Gates to the left edge
+    # Run the gates to the left edge
     gn = gate_route(tcl, nmos.gate, left)
     gp = gate_route(tcl, pmos.gate, left)
 
@@ -225,7 +225,7 @@ def group_slice(group):
     for x in (b5.cx, landing.cx):
         via1(tcl, x, up_y0 + BAND // 2)
 
-    # Bottom plate bus on metal3 over every switch drain
+    # Lift every switch drain to the bottom-plate bus on metal3
     drains = [columns[name].drain for name in ("M23", "M4", "M56")]
     bus_y0 = max(d.y0 for d in drains)
     bus = Rect(drains[0].x0, bus_y0, right + COLUMN_GAP, bus_y0 + BAND)
@@ -233,7 +233,7 @@ def group_slice(group):
         via_stack(tcl, drain.cx, bus_y0 + BAND // 2, "metal3")
     tcl.paint("metal3", *bus.tuple())
 
-    # Rails and one well over every column
+    # Join the rails and draw one well over every column
     first, last = columns[order[0]], columns[order[-1]]
     vss = Rect(first.nmos.rail.x0, first.nmos.rail.y0, last.nmos.rail.x1, first.nmos.rail.y1)
     vdd = Rect(first.pmos.rail.x0, first.pmos.rail.y0, last.pmos.rail.x1, first.pmos.rail.y1)
@@ -242,7 +242,7 @@ def group_slice(group):
     well_bottom = min(c.pmos.box.y0 for c in columns.values())
     tcl.paint("nwell", first.pmos.box.x0, well_bottom, last.pmos.box.x1, vdd.y1 + 200)
 
-    # Unit capacitors beside the switches
+    # Place the unit capacitors beside the switches
     width, height = footprint_nm(group.unit)
     pitch = unit_pitch_nm(group.unit)[0]
     unit_x = bus.x1 + CAPM_TO_OTHER_MET3_NM
@@ -261,7 +261,7 @@ def group_slice(group):
     top_strap = Rect(plates[0][0], middle - BAND, plates[-1][2], middle + BAND)
     tcl.paint("metal4", *top_strap.tuple())
 
-    # Ports
+    # Label the ports
     label(tcl, "top", "metal4", Rect(*plates[0]))
     label(tcl, "bot", "metal3", bus)
     label(tcl, "trk", "metal1", columns["B1"].input, use="signal")

@@ -112,7 +112,7 @@ def paint_array(tcl, mos, x=0, y=0, flip=False, source_on_rail=False):
     left, right = array_extent(fingers)
     half = CONTACT // 2
 
-    # Diffusion and gates
+    # Paint the diffusion and gates
     paint.paint(diff, Rect(left, 0, right, width))
     strip_y0 = width + STRIP_GAP
     strip_y1 = strip_y0 + STRIP
@@ -121,7 +121,7 @@ def paint_array(tcl, mos, x=0, y=0, flip=False, source_on_rail=False):
         paint.paint("poly", Rect(gate_x, -GATE_EXTENSION,
                                  gate_x + GATE_LENGTH_NM, strip_y0))
 
-    # Gate strip with a contact over every finger
+    # Join the gates in a strip with a contact over every finger
     first_center = GATE_OFFSET + GATE_LENGTH_NM // 2
     last_center = column_x(fingers - 1) + first_center
     paint.paint("poly", Rect(first_center - half - POLY_END, strip_y0,
@@ -134,12 +134,12 @@ def paint_array(tcl, mos, x=0, y=0, flip=False, source_on_rail=False):
     paint.paint("locali", Rect(-half - LI_BEYOND_CONTACT, contact_y0,
                                last_center + half + LI_BEYOND_CONTACT, contact_y1))
 
-    # Gate pad over column 0, which carries a source and stops at the diffusion
+    # Put the gate pad over column 0, which carries a source and stops at the diffusion
     paint.paint("viali", Rect(-half, contact_y0, half, contact_y1))
     gate = Rect(-STRIPE // 2, contact_y0 - 60, STRIPE // 2, contact_y1 + 60)
     paint.paint("metal1", gate)
 
-    # Source and drain columns
+    # Contact the source and drain columns
     drain_y0 = strip_y1 + DRAIN_BUS_GAP
     drain_y1 = drain_y0 + BUS
     source_y1 = -BUS_GAP
@@ -156,7 +156,7 @@ def paint_array(tcl, mos, x=0, y=0, flip=False, source_on_rail=False):
         else:
             paint.paint("metal1", Rect(center - STRIPE // 2, source_y0, center + STRIPE // 2, width))
 
-    # Buses
+    # Collect the drains and sources
     drain = Rect(column_x(1) - STRIPE // 2, drain_y0,
                  column_x(fingers if fingers % 2 else fingers - 1) + STRIPE // 2, drain_y1)
     paint.paint("metal1", drain)
@@ -164,7 +164,7 @@ def paint_array(tcl, mos, x=0, y=0, flip=False, source_on_rail=False):
                   column_x(fingers if fingers % 2 == 0 else fingers - 1) + STRIPE // 2,
                   source_y1)
 
-    # Tap row under the source bus, merged with it when the source is the rail
+    # Tap the body under the source bus, merged with it when the source is the rail
     paint.paint("metal1", source)
     rail_y1 = source_y0 - TAP_GAP
     if source_on_rail:
@@ -184,7 +184,7 @@ def paint_array(tcl, mos, x=0, y=0, flip=False, source_on_rail=False):
     if source_on_rail:
         source = rail.union(source)
 
-    # Well
+    # Wrap the PMOS in its well
     box = Rect(left, rail_y0, right, drain_y1)
     if not n:
         paint.paint("nwell", Rect(left - WELL_ENCLOSURE, tap_rect.y0 - WELL_ENCLOSURE,
