@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 SPEC := specs/first_cut.toml
 CONFIG := signoff/frontend12.toml
-CELLS := unitcap tgate nswitch pswitch inverter group_slice
+CELLS := unitcap tgate m1gate nswitch pswitch inverter group_slice
 
 .PHONY: all venv netlists layouts views test pytest signoff pending clean
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 GRID_NM = 5
 GATE_LENGTH_NM = 150
+MAX_GATE_LENGTH_NM = 10000
 WIDTH_FLOOR_NM = 420
 MAX_FINGERS = 400
 
@@ -43,11 +44,12 @@ def count(value, name, low=1, high=MAX_FINGERS):
 
 @dataclass(frozen=True)
 class Mos:
-    """A switch drawn as equal fingers of one width, L = 0.15 um."""
+    """A switch drawn as equal fingers of one width and one gate length."""
 
     kind: str
     fingers: int
     finger_nm: int
+    length_nm: int = GATE_LENGTH_NM
 
     def __post_init__(self):
         if self.kind not in ("n", "p"):
@@ -60,11 +62,21 @@ class Mos:
             raise ParameterError(
                 f"finger width {self.finger_nm / 1000:g} um is under the "
                 f"{WIDTH_FLOOR_NM / 1000:g} um floor")
+        length = self.length_nm
+        if isinstance(length, bool) or not isinstance(length, int):
+            raise ParameterError(f"gate length: expected whole nm, got {length!r}")
+        if length % GRID_NM:
+            raise ParameterError(f"gate length {length} nm is off the {GRID_NM} nm grid")
+        if not GATE_LENGTH_NM <= length <= MAX_GATE_LENGTH_NM:
+            raise ParameterError(
+                f"gate length {length / 1000:g} um is outside "
+                f"{GATE_LENGTH_NM / 1000:g} to {MAX_GATE_LENGTH_NM / 1000:g} um")
 
     @classmethod
-    def from_um(cls, kind, fingers, finger_um, name="device"):
+    def from_um(cls, kind, fingers, finger_um, name="device", length_um=0.15):
         return cls(kind, count(fingers, f"{name}.fingers"),
-                   to_nm(finger_um, f"{name}.finger_um"))
+                   to_nm(finger_um, f"{name}.finger_um"),
+                   to_nm(length_um, f"{name}.length_um"))
 
     @property
     def model(self):
@@ -73,6 +85,10 @@ class Mos:
     @property
     def finger_um(self):
         return self.finger_nm / 1000.0
+
+    @property
+    def length_um(self):
+        return self.length_nm / 1000.0
 
     @property
     def width_um(self):
@@ -136,6 +152,7 @@ class GroupSlice:
 class CellSet:
     unitcap: Mim
     tgate: Tgate
+    m1gate: Tgate
     nswitch: Mos
     pswitch: Mos
     inverter: Inverter
@@ -143,13 +160,17 @@ class CellSet:
     source: str = field(default="")
 
     def names(self):
-        return ["unitcap", "tgate", "nswitch", "pswitch", "inverter", "group_slice"]
+        return ["unitcap", "tgate", "m1gate", "nswitch", "pswitch", "inverter", "group_slice"]
 
 
 def _mos(table, key, kind, path):
+    if key not in table:
+        raise ParameterError(f"{path}: no [{key}] table")
     try:
         entry = table[key]
-        return Mos.from_um(kind, entry["fingers"], entry["finger_um"], key)
+        fingers, finger_um = entry["fingers"], entry["finger_um"]
+        length_um = entry.get("length_um", GATE_LENGTH_NM / 1000)
+        return Mos.from_um(kind, fingers, finger_um, key, length_um)
     except KeyError as missing:
         raise ParameterError(f"{path}: [{key}] lacks {missing}") from None
     except TypeError:
@@ -180,7 +201,8 @@ def load_cells(path):
                        m5=_mos(data, "m5", "p", path),
                        m6=_mos(data, "m6", "n", path),
                        driver=inverter, unit=unit)
-    return CellSet(unitcap=unit, tgate=tgate,
+    m1gate = Tgate(_mos(data, "m1_n", "n", path), _mos(data, "m1_p", "p", path))
+    return CellSet(unitcap=unit, tgate=tgate, m1gate=m1gate,
                    nswitch=_mos(data, "nswitch", "n", path),
                    pswitch=_mos(data, "pswitch", "p", path),
                    inverter=inverter, group_slice=group, source=str(path))

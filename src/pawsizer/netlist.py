@@ -21,6 +21,7 @@ def render_all(cells, source):
     context = {
         "unitcap": {"unit": cells.unitcap},
         "tgate": {"gate": cells.tgate},
+        "m1gate": {"gate": cells.m1gate},
         "nswitch": {"dev": cells.nswitch},
         "pswitch": {"dev": cells.pswitch},
         "inverter": {"inv": cells.inverter},

@@ -10,6 +10,7 @@ def scripts(cells):
     return {
         "unitcap": unitcap_tcl(cells.unitcap),
         "tgate": drawings.tgate(cells.tgate),
+        "m1gate": drawings.tgate(cells.m1gate, name="m1gate"),
         "nswitch": drawings.nswitch(cells.nswitch),
         "pswitch": drawings.pswitch(cells.pswitch),
         "inverter": drawings.inverter(cells.inverter),

@@ -39,8 +39,10 @@ def pair(tcl, n, p, source_on_rail):
 def tgate(gate, name="tgate"):
     tcl = Tcl(name)
     nmos, pmos, drain = pair(tcl, gate.n, gate.p, source_on_rail=False)
-    left = min(array_extent(gate.n.fingers)[0], array_extent(gate.p.fingers)[0]) - GATE_REACH
-    right = max(array_extent(gate.n.fingers)[1], array_extent(gate.p.fingers)[1]) + ROUTE_GAP
+    n_left, n_right = array_extent(gate.n.fingers, gate.n.length_nm)
+    p_left, p_right = array_extent(gate.p.fingers, gate.p.length_nm)
+    left = min(n_left, p_left) - GATE_REACH
+    right = max(n_right, p_right) + ROUTE_GAP
 
     # Join the sources on the right
     strap = Rect(right, nmos.source.y0, right + ROUTE, pmos.source.y1)
@@ -64,7 +66,7 @@ def tgate(gate, name="tgate"):
 def single(mos, name, rail_name):
     tcl = Tcl(name)
     array = paint_array(tcl, mos, 0, 0)
-    left = array_extent(mos.fingers)[0] - GATE_REACH
+    left = array_extent(mos.fingers, mos.length_nm)[0] - GATE_REACH
     gate = gate_route(tcl, array.gate, left)
     label(tcl, "a", "metal1", array.source)
     label(tcl, "b", "metal1", array.drain)
@@ -141,7 +143,7 @@ class Column:
         for array in arrays[1:]:
             self.drain = self.drain.union(array.drain)
         tcl.paint("metal1", *self.drain.tuple())
-        edges = [array_extent(d.fingers) for d in (n, p) if d]
+        edges = [array_extent(d.fingers, d.length_nm) for d in (n, p) if d]
         self.left = x + min(edge[0] for edge in edges) - GATE_REACH
         self.right = x + max(edge[1] for edge in edges)
         self.strap = None
@@ -159,7 +161,7 @@ class Column:
 
 
 def column_reach(n, p):
-    return -min(array_extent(d.fingers)[0] for d in (n, p) if d) + GATE_REACH
+    return -min(array_extent(d.fingers, d.length_nm)[0] for d in (n, p) if d) + GATE_REACH
 
 
 def group_slice(group):

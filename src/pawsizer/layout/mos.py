@@ -2,10 +2,9 @@
 
 from dataclasses import dataclass
 
-from ..cells import GATE_LENGTH_NM
+from ..cells import GRID_NM
 
 # Finger geometry in nm, taken from the kit's device generator at L = 0.15 um
-PITCH = 480
 CONTACT = 170
 GATE_OFFSET = 165
 DIFF_BEYOND_CONTACT = 60
@@ -86,14 +85,31 @@ class _Painter:
         self.tcl.paint(layer, *self.place(rect).tuple())
 
 
-def column_x(k):
-    return k * PITCH
+def pitch(length_nm):
+    """Finger pitch, which keeps the contact to gate spacing at every length."""
+    return 2 * GATE_OFFSET + length_nm
 
 
-def array_extent(fingers):
+def column_x(k, length_nm):
+    return k * pitch(length_nm)
+
+
+def array_extent(fingers, length_nm):
     """Left and right edge of the diffusion of a finger array."""
     edge = CONTACT // 2 + DIFF_BEYOND_CONTACT
-    return -edge, column_x(fingers) + edge
+    return -edge, column_x(fingers, length_nm) + edge
+
+
+def interior_diffusion_um(mos):
+    """Area (um2) and perimeter (um) of one source or drain side of an inner finger.
+
+    Magic gives each of the two gates beside a shared column half of the
+    diffusion between them, so this is what it extracts as as/ps and ad/pd.
+    """
+    between = pitch(mos.length_nm) - mos.length_nm
+    area = mos.finger_nm * between / 2 / 1e6
+    perimeter = (mos.finger_nm + between) / 1000
+    return area, perimeter
 
 
 def paint_array(tcl, mos, x=0, y=0, flip=False, source_on_rail=False):
@@ -106,10 +122,11 @@ def paint_array(tcl, mos, x=0, y=0, flip=False, source_on_rail=False):
     paint = _Painter(tcl, x, y, flip)
     width = mos.finger_nm
     fingers = mos.fingers
+    length = mos.length_nm
     n = mos.kind == "n"
     diff, contact = ("ndiff", "ndiffc") if n else ("pdiff", "pdiffc")
     tap, tap_contact = ("psubdiff", "psubdiffcont") if n else ("nsubdiff", "nsubdiffcont")
-    left, right = array_extent(fingers)
+    left, right = array_extent(fingers, length)
     half = CONTACT // 2
 
     # Paint the diffusion and gates
@@ -117,19 +134,18 @@ def paint_array(tcl, mos, x=0, y=0, flip=False, source_on_rail=False):
     strip_y0 = width + STRIP_GAP
     strip_y1 = strip_y0 + STRIP
     for k in range(fingers):
-        gate_x = column_x(k) + GATE_OFFSET
-        paint.paint("poly", Rect(gate_x, -GATE_EXTENSION,
-                                 gate_x + GATE_LENGTH_NM, strip_y0))
+        gate_x = column_x(k, length) + GATE_OFFSET
+        paint.paint("poly", Rect(gate_x, -GATE_EXTENSION, gate_x + length, strip_y0))
 
     # Join the gates in a strip with a contact over every finger
-    first_center = GATE_OFFSET + GATE_LENGTH_NM // 2
-    last_center = column_x(fingers - 1) + first_center
+    first_center = (GATE_OFFSET + length // 2) // GRID_NM * GRID_NM
+    last_center = column_x(fingers - 1, length) + first_center
     paint.paint("poly", Rect(first_center - half - POLY_END, strip_y0,
                              last_center + half + POLY_END, strip_y1))
     contact_y0 = strip_y0 + POLY_CONTACT_INSET
     contact_y1 = contact_y0 + CONTACT
     for k in range(fingers):
-        center = column_x(k) + first_center
+        center = column_x(k, length) + first_center
         paint.paint("polycont", Rect(center - half, contact_y0, center + half, contact_y1))
     paint.paint("locali", Rect(-half - LI_BEYOND_CONTACT, contact_y0,
                                last_center + half + LI_BEYOND_CONTACT, contact_y1))
@@ -145,7 +161,7 @@ def paint_array(tcl, mos, x=0, y=0, flip=False, source_on_rail=False):
     source_y1 = -BUS_GAP
     source_y0 = source_y1 - BUS
     for k in range(fingers + 1):
-        center = column_x(k)
+        center = column_x(k, length)
         body = Rect(center - half, CONTACT_INSET, center + half, width - CONTACT_INSET)
         paint.paint(contact, body)
         paint.paint("locali", Rect(center - half, body.y0 - LI_BEYOND_CONTACT,
@@ -157,11 +173,12 @@ def paint_array(tcl, mos, x=0, y=0, flip=False, source_on_rail=False):
             paint.paint("metal1", Rect(center - STRIPE // 2, source_y0, center + STRIPE // 2, width))
 
     # Collect the drains and sources
-    drain = Rect(column_x(1) - STRIPE // 2, drain_y0,
-                 column_x(fingers if fingers % 2 else fingers - 1) + STRIPE // 2, drain_y1)
+    drain = Rect(column_x(1, length) - STRIPE // 2, drain_y0,
+                 column_x(fingers if fingers % 2 else fingers - 1, length) + STRIPE // 2,
+                 drain_y1)
     paint.paint("metal1", drain)
     source = Rect(-STRIPE // 2, source_y0,
-                  column_x(fingers if fingers % 2 == 0 else fingers - 1) + STRIPE // 2,
+                  column_x(fingers if fingers % 2 == 0 else fingers - 1, length) + STRIPE // 2,
                   source_y1)
 
     # Tap the body under the source bus, merged with it when the source is the rail

@@ -39,6 +39,7 @@ Every switch uses L = 0.15 um and is drawn as fingers of one fixed width per dev
 |---|---|---|
 | `unitcap` | one `sky130_fd_pr__cap_mim_m3_1` drawn from its layers (met3, capm, via3, met4) | `top bot` |
 | `tgate` | transmission gate, NMOS and PMOS fingers with their own gate pins | `a b gn gp vdd vss` |
+| `m1gate` | M1, the top-plate switch to `vcm`: NMOS fingers at L = 0.15 um and PMOS fingers at L = 0.5 um, with their own gate pins | `a b gn gp vdd vss` |
 | `nswitch` | NMOS switch (M6) | `a b g vss` |
 | `pswitch` | PMOS switch (M5) | `a b g vdd` |
 | `inverter` | driver stage | `in out vdd vss` |

@@ -4,9 +4,17 @@ Every cell is drawn by `pawsizer.layout` as a Magic Tcl script from the cell siz
 
 ## Switches and drivers
 
-Every switch is a finger array at L = 0.15 um with one finger width per device class (design review R2). A device of W = 8 um in the netlist is, for example, `W=2 m=4`, four fingers of 2 um, and the layout has exactly four gates over one diffusion. LVS merges the parallel fingers and compares the total.
+Every switch is a finger array with one finger width and one gate length per device class (design review R2). The gate length is 0.15 um except in the PMOS half of M1, which is drawn at 0.5 um to keep its leak in a full-scale hold under 1 pA a finger (design review R13). A device of W = 8 um in the netlist is, for example, `W=2 m=4`, four fingers of 2 um, and the layout has exactly four gates over one diffusion. LVS merges the parallel fingers and compares the total.
 
-The arrays are painted from Magic's layers with the finger pitch (0.48 um) and contact spacings of the kit's device generator. The generator itself is not used for the transistors, because at L = 0.15 um it alternates the gate contacts between the top and the bottom of the fingers, so that neither the source nor the drain can leave the device on metal1 without crossing a gate pad. The painted array has these parts:
+The arrays are painted from Magic's layers with the contact spacings of the kit's device generator at L = 0.15 um. The generator itself is not used for the transistors, because at L = 0.15 um it alternates the gate contacts between the top and the bottom of the fingers, so that neither the source nor the drain can leave the device on metal1 without crossing a gate pad.
+
+Each gate keeps 0.165 um from the centre of the contact column on either side, so the finger pitch grows with the gate length:
+
+    pitch = 2 x 0.165 um + L
+
+The pitch is 0.48 um at L = 0.15 um, as in the generator, and 0.83 um at L = 0.5 um. The diffusion between two gates is 0.33 um wide at every length, and Magic gives half of it to each of the two fingers. An inner source or drain side is therefore extracted with an area of W x 0.33 um / 2 and a perimeter of W + 0.33 um (0.33 um2 and 2.33 um at W = 2 um), which `pawsizer.layout.mos.interior_diffusion_um` returns.
+
+The painted array has these parts:
 
 | part | layer | placed |
 |---|---|---|
@@ -22,6 +30,7 @@ A cell with both device types places the NMOS at the bottom and mirrors the PMOS
 | cell | devices | ports |
 |---|---|---|
 | `tgate` | NMOS and PMOS, sources joined on the right | `a b gn gp vdd vss` |
+| `m1gate` | M1, NMOS at L = 0.15 um and PMOS at L = 0.5 um, drawn as `tgate` | `a b gn gp vdd vss` |
 | `nswitch` | NMOS (M6) | `a b g vss` |
 | `pswitch` | PMOS (M5) | `a b g vdd` |
 | `inverter` | NMOS and PMOS, sources on the rails | `in out vdd vss` |
@@ -53,7 +62,9 @@ The widths below are hand estimates that let the cells be drawn and signed off b
 | M4 | 2 x 1 um NMOS, 2 x 2 um PMOS | Hold settling of about 70 fF to 0.5 LSB in 40 ns (9 time constants) allows about 60 kohm. A 2 um device has a few kohm at mid-rail, which leaves room for the MSB step's return current (R8). |
 | M5, M6 | 2 x 2 um PMOS, 2 x 1 um NMOS | The MSB step through the package model must settle in 40 ns (section 5.7 of the thesis). The group's share of the array is small, so the switch is near the width floor. |
 | driver inverter | 1 x 1 um NMOS, 1 x 2 um PMOS | The largest gate in the slice is M3, about 24 um or 30 fF, which a 1 um NMOS drives in well under a nanosecond. |
-| `tgate` | 4 x 2 um NMOS, 4 x 4 um PMOS | A first M1 of one side. The design review's R1 needs 15 um for an NMOS-only M1 at ss_cold, and the transmission gate shares the load. |
+| `tgate` | 4 x 2 um NMOS, 4 x 4 um PMOS | A first M1 of one side, drawn before design review R13 moved M1 to `m1gate`. The design review's R1 needs 15 um for an NMOS-only M1 at ss_cold, and the transmission gate shares the load. |
+| M1 NMOS (`m1_n`) | 8 x 1.5 um at L = 0.15 um | Design review R16 finds that 7 to 10 fingers of 1.5 um carry the settling tail at ss and -40 C. The first cut takes 8. |
+| M1 PMOS (`m1_p`) | 2 x 1.5 um at L = 0.5 um | The PMOS half only helps pull a kicked top plate back towards `vcm` (design review R13), and the engine may leave it empty later. The first cut draws two fingers. |
 | `nswitch`, `pswitch` | 2 x 1 um, 2 x 2 um | The same as M6 and M5 in the slice. |
 
 ## Unit capacitor
