@@ -6,6 +6,11 @@ from pathlib import Path
 
 from .cells import ParameterError, load_cells
 from .layout.magic import LayoutError
+from .ngspice import SimulationError
+from .spec import SpecError
+from .devices import DeviceDataError, KitError
+
+DeviceError = (DeviceDataError, KitError)
 
 
 def netlist(args):
@@ -23,6 +28,19 @@ def layout(args):
         print(f"layout: {name}: Magic DRC errors {count}, GDS in {args.build}/gds/{name}.gds")
 
 
+def devices(args):
+    from .devices import characterise
+    from .spec import load_spec
+
+    spec = load_spec(args.spec)
+    data = characterise(spec, args.build, args.jobs)
+    if args.plots:
+        from .devices.plots import plot_all
+
+        for path in plot_all(data, args.plots, " ".join(["pawsizer", *args.argv])):
+            print(f"devices: plotted {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pawsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -38,10 +56,19 @@ def main(argv=None):
     sub.add_argument("--cell", action="append", help="draw only this cell")
     sub.set_defaults(run=layout)
 
+    sub = commands.add_parser("devices", help="characterise the switches at every corner")
+    sub.add_argument("spec", type=Path)
+    sub.add_argument("--build", type=Path, default=Path("build"))
+    sub.add_argument("--jobs", type=int, help="ngspice runs at a time (default: the cores)")
+    sub.add_argument("--plots", type=Path, help="draw the device plots into this folder")
+    sub.set_defaults(run=devices)
+
+    argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
+    args.argv = argv
     try:
         args.run(args)
-    except (ParameterError, LayoutError) as error:
+    except (ParameterError, LayoutError, SpecError, SimulationError, *DeviceError) as error:
         print(f"pawsizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,93 @@
+"""Cache of device tables, one file per corner and device class"""
+
+import hashlib
+import json
+import os
+from dataclasses import asdict
+from pathlib import Path
+
+from .tables import DeviceData, DeviceDataError
+
+FORMAT = 1
+PACKAGE = Path(__file__).resolve().parent.parent
+
+# Code that makes the tables: a change in any of these files rebuilds them
+CODE_FILES = [
+    *sorted((PACKAGE / "devices").glob("*.py")),
+    PACKAGE / "ngspice.py",
+    PACKAGE / "spec.py",
+    PACKAGE / "cells.py",
+    PACKAGE / "layout" / "mos.py",
+    PACKAGE / "templates" / "devices_static.sp.j2",
+    PACKAGE / "templates" / "devices_charge.sp.j2",
+]
+
+
+def code_digest(files=None):
+    """SHA-256 over the device code."""
+    digest = hashlib.sha256()
+    for path in files or CODE_FILES:
+        path = Path(path)
+        if not path.is_file():
+            raise DeviceDataError(f"device code file is missing: {path}")
+        digest.update(path.name.encode() + b"\0")
+        digest.update(hashlib.sha256(path.read_bytes()).digest())
+    return digest.hexdigest()
+
+
+def table_key(corner, item, sweep, vdd, levels, code, models, ngspice):
+    return {
+        "format": FORMAT,
+        "corner": asdict(corner),
+        "device": item.model,
+        "finger_um": item.finger_um,
+        "length_um": item.length_um,
+        "diffusion": list(item.diffusion()),
+        "sweep": {**sweep.key(), "vdd": vdd, "levels": levels},
+        "code": code,
+        "models": models,
+        "ngspice": ngspice,
+    }
+
+
+def table_path(root, corner, item):
+    return Path(root) / corner.name / f"{item.name}.json"
+
+
+def load(path, key):
+    """Return the cached tables, or None and the reason when they must be rebuilt.
+
+    A file that does not parse or lacks a field is an error, never a rebuild,
+    so that garbled data are seen.
+    """
+    path = Path(path)
+    if not path.exists():
+        return None, "missing"
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise DeviceDataError(f"{path}: does not parse ({error}); delete it to rebuild") from None
+    if not isinstance(data, dict):
+        raise DeviceDataError(f"{path}: does not hold a table; delete it to rebuild")
+    for field in ("key", "tables"):
+        if field not in data:
+            raise DeviceDataError(f"{path}: lacks the field {field!r}; delete it to rebuild")
+    if not isinstance(data["key"], dict):
+        raise DeviceDataError(f"{path}: the field 'key' is not a table; delete it to rebuild")
+    changed = sorted(name for name in set(key) | set(data["key"])
+                     if key.get(name) != data["key"].get(name))
+    if changed:
+        return None, f"stale ({', '.join(changed)})"
+    try:
+        return DeviceData.from_dict(data["tables"]), "cached"
+    except DeviceDataError as error:
+        raise DeviceDataError(f"{path}: {error}; delete it to rebuild") from None
+
+
+def store(path, key, tables):
+    """Write a cache file whole, through a temporary file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps({"key": key, "tables": tables.to_dict()}))
+    os.replace(temporary, path)
