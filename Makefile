@@ -4,12 +4,13 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 SPEC := specs/first_cut.toml
+DESIGN := specs/frontend12.toml
 CONFIG := signoff/frontend12.toml
 CELLS := unitcap tgate m1gate nswitch pswitch inverter group_slice
 
-.PHONY: all venv netlists layouts views test pytest signoff pending clean
+.PHONY: all venv netlists layouts devices plots views test pytest signoff pending clean
 
-all: netlists layouts
+all: netlists layouts devices
 
 # Install the package and its test tools into the project's own environment
 venv: $(STAMP)
@@ -24,6 +25,14 @@ netlists: $(STAMP)
 
 layouts: $(STAMP)
 	$(PYTHON) -m pawsizer layout $(SPEC) --build build
+
+# Characterise the switches at every corner, from the cache when it is current
+devices: $(STAMP)
+	$(PYTHON) -m pawsizer devices $(DESIGN)
+
+# Redraw the committed device plots
+plots: $(STAMP)
+	$(PYTHON) -m pawsizer devices $(DESIGN) --plots doc/devices
 
 # Copy the rebuilt netlists over the committed views
 views: netlists

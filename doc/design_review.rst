@@ -3,7 +3,7 @@ Design review
 
 This is the project's own record of the faults found in "Design review of the architecture", with the test or run that must cover each one and where it stands in this release.
 
-This release contains the skeleton and the first cells only, so most covering tests belong to a later part of the work. The status column names the rows of ``signoff/pending`` under which each fault stays open.
+This release contains the skeleton, the first cells and the device data, so most covering tests belong to a later part of the work. The status column names the rows of ``signoff/pending`` under which each fault stays open.
 
 First review
 ------------
@@ -25,21 +25,21 @@ First review
      - At ss_cold with about 2.35 pF a side, a full-scale step from 0.1 V to 1.7 V kicks the top plate to about 2.4 V, where an NMOS M1 on vcm carries only 1 to 4 uA/um. The 6.9 um M1 of the linear RC budget leaves 320 mV (about 410 LSB) at 200 ns, while 15 um is needed.
      - M1 and M1L become transmission gates on vcm. The engine sizes M1 by integrating the kick and the discharge with drain-current tables from the worst previous state, and the top-plate peak must stay inside -0.3 V to VDD + 0.3 V at every corner.
      - Not built yet. The engine unit test at ss_cold (2.35 pF, 1.5 V kick, 6.9 um must predict over 100 mV left and 15 um under 0.5 LSB) comes with the sizing engine, and the settling bench at ss_cold on the schematic comes with the benches.
-     - open (engine:devices, engine:sizing, benches:templates)
+     - drain-current tables in this release (``pawsizer.devices``), open (engine:sizing, benches:templates)
    * - R2
      - On-resistance per um taken from a 1 um device is 2.6 to 4.7 times off
      - high
      - For nfet_01v8 at L = 0.15 um, ss_cold and 0.9 V on the channel, the on-resistance is 266, 56.2, 23.9 and 19.3 kohm um at W = 0.42, 1, 5 and 100 um. A switch at the 0.42 um floor is then 4.7 times weaker than assumed, and ``m1_quarter_width`` lands in a bin 7.9 times weaker instead of 4.
      - Every switch is drawn as fingers of one fixed width per device class. The device data are swept at that finger width and at the 0.42 um floor, the engine scales by finger count only, and the cache is keyed by the finger width.
-     - Layout half in this release: every switch is drawn as fingers of one fixed width per device class, and ``tests/test_cells.py`` checks the finger count and width in the Tcl and the schematic. Device-data half not built yet: the comparison of the engine's on-resistance of every sized switch with an ngspice operating point at ss_cold, within 5 percent, comes with the device sweeps.
-     - layout half in this release, device-data half open (engine:devices)
+     - Layout half: every switch is drawn as fingers of one fixed width per device class, and ``tests/test_cells.py`` checks the finger count and width in the Tcl and the schematic. Device-data half: ``pawsizer.devices`` sweeps one finger of every drawn class and of the 0.42 um floor at every corner. ``tests/test_devices_hand.py`` compares the tabulated on-resistance, scaled by finger count, with an ngspice operating point of the netlisted ``tgate`` (4 + 4 fingers) and of the NMOS of ``m1gate`` (8 fingers) at ss_cold, within 5 percent. The same check on every sized switch comes with the engine.
+     - layout and device data in this release, sized switches open (engine:sizing)
    * - R3
      - ``best_case_ron`` cannot fail settling, and a stale cache hides the patch
      - high
      - THD sets the transmission gate at about 100/300 um at ss_cold. Swapping its worst on-resistance (0.97 kohm) for its best (7 ohm) frees under 10 percent of the 11 kohm budget, so with a 20 percent margin the faulted copy still settles to 0.0013 LSB and the fault entry fails on a healthy design. The cache key also had no code hash, so a patch in the device code never ran.
      - Every sizing path reads on-resistance through one accessor, and the fault patches it to return the minimum as a flat curve. The cache key holds the source hash of the device code, every included model file, the ngspice version and the finger width.
-     - Not built yet. The test that sizes the patched copy and requires a predicted error above 0.5 LSB at ss_cold, the ``[[fault]]`` run and the test that touching an included model file forces a rebuild come with the device sweeps, the sizing engine and the fault.
-     - open (engine:devices, engine:sizing, fault:best_case_ron)
+     - Cache part in this release: the key of every cache file holds the corner, the device, the finger width and length, the sweep, the source hash of the device code, the hash of every model file that the kit's library section includes (followed through nested includes) and the ngspice version. ``tests/test_device_cache.py`` shows that editing an included model file, editing the device code or a new ngspice version rebuilds the tables, that a current cache runs no deck, and that a garbled cache file stops the run with its name. Every sizing path is meant to read on-resistance through ``pawsizer.devices.on_resistance``, whose tests are in ``tests/test_device_tables.py``. The test that sizes the patched copy and the ``[[fault]]`` run come with the engine and the fault.
+     - cache and accessor in this release, fault open (engine:sizing, fault:best_case_ron)
    * - R4
      - The noise bench reads one group's voltage, not the sampled charge
      - high
@@ -67,7 +67,7 @@ First review
      - With the package model (0.4 ohm, 2 nH, 0.2 pF at the pin) and about 0.5 pF of switched load, the best zeta over every switch resistance is 0.44 (at 102 ohm), so a bound of 0.7 stops the engine. M5's on-resistance was taken at 0.9 V with 1 mV across it, which makes M5 about 370 times too wide.
      - No zeta bound. M5 and M6 are sized by a time-domain model of the MSB step (pin capacitance, bond wire, the switch's drain-current table at its reference, the array's series capacitance, the bottom-plate junctions), from the error and overshoot at 40 ns.
      - Not built yet. The unit test at 0.5 pF that finds the best zeta at 0.44 +/- 0.02 and the engine run on ``specs/frontend12.toml`` come with the sizing engine, and the ``msb`` bench against the engine's prediction comes with the benches.
-     - open (engine:devices, engine:sizing, benches:templates)
+     - drain-current tables in this release (``pawsizer.devices``), open (engine:sizing, benches:templates)
    * - R8
      - M4 carries the MSB step's return current but was sized from hold alone
      - medium
@@ -107,21 +107,44 @@ First review
 Second review
 -------------
 
-One probe was run for this case. The deck ``doc/review/m1_leak.sp`` holds an off transmission-gate M1 of 10 fingers of 1.5 um per half on each side at ff_hot, with ``topp`` at 0.1 V, ``topn`` at 1.7 V and ``vcm`` at 0.9 V. ``ngspice -b doc/review/m1_leak.sp`` at commit 4070dac printed 0.16 nA on ``topp`` and 65 nA on ``topn``. The larger leak is the PMOS half on ``topn``, whose source-to-gate voltage is 0.1 V, rather than the NMOS half on ``topp`` that the case names. Over 80 ns the two sides lose about 5.2 fC, against 0.66 fC for 0.5 LSB at 1.7 pF, so the case holds for a transmission-gate M1 too.
+The second review's case 1 became R13 in "Design review of the architecture", and the review of its fix added R14 to R16. One probe was run for R13 before the device data existed. The deck ``doc/review/m1_leak.sp`` holds an off transmission-gate M1 of 10 fingers of 1.5 um per half on each side at ff_hot, with ``topp`` at 0.1 V, ``topn`` at 1.7 V and ``vcm`` at 0.9 V. ``ngspice -b doc/review/m1_leak.sp`` at commit 4070dac printed 0.16 nA on ``topp`` and 65 nA on ``topn``, which is the PMOS half at L = 0.15 um. The device data of this release show the same finger (6.4 nA at 1.7 V, ``pawsizer devices specs/frontend12.toml``), so M1's PMOS half is now drawn at L = 0.5 um.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 14 30 30 12 10
+   :widths: 4 14 6 24 24 18 10
 
-   * - case
+   * - id
      - fault
+     - severity
      - failing case
-     - fix (planned)
+     - fix
      - covered by
      - status
-   * - 1
-     - Charge leaking through M1 during a full-scale hold is neither sized nor measured
-     - At ff_hot, after sampling vinp = 1.7 V and vinn = 0.1 V, the hold puts topp near 0.1 V and topn near 1.7 V. M1's off NMOS on topp then has 0.8 V across it and -0.1 V from gate to source, and about 4 nA a side over the first 80 ns loses 0.5 LSB at 1.7 pF a side. The plan has no off-current data and no bench sees it.
-     - The device data tabulate M1's off current and the engine sizes with it. A full-scale bench plays a conversion's codes before reclosing the inputs under ``test_hold``, and fails when the charge lost exceeds 0.5 LSB.
-     - The probe above shows the loss. The sizing against the off current and the full-scale bench are not built yet.
-     - open (engine:devices, engine:sizing, benches:templates)
+   * - R13
+     - Charge leaks through the open M1 in a full-scale hold, and the kick outruns every switch
+     - high
+     - At ff_hot, after sampling vinp = 1.7 V and vinn = 0.1 V, topn sits near 1.7 V and the PMOS half of M1 has 0.1 V of gate-source voltage the wrong way. One 1.5 um finger at L = 0.15 um leaks 6.5 nA, and 0.5 LSB of a 1.7 pF side is 0.66 fC, so one finger over 80 ns spends the budget.
+     - M1 and M1L are an NMOS at L = 0.15 um with a PMOS half at L = 0.5 um. Off-current tables join the device data and the engine integrates the charge lost through the bit cycles. Track begins with a reset, and the rows ``hold_leak`` and ``top_peak`` are judged at every corner.
+     - Device data in this release: the cell ``m1gate`` draws the two halves and passes drc, lvs and pex in ``signoff run``. The off-current tables of M1's classes are swept at every corner, and ``tests/test_devices_hand.py`` requires that at ff_hot the 1.5 um PMOS finger at L = 0.15 um leaks 2 to 20 nA with 1.7 V on one side and vcm on the other, that the L = 0.5 um finger leaks at least 100 times less, and that one point of the table agrees with a direct operating point. The leak integral, the ``hold`` bench and the ``top_peak`` row come with the engine and the benches.
+     - device data in this release, open (engine:sizing, benches:templates)
+   * - R14
+     - The hold bench's reference run contained the hold phase
+     - high
+     - At ff_hot the 40 ns hold holds the largest excursion (vcm +/- 0.75 V). A reference run that recloses after the hold cancels the hold phase's loss, and the bench reads about 0.0002 LSB for a design that fails.
+     - The reference run recloses right after the sampling edge, before the hold phase. Both runs keep the reset.
+     - Not built yet. The ``hold`` bench with a ten-finger PMOS half at L = 0.15 um in M1 must read above 0.5 LSB at ff_hot.
+     - open (benches:templates)
+   * - R15
+     - best_case_ron no longer reliably fails settling once track starts from a reset
+     - high
+     - At ss_cold every settling step starts at vcm and ends at 0.1 V or 1.7 V, where the gate is strongest, so a gate at the width floor settles there by 190 ns and leaves 67 mV only at 1.0 V.
+     - The settling bench and the engine's settling model add the step to the level of the input gate's peak on-resistance (about 1.0 V a side at ss_cold).
+     - Not built yet. The ``best_case_ron`` fault run on the settling row and the engine test that the patched copy predicts more than 0.5 LSB at ss_cold.
+     - open (engine:sizing, fault:best_case_ron)
+   * - R16
+     - M1's tail resistance was read where both terminals move
+     - medium
+     - At ss_cold the channel sweep of one 1.5 um NMOS finger reads 10.0, 27.0 and 91.7 kohm at 0.85, 0.9 and 0.95 V, and the worst of vcm +/- 50 mV (91.7 kohm) never occurs in the tail, where the source stays on vcm.
+     - The tail conductance comes from the vcm drain-current table with the other terminal within vcm +/- 50 mV.
+     - Device data in this release: the drain-current tables step 1 mV within 50 mV of each fixed level, and ``tests/test_devices_hand.py`` reads the three channel-sweep values above within 5 percent and checks that the drain-current table's conductance near vcm is far above the channel sweep's worst. The engine's settling prediction against one ngspice transient comes with the engine.
+     - device data in this release, open (engine:sizing)

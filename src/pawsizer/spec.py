@@ -72,6 +72,22 @@ def quantity(text, unit, key, path):
     return value
 
 
+KEYS = {
+    "": {"limits", "cells", "supply", "levels", "devices"},
+    "supply.": {"vdd"},
+    "levels.": {"vcm", "vrefp", "vrefm"},
+    "devices.": {"edge", "hold", "extra"},
+}
+
+
+def _known(table, keys, path, where=""):
+    if not isinstance(table, dict):
+        raise SpecError(f"{path}: {where.rstrip('.') or 'the file'} is not a table")
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise SpecError(f"{path}: unknown key {where}{unknown[0]}")
+
+
 def _get(table, key, path, where=""):
     if key not in table:
         raise SpecError(f"{path}: missing key {where}{key}")
@@ -128,6 +144,7 @@ def _extra(entries, path):
         raise SpecError(f"{path}: devices.extra must be a list of tables")
     for index, entry in enumerate(entries):
         where = f"devices.extra[{index}]."
+        _known(entry, {"kind", "finger_um", "length_um"}, path, where)
         kind = _get(entry, "kind", path, where)
         if kind not in ("n", "p"):
             raise SpecError(f"{path}: {where}kind must be 'n' or 'p', got {kind!r}")
@@ -146,6 +163,9 @@ def load_spec(path):
     path = Path(path)
     data = _toml(path)
     folder = path.parent
+    _known(data, KEYS[""], path)
+    for section in ("supply", "levels", "devices"):
+        _known(_get(data, section, path), KEYS[f"{section}."], path, f"{section}.")
 
     limits = folder / _get(data, "limits", path)
     cells = folder / _get(data, "cells", path)

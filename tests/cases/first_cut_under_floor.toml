@@ -38,3 +38,12 @@ finger_um = 2.0
 [m6]
 fingers = 2
 finger_um = 1.0
+
+[m1_n]
+fingers = 8
+finger_um = 1.5
+
+[m1_p]
+fingers = 2
+finger_um = 1.5
+length_um = 0.5

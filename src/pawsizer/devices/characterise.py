@@ -14,8 +14,9 @@ from .tables import DeviceDataError
 class Devices:
     """Device tables by corner and class, looked up by class or by drawn role."""
 
-    def __init__(self, spec, classes, tables, roles):
+    def __init__(self, spec, classes, tables, roles, built=0):
         self.spec, self.classes, self.tables, self.roles = spec, classes, tables, roles
+        self.built = built
 
     def get(self, corner, item):
         name = item if isinstance(item, str) else item.name
@@ -108,4 +109,4 @@ def characterise(spec, build="build", jobs=None, progress=print, library=None,
 
     built = sum(len(entries) for entries in missing.values())
     progress(f"devices: {len(tables)} tables, {built} built, in {time.monotonic() - start:.1f} s")
-    return Devices(spec, classes, tables, drawn_devices(cells))
+    return Devices(spec, classes, tables, drawn_devices(cells), built)

@@ -1,0 +1,100 @@
+# Device data
+
+The sizing engine never takes a switch's on-resistance, leakage or capacitance from a formula. It reads tables that ngspice made from one finger of `sky130_fd_pr__nfet_01v8` or `sky130_fd_pr__pfet_01v8`, and it scales them by finger count only. The kit's width bins move the threshold, so a value per um taken at one width is wrong at another by up to five times near threshold (design review R2). Every finger is therefore swept at the width and length that the layout draws.
+
+You build the tables with
+
+    pawsizer devices specs/frontend12.toml
+
+which `make` runs as `make devices`. It reads the design inputs and the cell sizes named by the specification, takes the corners from the limits file, and prints what it took from the cache and what it ran:
+
+    devices: 10 classes at 7 corners, ngspice-45
+    devices: tt: 0 from the cache, 10 missing, 0 stale
+    ...
+    devices: running 14 decks on 8 workers
+    devices: tt_static: done in 2.0 s
+    ...
+    devices: 70 tables, 70 built, in 5.7 s
+
+## Device classes
+
+A device class is one finger of one kind, width and gate length. The classes are the ones that the cells draw, the 0.42 um floor at every drawn kind and length, and the extra fingers that the specification lists under `[devices]`. The extra finger of `frontend12` is the PMOS half of M1 at L = 0.15 um, which design review R13 rejects for its off current. It is swept so that the tables show why.
+
+| class | drawn as |
+|---|---|
+| `nfet_w0p42_l0p15` | floor |
+| `nfet_w1_l0p15` | `nswitch`, driver NMOS, M4 NMOS, M6 |
+| `nfet_w1p5_l0p15` | M1, NMOS half |
+| `nfet_w2_l0p15` | `tgate` NMOS, M2 |
+| `pfet_w0p42_l0p15` | floor |
+| `pfet_w1p5_l0p15` | not drawn (extra) |
+| `pfet_w2_l0p15` | `pswitch`, driver PMOS, M4 PMOS, M5 |
+| `pfet_w4_l0p15` | `tgate` PMOS, M3 |
+| `pfet_w0p42_l0p5` | floor |
+| `pfet_w1p5_l0p5` | M1, PMOS half |
+
+Every finger carries the source and drain diffusion of an inner finger of the drawn array, as Magic extracts it: each side has an area of 0.165 um times W and a perimeter of W + 0.33 um, at both gate lengths. The bulk is tied to its rail (NMOS to ground, PMOS to `vdd`).
+
+## Tables
+
+Each corner's classes are swept in two decks, which run side by side on the machine's cores with one thread each. The levels come from the specification file (vcm 0.9 V, vrefp 1.7 V, vrefm 0.1 V, VDD 1.8 V).
+
+| table | sweep | value |
+|---|---|---|
+| `ron` | channel voltage 0 to VDD in 10 mV steps, gate fully on, 1 mV across | on-resistance (ohm) |
+| `drain` | one terminal on vcm, vrefp or vrefm, the other swept 1.6 V either side in 10 mV steps and in 1 mV steps within 50 mV of the level, gate fully on | current into the swept terminal (A) |
+| `off` | one terminal on vcm, the other swept from -0.3 V to VDD + 0.3 V in 10 mV steps, gate at its off rail | current into the swept terminal (A) |
+| `gate_on`, `gate_off` | source and drain together at 0 to VDD in 0.1 V steps, gate on or off, 1 MHz small signal | gate capacitance (F) |
+| `drain_off` | drain and source at 0 to VDD in 0.1 V steps, gate off, small signal on the drain | drain capacitance, junction and overlap (F) |
+| `junction` | as `drain_off`, read in the bulk | drain junction capacitance (F) |
+| `charge` | source held at 0 to VDD in 0.1 V steps, the gate ramps from on to off in 100 ps, drain on a 1 pF hold capacitor | charge left on the hold capacitor (C) |
+
+The on-resistance is 1 mV over the mean of the currents at the two ends of the channel, so the junction leakage of the two sides cancels. Where the device is off, the current falls below the simulator's resolution (abstol 1 fA) and the table holds 1 Tohm. The drain-current tables describe large-signal motion, such as the kick at the start of track and the DAC step, and the small-signal tail of M1, M1L and M4 reads its conductance from the vcm table within 50 mV of vcm, where the source stays on vcm (design review R16). An NMOS leaves negative charge on the hold capacitor and a PMOS positive charge. The charge table holds the channel charge and the overlap feedthrough of one finger at the stated edge, and a switch of many fingers into a smaller capacitor splits its charge differently, which the pedestal bench measures.
+
+## On-resistance accessor
+
+Sizing reads on-resistance through one function, `pawsizer.devices.on_resistance`. It takes the one-finger tables of the devices in parallel with their finger counts, clips them to a channel range, and returns the largest value over that range, or the clipped curve. A range outside a table, an empty list, a table that is not an on-resistance and a garbled table are errors.
+
+    from pawsizer.devices import on_resistance
+    gate = [(data.role("ss_cold", "m2").ron, 4), (data.role("ss_cold", "m3").ron, 6)]
+    worst = on_resistance(gate, 0.1, 1.7)
+
+## Cache
+
+Each table is kept in `build/devices/CORNER/CLASS.json`, and the run folders of the decks in `build/devices/run/`. A table is read back only when its whole key is unchanged. The key holds:
+
+- the corner (process, temperature, supply, passive models)
+- the device model, finger width and length, and the diffusion
+- every step and range of the sweeps, the levels, the edge and the hold capacitor
+- a hash of the device code (the sweeps, the decks, the runner and the cell geometry)
+- a hash of every model file that the kit's library section includes, followed through nested includes
+- the ngspice version
+
+The hashes are taken over file contents, so an edited model file rebuilds the tables, while a file whose time stamp alone has changed does not. A cache file that does not parse or lacks a field stops the run with its name. Delete the file, or `build/devices`, to rebuild it.
+
+The corner's models are the kit's section for the process, with the passive models of the corner swapped in, as signoff loads them: ss corners take the high resistor and capacitor models, ff corners the low ones.
+
+## Plots
+
+`make plots` runs `pawsizer devices specs/frontend12.toml --plots doc/devices` and redraws the two plots below. Each one names, under its axes, the command and the commit that drew it.
+
+![On-resistance of the tgate fingers at every corner](devices/on_resistance.png)
+
+The transmission gate is weakest near 1.0 V at ss_cold, where one 2 um NMOS finger and one 4 um PMOS finger reach about 72 kohm together. This is the level that the settling and pedestal benches must include (design review R6 and R15).
+
+![Off current of the M1 classes at ff_hot](devices/off_current_ff_hot.png)
+
+At ff_hot with one terminal on vcm and the held terminal at 1.7 V, the PMOS finger at L = 0.15 um leaks 6.4 nA, while the drawn PMOS half at L = 0.5 um passes about 2 pA, which is its junction leakage to the well. Above VDD the held terminal drives the source of either PMOS finger above its gate, so both begin to conduct.
+
+## Checks
+
+The tables are compared with direct simulations and hand calculations in `tests/test_devices_hand.py`. The runner, the accessor, the cache and the specification reader have their own tests.
+
+| check | compared with | tolerance |
+|---|---|---|
+| on-resistance of the netlisted `tgate` and of the NMOS of `m1gate` at ss_cold | an ngspice operating point of the instance, 1 mV across | 5 percent |
+| gate capacitance of every drawn class at tt | Cox W L | 0.8 to 1.5 times |
+| injected charge of a 1.5 um NMOS and PMOS finger at tt | W L Cox (Vgs - Vt)/2, Vt from an operating point, with its sign | 0.8 to 1.5 times |
+| one point of a drain-current table and of the off-current table | a direct operating point | 1 and 2 percent |
+| R13 at ff_hot | 2 to 20 nA for the L = 0.15 um PMOS finger, 100 times less at L = 0.5 um | |
+| R16 at ss_cold | 10.0, 27.0 and 91.7 kohm from the review | 5 percent |
