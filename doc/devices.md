@@ -76,7 +76,7 @@ The corner's models are the kit's section for the process, with the passive mode
 
 ## Plots
 
-`make plots` runs `pawsizer devices specs/frontend12.toml --plots doc/devices` and redraws the two plots below. Each one names, under its axes, the command and the commit that drew it.
+`make plots` runs `pawsizer devices specs/frontend12.toml --plots doc/devices` and redraws the two plots below. Each one names, under its axes, the command and the commit that drew it. The plots and the figures quoted in this section come from that command at commit 2e7d643.
 
 ![On-resistance of the tgate fingers at every corner](devices/on_resistance.png)
 
@@ -88,7 +88,7 @@ At ff_hot with one terminal on vcm and the held terminal at 1.7 V, the PMOS fing
 
 ## Checks
 
-The tables are compared with direct simulations and hand calculations in `tests/test_devices_hand.py`. The runner, the accessor, the cache and the specification reader have their own tests.
+The tables are compared with direct simulations and hand calculations in `tests/test_devices_hand.py`. The runner, the accessor, the cache and the specification reader have their own tests. Two cases fail and are listed misses: the on-resistance of the NMOS of `m1gate` at 1.5 V, where the switch is off and the table stops at 1 Tohm a finger, and the NMOS injected charge, which is 1.56 times the channel-charge hand value.
 
 | check | compared with | tolerance |
 |---|---|---|
