@@ -173,3 +173,19 @@ def test_corner_cards_take_the_passive_corner(spec):
     assert "parameters_fet_ss" in slow and "res_high__cap_high" in slow
     assert "parameters_fet_ff" in fast and "res_low__cap_low" in fast
     assert "res_typical__cap_typical" in typical and "_nom" in typical
+
+
+def test_command_fails_without_its_inputs(tmp_path, monkeypatch, capsys):
+    from pawsizer.cli import main
+    print("the devices command must fail and say why without a spec, the kit or ngspice")
+    assert main(["devices", str(tmp_path / "gone.toml")]) == 1
+    assert "gone.toml: no such file" in capsys.readouterr().err
+
+    monkeypatch.delenv("PDK_ROOT")
+    assert main(["devices", str(SPEC), "--build", str(tmp_path)]) == 1
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("NGSPICE", str(tmp_path / "no-ngspice"))
+    assert main(["devices", str(SPEC), "--build", str(tmp_path)]) == 1
+    assert "ngspice is not on PATH" in capsys.readouterr().err

@@ -24,6 +24,7 @@ EPS0 = 8.8541878128e-12
 TOXE = {"n": 4.148e-9, "p": 4.23e-9}
 ACROSS = 1e-3
 CHANNEL_POINTS = (0.3, 0.9, 1.5)
+RAMP = (0.85, 0.95, 10e-9)
 INSTANCE = re.compile(r"^(X\S+)(?:\s+\S+){4}\s+(sky130_fd_pr__[np]fet_01v8)\s+L=(\S+)\s+W=(\S+)"
                       r"\s+m=(\d+)\s*$", re.M)
 # Listed misses: these cases fail and stay in, as the document "Listed misses" records
@@ -72,7 +73,8 @@ def netlist_devices(data, cell):
     return found
 
 
-def deck_text(spec, corner_name, title, parameters, sources, dut, measures, includes=()):
+def deck_text(spec, corner_name, title, parameters, sources, dut, measures, includes=(),
+              analysis="op"):
     corner = spec.corner(corner_name)
     cells = ["", "* Cells", *includes] if includes else []
     lines = [f"* {title}", "", "* Models", *corner_cards(corner),
@@ -82,7 +84,7 @@ def deck_text(spec, corner_name, title, parameters, sources, dut, measures, incl
              "* Parameters", *parameters, "",
              "* Sources", *sources, "",
              "* DUT", *dut, "",
-             "* Control", ".control", "op", "",
+             "* Control", ".control", analysis, "",
              "* Measures", *measures, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -109,7 +111,8 @@ def tables(spec):
 def simulate(spec, tables, tmp_path_factory):
     """Run the hand deck of a corner once, on first use."""
     results = {}
-    builders = {"ss_cold": ss_cold_deck, "ff_hot": ff_hot_deck, "tt": tt_deck}
+    builders = {"ss_cold": ss_cold_deck, "ff_hot": ff_hot_deck, "tt": tt_deck,
+                "tt_ramp": ramp_deck}
 
     def run(corner_name):
         if corner_name not in results:
@@ -178,6 +181,22 @@ def tt_deck(spec, data):
         ["vdd vdd 0 {vdd}", "vsn sn 0 0", "vdn dn 0 0", "vsp sp 0 {vdd}", "vdp dp 0 {vdd}"],
         [f"xvthn dn vdd sn 0 {nfet.spice()}", f"xvthp dp 0 sp vdd {pfet.spice()}"],
         [f"let vth_n = {VTH['n']}", f"let vth_p = {VTH['p']}", "print vth_n vth_p"])
+
+
+def ramp_deck(spec, data):
+    nfet = find_class(data, "nfet_w1p5_l0p15")
+    pfet = find_class(data, "pfet_w2_l0p15")
+    return deck_text(
+        spec, "tt", "Junction capacitance from a drain ramp at tt",
+        [f".param vdd={spec.vdd:g} low={RAMP[0]:g} high={RAMP[1]:g} time={RAMP[2]:g}"],
+        ["vdd vdd 0 {vdd}", "vmid mid 0 {(low + high) / 2}",
+         "vjdn jdn 0 pwl(0 {low} {time} {high})", "vjbn jbn 0 0",
+         "vjdp jdp 0 pwl(0 {low} {time} {high})", "vjbp jbp vdd 0"],
+        [f"xrampn jdn 0 mid jbn {nfet.spice()}", f"xrampp jdp vdd mid jbp {pfet.spice()}"],
+        [f"meas tran {name} find i({source}) at={RAMP[2] / 2:g}"
+         for name, source in (("bulk_n", "vjbn"), ("drain_n", "vjdn"), ("bulk_p", "vjbp"),
+                              ("drain_p", "vjdp"))],
+        analysis=f"tran {RAMP[2] / 1000:g} {RAMP[2]:g}")
 
 
 @pytest.mark.parametrize("cell, volts", [
@@ -319,4 +338,23 @@ def test_m1_tail_conductance(tables, spec):
     print(f"{near.sum()} points within 50 mV of vcm, {line}")
     if not low < conductance[weakest] < high:
         failures.append(line)
+    assert not failures, "; ".join(failures)
+
+
+@pytest.mark.parametrize("key, name", [("n", "nfet_w1p5_l0p15"), ("p", "pfet_w2_l0p15")])
+def test_junction_capacitance_against_a_ramp(tables, simulate, spec, key, name):
+    """The small-signal capacitance tables against the current of a drain ramp."""
+    data = tables()
+    values = simulate("tt_ramp")
+    finger = data.get("tt", name)
+    slope = (RAMP[1] - RAMP[0]) / RAMP[2]
+    volts = (RAMP[0] + RAMP[1]) / 2
+    failures = []
+    for table, simulated in ((finger.junction, values[f"bulk_{key}"] / slope),
+                             (finger.drain_off, -values[f"drain_{key}"] / slope)):
+        line = compared(f"{name} {table.name} at tt, {volts:g} V", "F", table.at(volts),
+                        "ramp current over slope", simulated)
+        print(line)
+        if not 0.97 <= table.at(volts) / simulated <= 1.03:
+            failures.append(line)
     assert not failures, "; ".join(failures)

@@ -28,6 +28,13 @@ def layout(args):
         print(f"layout: {name}: Magic DRC errors {count}, GDS in {args.build}/gds/{name}.gds")
 
 
+def positive(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive count")
+    return value
+
+
 def devices(args):
     from .devices import characterise
     from .spec import load_spec
@@ -59,7 +66,7 @@ def main(argv=None):
     sub = commands.add_parser("devices", help="characterise the switches at every corner")
     sub.add_argument("spec", type=Path)
     sub.add_argument("--build", type=Path, default=Path("build"))
-    sub.add_argument("--jobs", type=int, help="ngspice runs at a time (default: the cores)")
+    sub.add_argument("--jobs", type=positive, help="ngspice runs at a time (default: the cores)")
     sub.add_argument("--plots", type=Path, help="draw the device plots into this folder")
     sub.set_defaults(run=devices)
 

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from ..cells import NFET, PFET, WIDTH_FLOOR_NM, Mos, to_nm
+from ..cells import WIDTH_FLOOR_NM, Mos, to_nm
 from ..layout.mos import interior_diffusion_um
 
 
@@ -15,26 +15,18 @@ class DeviceClass:
     length_nm: int
     users: tuple = ()
 
-    @property
-    def model(self):
-        return NFET if self.kind == "n" else PFET
+    def finger(self):
+        return Mos(self.kind, 1, self.finger_nm, self.length_nm)
+
+    model = property(lambda self: self.finger().model)
+    finger_um = property(lambda self: self.finger().finger_um)
+    length_um = property(lambda self: self.finger().length_um)
 
     @property
     def name(self):
         def um(nm):
             return f"{nm / 1000:g}".replace(".", "p")
         return f"{self.kind}fet_w{um(self.finger_nm)}_l{um(self.length_nm)}"
-
-    @property
-    def finger_um(self):
-        return self.finger_nm / 1000.0
-
-    @property
-    def length_um(self):
-        return self.length_nm / 1000.0
-
-    def finger(self):
-        return Mos(self.kind, 1, self.finger_nm, self.length_nm)
 
     def diffusion(self):
         """Area (um2) and perimeter (um) of each side, as Magic extracts an inner finger."""

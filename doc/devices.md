@@ -96,5 +96,6 @@ The tables are compared with direct simulations and hand calculations in `tests/
 | gate capacitance of every drawn class at tt | Cox W L | 0.8 to 1.5 times |
 | injected charge of a 1.5 um NMOS and PMOS finger at tt | W L Cox (Vgs - Vt)/2, Vt from an operating point, with its sign | 0.8 to 1.5 times |
 | one point of a drain-current table and of the off-current table | a direct operating point | 1 and 2 percent |
+| junction and drain capacitance of an NMOS and a PMOS finger at tt, 0.9 V | the current of a 10 mV/ns drain ramp in a transient, over the slope | 3 percent |
 | R13 at ff_hot | 2 to 20 nA for the L = 0.15 um PMOS finger, 100 times less at L = 0.5 um | |
 | R16 at ss_cold | 10.0, 27.0 and 91.7 kohm from the review | 5 percent |
