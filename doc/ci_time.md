@@ -17,6 +17,8 @@ The figures below come from commit 0a196ec on an 8-core machine. The whole runs 
 
 The device sweeps, sizing, netlists and layout have 8 core-minutes in the budget of the architecture, and this release spends about 0.6 of them (cold sweeps, netlists and layouts together). The pytest line has 10 and spends about 0.4. The runner puts one ngspice run on each core, one thread a run, so the cold sweeps take less than half the wall time on 8 cores that they take on two.
 
+A last `bash .ci/run` in a fresh clone at commit a159169, which changed only this document, was green in 71 s of wall time and 103 s of CPU on 8 cores (install 28 s, make test 43 s), slower than the table because the machine was busier.
+
 ## Does signoff spread its runs over the cores
 
 Partly. The seven cells' checks took 10.7 s of CPU in 4.9 s of wall time on 8 cores and 9.0 s in 5.8 s on two, so signoff runs some of its tools side by side. This release has no bench, so the measurement with the first bench, which the budget needs, has not been made yet.
