@@ -303,3 +303,18 @@ def test_missing_kit_fails(cells, tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(LayoutError, match="PDK_ROOT is not set"):
         build_cell(drawings.inverter(cells.inverter), tmp_path)
+
+
+WIDE_M5_MISS = pytest.mark.xfail(strict=True, reason=(
+    "group_slice paints an empty gate landing for M5 when M5's finger is much wider than "
+    "the driver's PMOS finger, a listed miss of the layout generator"))
+
+
+@WIDE_M5_MISS
+def test_group_slice_with_a_wide_m5(cells):
+    print("a driver PMOS of 2 x 1.68 um with an M5 of 3 x 2.5 um must still draw")
+    from dataclasses import replace
+    group = cells.group_slice
+    driver = replace(group.driver, p=Mos.from_um("p", 2, 1.68, "driver_p"))
+    group = replace(group, driver=driver, m5=Mos.from_um("p", 3, 2.5, "m5"))
+    drawings.group_slice(group)

@@ -186,6 +186,10 @@ def test_command_fails_without_its_inputs(tmp_path, monkeypatch, capsys):
     assert "PDK_ROOT is not set" in capsys.readouterr().err
 
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert main(["devices", str(SPEC), "--build", str(tmp_path)]) == 1
+    assert "kit 'sky130' is not under PDK_ROOT" in capsys.readouterr().err
+
+    (tmp_path / "sky130A").mkdir()
     monkeypatch.setenv("NGSPICE", str(tmp_path / "no-ngspice"))
     assert main(["devices", str(SPEC), "--build", str(tmp_path)]) == 1
     assert "ngspice is not on PATH" in capsys.readouterr().err

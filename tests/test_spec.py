@@ -57,6 +57,27 @@ def mutated(tmp_path, old, new):
     (f'cells = "{ROOT}/specs/first_cut.toml"\n', "", "missing key cells"),
     ('kind = "p"', 'kind = "x"', "devices.extra"),
     ('[{ kind', '[{ kinds = "p", kind', "unknown key devices.extra[0].kinds"),
+    ('kit = "sky130"', 'kit = "nokit"', "kit 'nokit' is not on this machine"),
+    ('bits = 12\n', "", "missing key converter.bits"),
+    ('bits = 12', "bits = 12.5", "converter.bits must be a whole number"),
+    ('rate = "1 MHz"', 'rate = "1 MS/s"', "converter.rate = '1 MS/s' does not parse"),
+    ('track = "200 ns"', 'track = "-200 ns"', "phases.track must be positive"),
+    ('track = "200 ns"', 'track = "200 nm"', "phases.track = '200 nm' does not parse"),
+    ('reset_min = "10 ns"', 'reset_min = "60 ns"', "reset_min is longer than phases.reset_max"),
+    ('bit = "65 ns"', 'bit = "66 ns"', "longer than the conversion period of 1000 ns"),
+    ('amplitude = "1.4 V"', 'amplitude = "1.4 Vpp"', "tones.amplitude = '1.4 Vpp' does not parse"),
+    ('bins = [3, 15]', 'bins = [3, 16]', "tones.bins holds 16"),
+    ('[package.vcm]', '[package.vcmx]', "unknown key package.vcmx"),
+    ('inductance = "2 nH"\npin = "0.2 pF"\n\n[package.vrefp]',
+     'pin = "0.2 pF"\n\n[package.vrefp]', "missing key package.vcm.inductance"),
+    ('wire = "0.3 ohm"\ninductance = "2 nH"\npin = "0.2 pF"\n\n[package.vcm]',
+     'wire = "0.3 ohms"\ninductance = "2 nH"\npin = "0.2 pF"\n\n[package.vcm]',
+     "package.vinn.wire = '0.3 ohms' does not parse"),
+    ('noise = 0.1', 'noise = "10 %"', "margins.noise must be a number"),
+    ('min_side = "2 um"', 'min_side = "0 um"', "capacitor.min_side must be positive"),
+    ('arrays = "9500 um2"', 'arrays = "9500 mm2"', "area.arrays = '9500 mm2' does not parse"),
+    ('split = false', 'split = "no"', "options.split must be true or false"),
+    ('[options]\nsplit = false\n', "", "missing key options"),
 ])
 def test_bad_specification_names_key_and_file(tmp_path, old, new, message):
     print(f"{old.strip()!r} -> {new.strip()!r} must fail with {message!r}")
@@ -66,6 +87,53 @@ def test_bad_specification_names_key_and_file(tmp_path, old, new, message):
     print(caught.value)
     assert message in str(caught.value)
     assert str(path) in str(caught.value) or "limits.toml" in str(caught.value)
+
+
+def test_frontend10_reads():
+    print("the 10-bit study: 2 MS/s, LSB 3.125 mV, its own limits file and the same corners")
+    spec = load_spec(ROOT / "specs" / "frontend10.toml")
+    locked = load_spec(SPEC)
+    assert (spec.name, spec.bits, spec.rate) == ("frontend10", 10, 2e6)
+    assert spec.lsb == pytest.approx(3.125e-3)
+    assert spec.phases.track == pytest.approx(100e-9)
+    assert spec.corners == locked.corners
+    assert spec.row("noise.noise_uvrms").high == 320
+    assert spec.row("noise.noise_uvrms").corners == ("tt_hot", "ss_hot", "ff_hot")
+    assert spec.row("pedestal.span_mv").high == 3.125
+    assert spec.row("thd.thd_dbc").high == -62
+    assert (spec.row("settling.top_peak_v").low, spec.row("settling.top_peak_v").high) == (-0.3, 2.1)
+    assert spec.row("hold.lost_lsb").high == 0.5
+    assert spec.row("frontend10.area_um2") is None
+
+
+def test_rows_of_frontend12():
+    print("the rows of the locked limits file, with the noise row at the three hot corners")
+    spec = load_spec(SPEC)
+    assert spec.lsb == pytest.approx(3.2 / 4096)
+    assert spec.row("noise.noise_uvrms").high == 80
+    assert spec.row("frontend12.area_um2").high == 15000
+    assert spec.row("thd.thd_dbc").high == -70
+    assert spec.package["vrefp"].inductance == pytest.approx(2e-9)
+    assert spec.package["vinn"].pin == pytest.approx(0.2e-12)
+
+
+def test_own_rows_of_frontend12():
+    print("hold_leak and top_peak come from the signoff configuration, at every corner")
+    spec = load_spec(SPEC)
+    names = tuple(corner.name for corner in spec.corners)
+    hold = spec.row("hold.lost_lsb")
+    peak = spec.row("settling.top_peak_v")
+    assert (hold.name, hold.high, hold.corners) == ("hold_leak", 0.5, names)
+    assert (peak.name, peak.low, peak.high, peak.corners) == ("top_peak", -0.3, 2.1, names)
+
+
+def test_own_row_repeating_a_limit_fails(tmp_path):
+    print("an own row named like a locked row must fail")
+    own = tmp_path / "own.toml"
+    own.write_text('[[spec]]\nname = "noise"\nfigure = "noise.other"\nmax = 1\n')
+    path = mutated(tmp_path, f'own = "{ROOT}/signoff/frontend12.toml"', f'own = "{own}"')
+    with pytest.raises(SpecError, match="a row repeats one of"):
+        load_spec(path)
 
 
 def test_missing_and_garbled_files(tmp_path):

@@ -4,26 +4,43 @@ import argparse
 import sys
 from pathlib import Path
 
-from .cells import ParameterError, load_cells
+from .cells import ParameterError
 from .layout.magic import LayoutError
 from .ngspice import SimulationError
 from .spec import SpecError
 from .devices import DeviceDataError, KitError
 
+from .sizing.array import SizingError
+from .sizing.bridge import BridgeError
+from .sizing.drivers import DriverError
+from .sizing.network import NetworkError
+from .layout.floorplan import FloorplanError
+
 DeviceError = (DeviceDataError, KitError)
+SizingErrors = (SizingError, BridgeError, DriverError, NetworkError, FloorplanError)
+
+
+def _cells(args):
+    from .sizing.saved import sized_cells
+    from .spec import load_spec
+
+    spec = load_spec(args.spec)
+    sizing = args.sizing or args.build / "sizing" / f"{spec.name}.json"
+    print(f"{args.command}: {spec.name}: cells of {spec.cells} with the unit of {sizing}")
+    return sized_cells(spec, sizing)
 
 
 def netlist(args):
-    from .netlist import write_all
+    from .netlist import write_cells
 
-    for path in write_all(args.spec, args.out):
+    for path in write_cells(_cells(args), args.spec.as_posix(), args.out):
         print(f"netlist: wrote {path}")
 
 
 def layout(args):
     from .layout.build import build_all
 
-    cells = load_cells(args.spec)
+    cells = _cells(args)
     for name, count in build_all(cells, args.build, args.cell):
         print(f"layout: {name}: Magic DRC errors {count}, GDS in {args.build}/gds/{name}.gds")
 
@@ -48,18 +65,60 @@ def devices(args):
             print(f"devices: plotted {path}")
 
 
+def size(args):
+    from .devices import characterise
+    from .devices.mim import characterise_mim
+    from .sizing import report
+    from .sizing.engine import size as run
+    from .spec import load_spec
+
+    spec = load_spec(args.spec)
+    data = characterise(spec, args.build, args.jobs)
+    mim = characterise_mim(spec, args.build, args.jobs)
+    sizing = run(spec, data, mim)
+    json_path = args.build / "sizing" / f"{spec.name}.json"
+    doc_path = args.doc / f"{spec.name}.md"
+    report.write(sizing, " ".join(["pawsizer", *args.argv]), json_path, doc_path)
+    print(f"sizing: wrote {json_path} and {doc_path}")
+
+
+def area_check(args):
+    from .sizing.compare import compare, signed_areas
+    from .sizing.saved import load_sizing
+
+    predicted = load_sizing(args.sizing).get("cells_area_um2")
+    if not isinstance(predicted, dict):
+        raise SizingError(f"{args.sizing}: lacks cells_area_um2")
+    signed = signed_areas(args.report)
+    for cell, error in compare(predicted, signed).items():
+        print(f"area: {cell}: predicted {predicted[cell]:.2f} um2, signoff {signed[cell]:.2f} "
+              f"um2, {error:+.2%}")
+    print(f"area: {len(predicted)} cells within 5 percent of signoff")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pawsizer")
     commands = parser.add_subparsers(dest="command", required=True)
 
+    sub = commands.add_parser("size", help="size the capacitor array and the drivers")
+    sub.add_argument("spec", type=Path)
+    sub.add_argument("--build", type=Path, default=Path("build"))
+    sub.add_argument("--doc", type=Path, default=Path("doc/sizing"),
+                     help="folder of the sizing report (default: doc/sizing)")
+    sub.add_argument("--jobs", type=positive, help="ngspice runs at a time (default: the cores)")
+    sub.set_defaults(run=size)
+
     sub = commands.add_parser("netlist", help="render the cell schematics")
     sub.add_argument("spec", type=Path)
+    sub.add_argument("--build", type=Path, default=Path("build"))
+    sub.add_argument("--sizing", type=Path, help="sizing JSON (default: build/sizing/NAME.json)")
     sub.add_argument("--out", type=Path, default=Path("build/netlist"))
     sub.set_defaults(run=netlist)
 
     sub = commands.add_parser("layout", help="draw the cell layouts in batch Magic")
     sub.add_argument("spec", type=Path)
     sub.add_argument("--build", type=Path, default=Path("build"))
+    sub.add_argument("--sizing", type=Path, help="sizing JSON (default: build/sizing/NAME.json)")
     sub.add_argument("--cell", action="append", help="draw only this cell")
     sub.set_defaults(run=layout)
 
@@ -70,12 +129,18 @@ def main(argv=None):
     sub.add_argument("--plots", type=Path, help="draw the device plots into this folder")
     sub.set_defaults(run=devices)
 
+    sub = commands.add_parser("area", help="compare the predicted cell areas with signoff's")
+    sub.add_argument("sizing", type=Path)
+    sub.add_argument("report", type=Path)
+    sub.set_defaults(run=area_check)
+
     argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
     args.argv = argv
     try:
         args.run(args)
-    except (ParameterError, LayoutError, SpecError, SimulationError, *DeviceError) as error:
+    except (ParameterError, LayoutError, SpecError, SimulationError, *DeviceError,
+            *SizingErrors) as error:
         print(f"pawsizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -32,12 +32,16 @@ def render_all(cells, source):
 
 
 def write_all(spec, folder):
-    """Render every schematic into folder and return the paths written."""
-    cells = load_cells(spec)
+    """Render every schematic of a cell file into folder and return the paths written."""
+    return write_cells(load_cells(spec), Path(spec).as_posix(), folder)
+
+
+def write_cells(cells, source, folder):
+    """Render every schematic of a cell set into folder and return the paths written."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for name, text in render_all(cells, Path(spec).as_posix()).items():
+    for name, text in render_all(cells, source).items():
         path = folder / f"{name}.spice"
         path.write_text(text)
         written.append(path)

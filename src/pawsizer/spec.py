@@ -1,6 +1,7 @@
 """Specification files"""
 
 import math
+import os
 import re
 import tomllib
 from dataclasses import dataclass
@@ -9,6 +10,10 @@ from pathlib import Path
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0,
             "k": 1e3, "M": 1e6, "G": 1e9}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PINS = ("vinp", "vinn", "vcm", "vrefp", "vrefm")
+
+# Kits on this machine, by the name a specification uses and its folder under PDK_ROOT
+KITS = {"sky130": "sky130A"}
 
 
 class SpecError(ValueError):
@@ -26,6 +31,20 @@ class Corner:
 
 
 @dataclass(frozen=True)
+class Row:
+    """One row of a limits file."""
+
+    name: str
+    figure: str
+    corners: tuple
+    low: float = None
+    high: float = None
+    unit: str = ""
+    stretch: bool = False
+    samples: int = 0
+
+
+@dataclass(frozen=True)
 class ExtraDevice:
     kind: str
     finger_um: float
@@ -40,15 +59,83 @@ class DeviceSweep:
 
 
 @dataclass(frozen=True)
+class Phases:
+    track: float
+    reset_min: float
+    reset_max: float
+    hold: float
+    msb: float
+    bit: float
+
+
+@dataclass(frozen=True)
+class Tones:
+    amplitude: float
+    samples: int
+    startup: int
+    bins: tuple
+
+
+@dataclass(frozen=True)
+class Package:
+    """Source resistance, bond wire and pin capacitance of one pin."""
+
+    source: float
+    wire: float
+    inductance: float
+    pin: float
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    min_side_um: float
+    mismatch_um: float
+    sigma: float
+    bridge_lsb: float
+
+
+@dataclass(frozen=True)
+class Drivers:
+    n_um: float
+    p_um: float
+    fanout: float
+
+
+@dataclass(frozen=True)
+class AreaBudget:
+    arrays: float
+    switches: float
+    guard_ring: float
+    margin: float
+
+    @property
+    def total(self):
+        return self.arrays + self.switches + self.guard_ring + self.margin
+
+
+@dataclass(frozen=True)
 class Spec:
     path: Path
+    name: str
+    kit: str
     limits: Path
     cells: Path
     corners: tuple
+    rows: tuple
+    bits: int
+    rate: float
     vdd: float
     vcm: float
     vrefp: float
     vrefm: float
+    phases: Phases
+    tones: Tones
+    package: dict
+    noise_margin: float
+    capacitor: Capacitor
+    drivers: Drivers
+    area: AreaBudget
+    split: bool
     devices: DeviceSweep
 
     def corner(self, name):
@@ -56,6 +143,23 @@ class Spec:
             if corner.name == name:
                 return corner
         raise SpecError(f"{self.limits}: no corner named {name!r}")
+
+    def row(self, figure):
+        """The binding row of a figure, or None when the limits file has none."""
+        rows = [row for row in self.rows if row.figure == figure and not row.stretch
+                and not row.samples]
+        if len(rows) > 1:
+            raise SpecError(f"{self.limits}: more than one row judges {figure}")
+        return rows[0] if rows else None
+
+    @property
+    def full_scale(self):
+        """Differential full scale, peak to peak."""
+        return 2 * (self.vrefp - self.vrefm)
+
+    @property
+    def lsb(self):
+        return self.full_scale / 2 ** self.bits
 
 
 def quantity(text, unit, key, path):
@@ -73,11 +177,22 @@ def quantity(text, unit, key, path):
 
 
 KEYS = {
-    "": {"limits", "cells", "supply", "levels", "devices"},
+    "": {"name", "kit", "limits", "own", "cells", "converter", "supply", "levels", "phases", "tones",
+         "package", "margins", "capacitor", "drivers", "area", "options", "devices"},
+    "converter.": {"bits", "rate"},
     "supply.": {"vdd"},
     "levels.": {"vcm", "vrefp", "vrefm"},
+    "phases.": {"track", "reset_min", "reset_max", "hold", "msb", "bit"},
+    "tones.": {"amplitude", "samples", "startup", "bins"},
+    "package.": set(PINS),
+    "margins.": {"noise"},
+    "capacitor.": {"min_side", "mismatch", "sigma", "bridge_lsb"},
+    "drivers.": {"n", "p", "fanout"},
+    "area.": {"arrays", "switches", "guard_ring", "margin"},
+    "options.": {"split"},
     "devices.": {"edge", "hold", "extra"},
 }
+PIN_KEYS = {"source": "ohm", "wire": "ohm", "inductance": "H", "pin": "F"}
 
 
 def _known(table, keys, path, where=""):
@@ -100,6 +215,26 @@ def _positive(value, key, path):
     return value
 
 
+def _number(table, key, path, where, low=None, high=None, whole=False):
+    """A plain number, with its bounds checked."""
+    value = _get(table, key, path, where)
+    kinds = int if whole else (int, float)
+    if isinstance(value, bool) or not isinstance(value, kinds):
+        kind = "a whole number" if whole else "a number"
+        raise SpecError(f"{path}: {where}{key} must be {kind}, got {value!r}")
+    if not math.isfinite(value):
+        raise SpecError(f"{path}: {where}{key} is not finite")
+    if low is not None and value < low or high is not None and value > high:
+        raise SpecError(f"{path}: {where}{key} = {value:g} is outside {low:g} to {high:g}")
+    return value
+
+
+def _measure(table, key, unit, path, where):
+    """A positive quantity with a unit."""
+    full = f"{where}{key}"
+    return _positive(quantity(_get(table, key, path, where), unit, full, path), full, path)
+
+
 def _toml(path):
     try:
         return tomllib.loads(Path(path).read_text())
@@ -109,9 +244,9 @@ def _toml(path):
         raise SpecError(f"{path}: {error}") from None
 
 
-def load_corners(path):
+def load_corners(path, data=None):
     """Read the corners of a limits file, which are the sizing corners."""
-    data = _toml(path)
+    data = _toml(path) if data is None else data
     entries = data.get("corner")
     if not isinstance(entries, list) or not entries:
         raise SpecError(f"{path}: no [[corner]] tables")
@@ -138,6 +273,42 @@ def load_corners(path):
     return tuple(corners)
 
 
+def load_rows(path, corners, data=None):
+    """Read the [[spec]] rows of a limits file, each with the corners it holds at."""
+    data = _toml(path) if data is None else data
+    entries = data.get("spec")
+    if not isinstance(entries, list) or not entries:
+        raise SpecError(f"{path}: no [[spec]] rows")
+    names = [corner.name for corner in corners]
+    rows = []
+    for index, entry in enumerate(entries):
+        where = f"spec[{index}]."
+        name = _get(entry, "name", path, where)
+        figure = _get(entry, "figure", path, where)
+        if not isinstance(figure, str) or "." not in figure:
+            raise SpecError(f"{path}: {where}figure {figure!r} is not BENCH.NAME")
+        bounds = {}
+        for key in ("min", "max"):
+            if key in entry:
+                bounds[key] = float(_number(entry, key, path, where))
+        if not bounds:
+            raise SpecError(f"{path}: row {name} has neither min nor max")
+        chosen = entry.get("corners", names)
+        if not isinstance(chosen, list) or not chosen or any(c not in names for c in chosen):
+            raise SpecError(f"{path}: row {name} names corners {chosen!r}, not among {names}")
+        stretch = entry.get("stretch", False)
+        samples = entry.get("samples", 0)
+        if not isinstance(stretch, bool):
+            raise SpecError(f"{path}: row {name}: stretch must be true or false")
+        if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
+            raise SpecError(f"{path}: row {name}: samples must be a whole number")
+        rows.append(Row(name, figure, tuple(chosen), bounds.get("min"), bounds.get("max"),
+                        str(entry.get("unit", "")), stretch, samples))
+    if len({row.name for row in rows}) != len(rows):
+        raise SpecError(f"{path}: row names repeat")
+    return tuple(rows)
+
+
 def _extra(entries, path):
     found = []
     if not isinstance(entries, list):
@@ -158,22 +329,90 @@ def _extra(entries, path):
     return tuple(found)
 
 
+def _kit(name, path):
+    if name not in KITS:
+        raise SpecError(f"{path}: kit {name!r} is not on this machine "
+                        f"(known: {', '.join(sorted(KITS))})")
+    root = os.environ.get("PDK_ROOT")
+    if root and not (Path(root) / KITS[name]).is_dir():
+        raise SpecError(f"{path}: kit {name!r} is not under PDK_ROOT={root}")
+    return name
+
+
+def _phases(table, path):
+    where = "phases."
+    times = {key: _measure(table, key, "s", path, where) for key in KEYS["phases."]}
+    if times["reset_min"] > times["reset_max"]:
+        raise SpecError(f"{path}: phases.reset_min is longer than phases.reset_max")
+    if times["reset_max"] >= times["track"]:
+        raise SpecError(f"{path}: phases.reset_max must be shorter than phases.track")
+    return Phases(**times)
+
+
+def _tones(table, path):
+    where = "tones."
+    amplitude = _measure(table, "amplitude", "V", path, where)
+    samples = _number(table, "samples", path, where, 4, 1 << 16, whole=True)
+    startup = _number(table, "startup", path, where, 0, 1 << 16, whole=True)
+    bins = _get(table, "bins", path, where)
+    if (not isinstance(bins, list) or not bins
+            or any(isinstance(b, bool) or not isinstance(b, int) for b in bins)):
+        raise SpecError(f"{path}: tones.bins must be a list of whole numbers")
+    for tone in bins:
+        if not 0 < tone < samples / 2 or math.gcd(tone, samples) != 1:
+            raise SpecError(f"{path}: tones.bins holds {tone}, which is not coherent "
+                            f"(prime to {samples} and below {samples // 2})")
+    return Tones(amplitude, samples, startup, tuple(bins))
+
+
+def _package(table, path):
+    pins = {}
+    for pin in PINS:
+        where = f"package.{pin}."
+        entry = _get(table, pin, path, "package.")
+        _known(entry, PIN_KEYS, path, where)
+        pins[pin] = Package(**{key: _measure(entry, key, unit, path, where)
+                               for key, unit in PIN_KEYS.items()})
+    return pins
+
+
 def load_spec(path):
-    """Read a specification file and the corners of the limits file that it names."""
+    """Read a specification file and the corners and rows of the limits file that it names."""
     path = Path(path)
     data = _toml(path)
     folder = path.parent
     _known(data, KEYS[""], path)
-    for section in ("supply", "levels", "devices"):
+    for section in ("converter", "supply", "levels", "phases", "tones", "package", "margins",
+                    "capacitor", "drivers", "area", "options", "devices"):
         _known(_get(data, section, path), KEYS[f"{section}."], path, f"{section}.")
 
+    name = _get(data, "name", path)
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
+        raise SpecError(f"{path}: name {name!r} is not a cell name")
+    kit = _kit(_get(data, "kit", path), path)
     limits = folder / _get(data, "limits", path)
     cells = folder / _get(data, "cells", path)
-    corners = load_corners(limits)
+    limits_data = _toml(limits)
+    if limits_data.get("kit") != kit:
+        raise SpecError(f"{limits}: kit {limits_data.get('kit')!r} differs from {path}'s "
+                        f"kit {kit!r}")
+    corners = load_corners(limits, limits_data)
+    rows = load_rows(limits, corners, limits_data)
+
+    # Add the project's own rows, which bind like the limits
+    if "own" in data:
+        own = folder / data["own"]
+        rows += load_rows(own, corners)
+        names = [row.name for row in rows]
+        if len(set(names)) != len(names):
+            raise SpecError(f"{own}: a row repeats one of {limits}")
+
+    converter = _get(data, "converter", path)
+    bits = _number(converter, "bits", path, "converter.", 4, 16, whole=True)
+    rate = _measure(converter, "rate", "Hz", path, "converter.")
 
     supply = _get(data, "supply", path)
-    vdd = _positive(quantity(_get(supply, "vdd", path, "supply."), "V", "supply.vdd", path),
-                    "supply.vdd", path)
+    vdd = _measure(supply, "vdd", "V", path, "supply.")
     levels = _get(data, "levels", path)
     volts = {key: quantity(_get(levels, key, path, "levels."), "V", f"levels.{key}", path)
              for key in ("vcm", "vrefp", "vrefm")}
@@ -190,12 +429,44 @@ def load_spec(path):
             raise SpecError(f"{limits}: corner {corner.name} has vdd = {corner.vdd:g} V, "
                             f"but {path} gives supply.vdd = {vdd:g} V")
 
-    devices = _get(data, "devices", path)
-    edge = _positive(quantity(_get(devices, "edge", path, "devices."), "s", "devices.edge",
-                              path), "devices.edge", path)
-    hold = _positive(quantity(_get(devices, "hold", path, "devices."), "F", "devices.hold",
-                              path), "devices.hold", path)
+    phases = _phases(data["phases"], path)
+    busy = phases.track + phases.hold + phases.msb + (bits - 1) * phases.bit
+    if busy > 1 / rate * (1 + 1e-9):
+        raise SpecError(f"{path}: the phases take {busy * 1e9:g} ns, longer than the "
+                        f"conversion period of {1e9 / rate:g} ns")
+    tones = _tones(data["tones"], path)
+    if tones.amplitude > 2 * (volts["vrefp"] - volts["vrefm"]):
+        raise SpecError(f"{path}: tones.amplitude is beyond the full scale")
+
+    margins = data["margins"]
+    noise_margin = _number(margins, "noise", path, "margins.", 0, 0.9)
+
+    table = data["capacitor"]
+    capacitor = Capacitor(
+        min_side_um=round(_measure(table, "min_side", "m", path, "capacitor.") * 1e6, 6),
+        mismatch_um=_number(table, "mismatch", path, "capacitor.", 1e-6, 1.0),
+        sigma=_number(table, "sigma", path, "capacitor.", 1e-6, 1.0),
+        bridge_lsb=_number(table, "bridge_lsb", path, "capacitor.", 1e-3, 10.0))
+
+    table = data["drivers"]
+    drivers = Drivers(n_um=round(_measure(table, "n", "m", path, "drivers.") * 1e6, 6),
+                      p_um=round(_measure(table, "p", "m", path, "drivers.") * 1e6, 6),
+                      fanout=_number(table, "fanout", path, "drivers.", 1.5, 10.0))
+
+    area = AreaBudget(**{key: _measure(data["area"], key, "um2", path, "area.")
+                         for key in KEYS["area."]})
+
+    split = _get(data["options"], "split", path, "options.")
+    if not isinstance(split, bool):
+        raise SpecError(f"{path}: options.split must be true or false")
+
+    devices = data["devices"]
+    edge = _measure(devices, "edge", "s", path, "devices.")
+    hold = _measure(devices, "hold", "F", path, "devices.")
     sweep = DeviceSweep(edge, hold, _extra(devices.get("extra", []), path))
 
-    return Spec(path=path, limits=limits, cells=cells, corners=corners, vdd=vdd,
+    return Spec(path=path, name=name, kit=kit, limits=limits, cells=cells, corners=corners,
+                rows=rows, bits=bits, rate=rate, vdd=vdd, phases=phases, tones=tones,
+                package=_package(data["package"], path), noise_margin=float(noise_margin),
+                capacitor=capacitor, drivers=drivers, area=area, split=split,
                 devices=sweep, **volts)

@@ -112,6 +112,9 @@ VIA2 = 280
 VIA1_PAD = 320
 VIA2_PAD = 400
 
+# Shared well of the slice, above the vdd rail
+WELL_OVER_RAIL = 200
+
 
 def square(tcl, layer, x, y, size):
     tcl.paint(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
@@ -242,7 +245,8 @@ def group_slice(group):
     tcl.paint("metal1", *vss.tuple())
     tcl.paint("metal1", *vdd.tuple())
     well_bottom = min(c.pmos.box.y0 for c in columns.values())
-    tcl.paint("nwell", first.pmos.box.x0, well_bottom, last.pmos.box.x1, vdd.y1 + 200)
+    tcl.paint("nwell", first.pmos.box.x0, well_bottom, last.pmos.box.x1,
+              vdd.y1 + WELL_OVER_RAIL)
 
     # Place the unit capacitors beside the switches
     width, height = footprint_nm(group.unit)

@@ -1,0 +1,255 @@
+"""Sizing reports"""
+
+import json
+import os
+import subprocess
+from pathlib import Path
+
+from .array import UV
+
+FEMTO = 1e15
+
+
+def commit(folder):
+    """Short commit of the checkout, marked when it holds changes."""
+    try:
+        result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=folder,
+                                capture_output=True, text=True, timeout=30)
+    except (OSError, subprocess.TimeoutExpired):
+        return "unknown"
+    return result.stdout.strip() if result.returncode == 0 else "unknown"
+
+
+def groups(sizing):
+    array = sizing.array
+    state = array.corners[sizing.nominal]
+    weights = state.weights_lsb()
+    msb = array.group_units(array.bits - 1)
+    rows = []
+    for k in reversed(range(array.bits)):
+        units = array.group_units(k)
+        node = array.group_node(k)
+        rows.append({"group": k, "node": node, "units": units,
+                     "weight_lsb": weights[k], "ideal_lsb": 2 ** k,
+                     "scale": units / msb})
+    return rows
+
+
+def to_dict(sizing, command, revision):
+    spec, array = sizing.spec, sizing.array
+    noise_row = spec.row("noise.noise_uvrms")
+    return {
+        "generated": command,
+        "commit": revision,
+        "name": spec.name,
+        "spec": str(spec.path),
+        "limits": str(spec.limits),
+        "corners": [corner.name for corner in spec.corners],
+        "nominal": sizing.nominal,
+        "bits": array.bits,
+        "m": array.m,
+        "unit": {"w_um": array.unit.w_um, "l_um": array.unit.l_um,
+                 "binding": sizing.unit_binding,
+                 "farads": {name: state.unit for name, state in array.corners.items()}},
+        "msb_units": array.msb_units,
+        "lsb_units": array.lsb_units,
+        "bridge": {"w_um": array.bridge.w_um, "l_um": array.bridge.l_um,
+                   "target_farads": array.bridge_target,
+                   "farads": {name: state.bridge for name, state in array.corners.items()},
+                   "error_lsb": {name: array.bridge_error_lsb(name) for name in array.corners}},
+        "top_parasitic_farads": {name: s.top_parasitic for name, s in array.corners.items()},
+        "lsb_parasitic_farads": {name: s.lsb_parasitic for name, s in array.corners.items()},
+        "sampled_farads": {name: s.sampled for name, s in array.corners.items()},
+        "top_farads": {name: s.total for name, s in array.corners.items()},
+        "noise_uvrms": {name: array.corners[name].noise / UV for name in noise_row.corners},
+        "msb_sigma_lsb": array.msb_sigma_lsb(spec.capacitor.mismatch_um),
+        "groups": groups(sizing),
+        "area_um2": {"arrays": sizing.area.arrays, "guard_ring": sizing.area.guard_ring,
+                     "switches": sizing.area.switches, "total": sizing.area.total,
+                     "columns": sizing.area.columns, "rows": sizing.area.rows,
+                     "units": sizing.area.units, "dummies": sizing.area.dummies,
+                     "width_um": sizing.area.width_um, "height_um": sizing.area.height_um},
+        "split_points": {str(m): {"unit_um": a.unit.w_um, "arrays_um2": p.arrays}
+                         for m, (a, p) in sorted(sizing.candidates.items())},
+        "cells_area_um2": sizing.cells,
+        "drivers": {role: {"corner": corner, "load_farads": chain.load,
+                           "input_farads": chain.input, "stages": chain.stages,
+                           "last_fanout": chain.last_fanout,
+                           "widths_um": chain.widths(spec.drivers.n_um, spec.drivers.p_um)}
+                    for role, (corner, chain) in sizing.drivers.items()},
+        "fanout": spec.drivers.fanout,
+        "switches": "not sized yet",
+        "constraints": [{"name": c.name, "value": c.value, "limit": c.limit, "unit": c.unit,
+                         "sense": c.sense, "margin": c.margin, "binding": c.binding,
+                         "note": c.note} for c in sizing.constraints],
+    }
+
+
+def _margin(item):
+    return f"{item['margin'] * 100:.1f} %"
+
+
+def _find(data, prefix):
+    for item in data["constraints"]:
+        if item["name"].startswith(prefix):
+            return item
+    return None
+
+
+def summary(data):
+    """One line a result, with the constraint that set it and its margin."""
+    nominal = data["nominal"]
+    unit = data["unit"]
+    binding = _find(data, unit["binding"])
+    arrays = _find(data, "arrays area")
+    bridge = _find(data, "bridge error")
+    noise = max((c for c in data["constraints"] if c["name"].startswith("noise at")),
+                key=lambda c: c["value"])
+    lines = [
+        f"| unit MiM | {unit['w_um']:g} x {unit['l_um']:g} um, "
+        f"{unit['farads'][nominal] * FEMTO:.2f} fF at {nominal} | {binding['name']} | "
+        f"{_margin(binding)} |",
+        f"| split point | m = {data['m']}, {data['msb_units']} + {data['lsb_units']} units "
+        f"and a bridge a side | least arrays area of every m | {_margin(arrays)} to the "
+        f"arrays line |",
+        f"| bridge MiM | {data['bridge']['w_um']:g} x {data['bridge']['l_um']:g} um | "
+        f"LSB array worth one unit at {nominal}, worst error {bridge['value']:.3f} LSB | "
+        f"{_margin(bridge)} |",
+        f"| noise | {noise['value']:.1f} uVrms at {noise['name'][len('noise at '):]} | "
+        f"noise row, at most {noise['limit']:g} uVrms | {_margin(noise)} |",
+    ]
+    block = _find(data, "block area")
+    area = data["area_um2"]
+    if block:
+        lines.append(f"| area | {area['total']:.0f} um2 | area row, at most "
+                     f"{block['limit']:g} um2 | {_margin(block)} |")
+    else:
+        lines.append(f"| area | {area['total']:.0f} um2 | arrays line of the budget | "
+                     f"{_margin(arrays)} |")
+    stages = [chain["stages"] for chain in data["drivers"].values()]
+    lines.append(f"| drivers | {min(stages)} to {max(stages)} stages | fan-out of at most "
+                 f"{data['fanout']:g} a stage | |")
+    lines.append("| switches | not sized yet | part 2 of the sizing engine | |")
+    return lines
+
+
+def markdown(data):
+    spec_name = data["name"]
+    lines = [
+        f"<!-- Generated by `{data['generated']}` (pawsizer.sizing.report) at commit "
+        f"{data['commit']}. Do not edit. -->",
+        f"# {spec_name} sizing, part 1",
+        "",
+        f"This page was written by `{data['generated']}` at commit {data['commit']}. It holds "
+        f"the capacitor array, the drivers and the area that the engine derives from the "
+        f"specification and the device data at the corners of the limits file "
+        f"({', '.join(data['corners'])}). The bridge is solved at {data['nominal']}.",
+        "",
+        "## Summary",
+        "",
+        "| result | value | binding constraint | margin |",
+        "|---|---|---|---|",
+        *summary(data),
+        "",
+        "## Capacitor array",
+        "",
+        f"Each side has an MSB sub-array of m = {data['m']} binary groups "
+        f"({data['msb_units']} units) on the top plate and an LSB sub-array of "
+        f"{data['bits'] - data['m']} groups with its termination unit "
+        f"({data['lsb_units']} units) behind the bridge.",
+        "",
+        "| quantity | value |",
+        "|---|---|",
+        f"| unit MiM | {data['unit']['w_um']:g} x {data['unit']['l_um']:g} um, "
+        f"{data['unit']['farads'][data['nominal']] * FEMTO:.2f} fF at {data['nominal']} |",
+        f"| unit set by | {data['unit']['binding']} |",
+        f"| units a side | {data['msb_units']} + {data['lsb_units']} and the bridge |",
+        f"| bridge MiM | {data['bridge']['w_um']:g} x {data['bridge']['l_um']:g} um, "
+        f"{data['bridge']['farads'][data['nominal']] * FEMTO:.2f} fF at {data['nominal']} "
+        f"(solved {data['bridge']['target_farads'] * FEMTO:.2f} fF) |",
+        f"| sampling capacitance at {data['nominal']} | "
+        f"{data['sampled_farads'][data['nominal']] * 1e12:.3f} pF a side |",
+        f"| top-node capacitance at {data['nominal']} | "
+        f"{data['top_farads'][data['nominal']] * 1e12:.3f} pF a side |",
+        f"| top-node parasitic at {data['nominal']} | "
+        f"{data['top_parasitic_farads'][data['nominal']] * FEMTO:.1f} fF |",
+        f"| LSB-node parasitic at {data['nominal']} | "
+        f"{data['lsb_parasitic_farads'][data['nominal']] * FEMTO:.1f} fF |",
+        f"| MSB transition sigma from unit mismatch | {data['msb_sigma_lsb']:.2f} LSB |",
+        "",
+        "The MSB transition sigma is printed for information. No row of the specification "
+        "bounds linearity, so it is not a constraint of the sizing.",
+        "",
+        "## Constraints",
+        "",
+        "A margin is the part of the limit left free. The binding constraint set the unit size.",
+        "",
+        "| constraint | predicted | limit | margin | binding | note |",
+        "|---|---|---|---|---|---|",
+    ]
+    for item in data["constraints"]:
+        bound = "at most" if item["sense"] == "max" else "at least"
+        lines.append(f"| {item['name']} | {item['value']:.4g} {item['unit']} | {bound} "
+                     f"{item['limit']:.4g} {item['unit']} | {_margin(item)} | "
+                     f"{'yes' if item['binding'] else ''} | {item['note']} |")
+
+    lines += ["", "## Noise", "",
+              "The predicted noise is sqrt(2kT C_T)/C_msb, with C_T the whole top-node "
+              "capacitance and C_msb the sampling capacitance at each corner.", "",
+              "| corner | noise |", "|---|---|"]
+    for corner, value in data["noise_uvrms"].items():
+        lines.append(f"| {corner} | {value:.1f} uVrms |")
+
+    lines += ["", "## Groups", "",
+              f"Weights are in LSB of the converter at {data['nominal']}. The scale is each "
+              "group's capacitance over the MSB group's, which scales its switches once they "
+              "are sized, down to the width floor.", "",
+              "| group | node | units | weight | ideal | scale |", "|---|---|---|---|---|---|"]
+    for group in data["groups"]:
+        lines.append(f"| {group['group']} | {group['node']} | {group['units']} | "
+                     f"{group['weight_lsb']:.4f} | {group['ideal_lsb']} | "
+                     f"{group['scale']:.4g} |")
+
+    area = data["area_um2"]
+    lines += ["", "## Area", "",
+              f"The arrays sit side by side in {area['columns']} columns and {area['rows']} "
+              f"rows a side, inside one ring of dummy units. The block holds "
+              f"{area['units']} unit slots in use and {area['dummies']} dummies, in "
+              f"{area['width_um']:.1f} x {area['height_um']:.1f} um.", "",
+              "| line | predicted |", "|---|---|",
+              f"| capacitor arrays with dummies | {area['arrays']:.0f} um2 |",
+              f"| guard ring | {area['guard_ring']:.0f} um2 |",
+              f"| switches, drivers, phase generator (budget line, not sized yet) | "
+              f"{area['switches']:.0f} um2 |",
+              f"| total | {area['total']:.0f} um2 |",
+              "", "Arrays area at each split point:", "",
+              "| m | unit side | arrays |", "|---|---|---|"]
+    for m, point in data["split_points"].items():
+        lines.append(f"| {m} | {point['unit_um']:g} um | {point['arrays_um2']:.0f} um2 |")
+
+    lines += ["", "## Drivers", "",
+              "Each chain starts from the minimum inverter and grows by the fan-out. The loads "
+              "are the gates of the first-cut switches until part 2 sizes them.", "",
+              "| gate | corner | load | stages | last fan-out | NMOS widths (um) |",
+              "|---|---|---|---|---|---|"]
+    for role, chain in data["drivers"].items():
+        widths = ", ".join(f"{n:g}" for n, _ in chain["widths_um"])
+        lines.append(f"| {role} | {chain['corner']} | {chain['load_farads'] * FEMTO:.2f} fF | "
+                     f"{chain['stages']} | {chain['last_fanout']:.2f} | {widths} |")
+
+    lines += ["", "## Switches", "",
+              "M1, M1L, M2/M3, M4, M5 and M6 are not sized yet. Their widths come from the "
+              "dynamics in part 2 of the sizing engine.", ""]
+    return "\n".join(lines)
+
+
+def write(sizing, command, json_path, doc_path):
+    revision = commit(Path(sizing.spec.path).parent)
+    data = to_dict(sizing, command, revision)
+    for path, text in ((json_path, json.dumps(data, indent=1)), (doc_path, markdown(data))):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary = path.with_suffix(path.suffix + ".tmp")
+        temporary.write_text(text + "\n")
+        os.replace(temporary, path)
+    return data

@@ -2,7 +2,7 @@
 
 pawsizer sizes the sampling front end of a charge-redistribution SAR ADC from a specification file, writes its netlists and its layout, and hands the block to `signoff` for DRC, LVS, extraction and simulation over corners. The first block is `frontend12`, the 12-bit, 1 MS/s differential front end at 1.8 V on SKY130. It contains two capacitor DACs with their bottom-plate sampling switches, the DAC reference switches, the switch drivers and a sampling-phase generator.
 
-This release contains the skeleton of the tool, the first cells of the block and the device data of the kit's switches at every corner. The sizing engine, the full array, the benches and the views come in later releases, and every item that is not built yet is listed on `signoff/pending`.
+This release contains the skeleton of the tool, the first cells of the block, the device data of the kit's switches at every corner and the first part of the sizing engine, which sizes the capacitor array, the drivers and the area. The switch widths, the full array, the benches and the views come in later releases, and every item that is not built yet is listed on `signoff/pending`.
 
 ## Install
 
@@ -20,8 +20,8 @@ You need two commands, both run from the repository root.
 
 | command | what it does |
 |---|---|
-| `make` | builds every netlist and every layout from source into `build/`, and characterises the switches at every corner into `build/devices/` |
-| `make test` | the same build, then pytest, then `signoff run signoff/frontend12.toml`, and prints `signoff/pending` at the end |
+| `make` | characterises the switches at every corner into `build/devices/`, sizes `frontend12` and the 10-bit study into `build/sizing/`, and builds every netlist and every layout from source into `build/` |
+| `make test` | the same build, then pytest, then `signoff run signoff/frontend12.toml`, then the comparison of the predicted cell areas with signoff's, and prints `signoff/pending` at the end |
 
 CI runs `bash .ci/run` on a fresh clone. It installs the Debian packages that are missing, runs `make test` with an empty home folder and prints the time of every stage and the open items.
 
@@ -33,7 +33,7 @@ The limits are locked. `signoff/frontend12.limits.toml` is a copy of the locked 
 
 ## Cells
 
-Every switch uses L = 0.15 um, except the PMOS half of M1 at L = 0.5 um, and is drawn as fingers of one fixed width per device class. Every capacitor is a `sky130_fd_pr__cap_mim_m3_1`. The first-cut widths live in `specs/first_cut.toml`. They are hand estimates, which the sizing engine will replace.
+Every switch uses L = 0.15 um, except the PMOS half of M1 at L = 0.5 um, and is drawn as fingers of one fixed width per device class. Every capacitor is a `sky130_fd_pr__cap_mim_m3_1`, and `unitcap` and `group_slice` take the unit size from the sizing. The first-cut switch widths live in `specs/first_cut.toml`. They are hand estimates, which part 2 of the sizing engine will replace.
 
 | cell | contents | ports |
 |---|---|---|
@@ -47,11 +47,39 @@ Every switch uses L = 0.15 um, except the PMOS half of M1 at L = 0.5 um, and is 
 
 The device names M1 to M6 follow the reference thesis, *Applying the "Split-ADC" Architecture to a 16 bit, 1MS/s differential Successive Approximation Analog-to-Digital Converter* (C. K. Y. Chan, M.S. thesis, Worcester Polytechnic Institute, 2008).
 
-## Specification and device data
+## Specification file
 
-`specs/frontend12.toml` holds the design inputs of the block: the supply, vcm and the references, the edge rate and hold capacitor of the charge-injection sweep, and the names of its limits file and its cell sizes. Every value carries its unit (`"1.8 V"`, `"100 ps"`). The corners are never listed there. They come from the limits file, `signoff/frontend12.limits.toml`, so the device data and the sizing use the seven corners that signoff judges.
+`specs/frontend12.toml` holds the design inputs of the block, and `specs/frontend10.toml` those of the 10-bit, 2 MS/s study. Every value with a dimension carries its unit (`"1.8 V"`, `"100 ps"`, `"0.2 pF"`, `"9500 um2"`), and a missing or unknown key, a unit that does not parse, a negative time or a reference outside the supply stops every command with the key and the file.
 
-`make devices`, which `make` runs, calls `pawsizer devices specs/frontend12.toml`. It sweeps one finger of every device class that the layout draws, at its own width and length and at the 0.42 um floor, at every corner, and keeps the tables in `build/devices/`. A second run reads them back unless the kit's model files, the device code, the sweeps or ngspice have changed. The sweeps, the cache and the plots are described in the document "Device data" in `doc/`, and `make plots` redraws the plots.
+| key or table | contents |
+|---|---|
+| `name`, `kit` | the block's name and the kit (`sky130`) |
+| `limits` | the limits file, whose rows are the limits and whose corners are the sizing corners |
+| `own` | a file with the project's own rows (`hold_leak`, `top_peak`), which bind like the limits |
+| `cells` | the first-cut switch widths, until part 2 of the sizing replaces them |
+| `[converter]` | resolution and sample rate |
+| `[supply]`, `[levels]` | VDD, vcm, vrefp and vrefm |
+| `[phases]` | track, the reset's shortest and longest length, hold, the MSB cycle and the other bit cycles |
+| `[tones]` | the THD tones: differential peak-to-peak amplitude, record length, start-up samples and the tone bins |
+| `[package.PIN]` | source resistance, bond-wire resistance and inductance, and pin capacitance of every analog pin |
+| `[margins]` | the part of a limit that the sizing keeps free (noise) |
+| `[capacitor]` | the smallest MiM side, the kit's MiM mismatch coefficient, the sigma target of one unit and the largest bridge error in LSB |
+| `[drivers]` | the minimum inverter and the fan-out of the tapered drivers |
+| `[area]` | the area budget: arrays with dummies, switch bank, guard ring and margin |
+| `[options]` | `split`, the split front end of the study |
+| `[devices]` | the edge rate and hold capacitor of the charge-injection sweep, and extra device classes |
+
+The corners are never listed there. They come from the limits file, `signoff/frontend12.limits.toml`, so the device data and the sizing use the seven corners that signoff judges.
+
+## Device data
+
+`make devices`, which `make` runs, calls `pawsizer devices specs/frontend12.toml`. It sweeps one finger of every device class that the layout draws, at its own width and length and at the 0.42 um floor, at every corner, and keeps the tables in `build/devices/`. A second run reads them back unless the kit's model files, the device code, the sweeps or ngspice have changed. The sweeps, the cache and the plots are described in the document "Device data" in `doc/`, and `make plots` redraws the plots. The sizing below also measures the MiM capacitance at every corner with ngspice and keeps it beside the tables.
+
+## Sizing
+
+`pawsizer size specs/frontend12.toml` reads the specification, the device data and the MiM data, and sizes the static half of the design. It chooses the split point m and the unit MiM of least array area that meets the noise row at its hot corners with the noise margin, the MiM's smallest side and the matching target. It then solves the bridge with the parasitic of the LSB node, computes the weights with a capacitor-network solver, sizes a tapered driver for every switch gate and predicts the area from the layout generator's pitch functions. It prints its progress and writes `build/sizing/frontend12.json` and `doc/sizing/frontend12.md`, which list every result with its binding constraint and margin. A specification that cannot be met stops with the constraint that failed and its numbers, for example `arrays area: 1.05e+04 um2 against at most 9500 um2`.
+
+`make` runs the sizing of both designs after the device data and before the netlists and layouts, which take the unit capacitor from `build/sizing/frontend12.json`. It writes its reports under `build/sizing/`, and `make docs` rewrites the committed ones in `doc/sizing/`. The switch widths are not sized yet and come from part 2 of the engine.
 
 ## Outputs
 
@@ -60,7 +88,9 @@ The device names M1 to M6 follow the reference thesis, *Applying the "Split-ADC"
 | `netlist/*.spice` | one SPICE netlist per cell, whose first line names the generator that wrote it | yes |
 | `build/gds/` | the GDS of every cell | no |
 | `build/mag/` | the Magic view of every cell | no |
-| `build/devices/` | the device tables, one file per corner and device class, and the ngspice run folders | no |
+| `build/devices/` | the device tables, one file per corner and device class, the MiM data of every corner, and the ngspice run folders | no |
+| `build/sizing/*.json` | the sizing of each design, which the generators read | no |
+| `doc/sizing/*.md` | the sizing reports, each naming the command and commit that wrote it | yes |
 | `doc/devices/*.png` | the plots of on-resistance and off current, each captioned with the command and commit that drew it | yes |
 | `build/signoff/` | the reports and run folders of `signoff` | no |
 
@@ -70,13 +100,13 @@ The device names M1 to M6 follow the reference thesis, *Applying the "Split-ADC"
 
 | folder | contents |
 |---|---|
-| `specs/` | the specification file `frontend12.toml`, and `first_cut.toml` with the first-cut cell sizes |
-| `src/pawsizer/` | the Python package: specification reader, cell parameters, netlist and layout generators, the ngspice runner and the device data |
+| `specs/` | the specification files `frontend12.toml` and `frontend10.toml`, the limits of the 10-bit study, and `first_cut.toml` with the first-cut switch widths |
+| `src/pawsizer/` | the Python package: specification reader, cell parameters, netlist and layout generators, the ngspice runner, the device data and the sizing engine |
 | `netlist/` | the generated SPICE netlists |
 | `signoff/` | the signoff configuration, the locked limits copy and `pending` |
 | `tests/` | the pytest tests |
 | `tests/cases/` | input files that the tests read |
 | `tests/fixtures/` | reference data that the tests compare against |
 | `tests/faults/` | the planted faults that signoff must catch |
-| `doc/` | the design review table (`design_review.rst`), the CI time record (`ci_time.md`), the layout notes, the device data and its plots, and the listed misses |
+| `doc/` | the design review table (`design_review.rst`), the CI time record (`ci_time.md`), the layout notes, the device data and its plots, the sizing reports, and the listed misses |
 | `.ci/` | the CI script `run` |

@@ -1,6 +1,6 @@
 # Layout
 
-Every cell is drawn by `pawsizer.layout` as a Magic Tcl script from the cell sizes in `specs/first_cut.toml`, and batch Magic runs the script with the kit's rc file in a folder of its own under `build/layout/`. Each run writes `build/gds/CELL.gds` and `build/mag/CELL.mag`, which `signoff` checks for DRC, LVS and extraction. The same sizes feed the Jinja2 schematics in `netlist/`, so the two views cannot drift apart. You build both with `make`.
+Every cell is drawn by `pawsizer.layout` as a Magic Tcl script from the switch widths in `specs/first_cut.toml` and the unit capacitor of the sizing (`build/sizing/frontend12.json`, 3.065 x 3.065 um in the report "frontend12 sizing, part 1"), and batch Magic runs the script with the kit's rc file in a folder of its own under `build/layout/`. Each run writes `build/gds/CELL.gds` and `build/mag/CELL.mag`, which `signoff` checks for DRC, LVS and extraction. The same sizes feed the Jinja2 schematics in `netlist/`, so the two views cannot drift apart. You build both with `make`.
 
 ## Switches and drivers
 
@@ -57,7 +57,7 @@ The widths below are hand estimates that let the cells be drawn and signed off b
 
 | device | first cut | estimate |
 |---|---|---|
-| unit capacitor | 4 x 4 um (about 35 fF) | The MiM gives about 2 fF/um2. The second review puts the noise row at about 1.7 pF on each side, which is about 27 fF a unit with a 6-bit MSB array of 64 units, so 4 x 4 um leaves margin. |
+| unit capacitor (replaced by the sizing) | 4 x 4 um (about 35 fF) | The MiM gives about 2 fF/um2. The second review puts the noise row at about 1.7 pF on each side, which is about 27 fF a unit with a 6-bit MSB array of 64 units, so 4 x 4 um leaves margin. |
 | M2/M3 (group slice) | 4 x 2 um NMOS, 6 x 4 um PMOS | The design review puts the input gate near 100/300 um at ss_cold for THD. A group of 2 units holds about 1/32 of the MSB array, which scales that to about 3/9 um, and the first cut takes almost three times more. |
 | M4 | 2 x 1 um NMOS, 2 x 2 um PMOS | Hold settling of about 70 fF to 0.5 LSB in 40 ns (9 time constants) allows about 60 kohm. A 2 um device has a few kohm at mid-rail, which leaves room for the MSB step's return current (R8). |
 | M5, M6 | 2 x 2 um PMOS, 2 x 1 um NMOS | The MSB step through the package model must settle in 40 ns (section 5.7 of the thesis). The group's share of the array is small, so the switch is near the width floor. |
