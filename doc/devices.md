@@ -59,6 +59,18 @@ Sizing reads on-resistance through one function, `pawsizer.devices.on_resistance
     gate = [(data.role("ss_cold", "m2").ron, 4), (data.role("ss_cold", "m3").ron, 6)]
     worst = on_resistance(gate, 0.1, 1.7)
 
+## MiM capacitance
+
+The sizing needs the capacitance of `sky130_fd_pr__cap_mim_m3_1` at every corner. `pawsizer.devices.mim` runs one ngspice deck a corner with four capacitors (5 x 5, 10 x 10, 20 x 5 and 30 x 30 um), measures each by an AC analysis at 1 MHz, and fits C = a w l + e (w + l) + c, which is exact for the kit's model, a (w + dw)(l + dw). A fit whose largest residual exceeds 0.1 percent is an error. The results are cached in `build/devices/CORNER/mim.json` under a key like the tables' key.
+
+The table below was read from the cache after `pawsizer size specs/frontend12.toml` at commit 1a246d4. The last column is the sized unit of 3.065 x 3.065 um. The hot and cold corners of one process agree, because the model has no temperature term.
+
+| corner | a (fF/um2) | e (fF/um) | c (fF) | unit (fF) |
+|---|---|---|---|---|
+| tt | 2.000 | 0.3000 | 0.0450 | 20.67 |
+| ss_cold, ss_hot | 2.230 | 0.5463 | 0.1339 | 24.43 |
+| ff_cold, ff_hot | 1.780 | 0.0979 | 0.0054 | 17.33 |
+
 ## Cache
 
 Each table is kept in `build/devices/CORNER/CLASS.json`, and the run folders of the decks in `build/devices/run/`. A table is read back only when its whole key is unchanged. The key holds:
