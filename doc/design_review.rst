@@ -45,7 +45,7 @@ First review
      - high
      - Each MSB group's bottom plate is a node of its own. A two-group ``.noise`` deck at 125 C (1 pF + 1 pF) reads 74.1 uV across one group against 52.4 uV charge-weighted, and ``frontend12`` at its minimum size reads 113 uV from the MSB group alone, which fails the 80 uV row.
      - Per side, a noiseless source forms the input-referred charge from every group's bottom-plate voltage, weighted by C_k/C_msb, plus the bridge and parasitic terms. The figure is the difference of the two sides, and the engine predicts sqrt(2kT C_T)/C_msb.
-     - Engine side in this release: the engine sizes the sampling capacitance from sqrt(2kT C_T)/C_msb with C_T the whole top-node capacitance from the capacitor-network solver, at the noise row's hot corners, and the low-capacitor corner ff_hot binds. ``tests/test_sizing.py`` checks it by hand (``test_noise_by_hand`` for 1 pF at 125 C, ``test_noise_of_the_review_case`` for 1 pF + 1 pF, ``test_noise_counts_the_whole_top_node``, and ``test_noise_at_the_hot_corners_by_hand`` for the sized ``frontend12`` at ff_hot). Bench side not built yet: the pytest that runs the two-group deck through ``pawsizer.measure`` and requires 52.4 uV +/- 2 percent (with the per-group reading as a case that must fail), and the extracted noise at ff_hot against the formula, come with the benches.
+     - Engine side in this release: the engine sizes the sampling capacitance from sqrt(2kT C_T)/C_msb with C_T the whole top-node capacitance from the capacitor-network solver, at the noise row's hot corners, and the low-capacitor corner ff_hot binds. ``tests/test_sizing.py`` compares it with hand calculations (``test_noise_by_hand`` for 1 pF at 125 C, ``test_noise_of_the_review_case`` for 1 pF + 1 pF, ``test_noise_counts_the_whole_top_node``, and ``test_noise_at_the_hot_corners_by_hand`` for the sized ``frontend12`` at ff_hot). Bench side not built yet: the pytest that runs the two-group deck through ``pawsizer.measure`` and requires 52.4 uV +/- 2 percent (with the per-group reading as a case that must fail), and the extracted noise at ff_hot against the formula, come with the benches.
      - engine side in this release, bench side open (benches:templates)
    * - R5
      - Benches read nets that a layout fault makes unreadable
@@ -80,7 +80,7 @@ First review
      - medium
      - Magic's generator draws a cap_mim_m3_1 in w + 3.06 um by l + 1.6 um. With the correct noise figure, the two arrays with one dummy ring need 9,800 um2 at zero noise margin and 10,900 um2 at 20 percent, over the 10,000 um2 line that must also hold the routing.
      - The layout generator draws the unit MiM from its layers at the tightest legal pitch, and the engine's area model is the generator's own pitch function.
-     - The unit MiM is drawn from its layers, and ``tests/test_mim.py`` checks the pitch against a hand calculation from the kit's rules. The engine's area model (``pawsizer.sizing.area`` and ``pawsizer.layout.floorplan``) is built from the generator's own pitch functions and predicts 8460 um2 for the sized arrays with their dummy ring against the 9500 um2 line. Until the array exists, ``make test`` runs ``pawsizer area``, which compares the predicted area of ``unitcap`` and ``group_slice`` (drawn with the sized unit) with the ``area_um2`` that signoff reports and fails past 5 percent, and ``tests/test_floorplan.py`` compares the model of ``group_slice`` with the bounding box of what the generator paints. ``tests/test_sizing.py::test_area_of_a_small_array_by_hand`` checks the array model by hand. The test of a generated array against its bounding box and the signoff area row come with the array.
+     - The unit MiM is drawn from its layers, and ``tests/test_mim.py`` checks the pitch against a hand calculation from the kit's rules. The engine's area model (``pawsizer.sizing.area`` and ``pawsizer.layout.floorplan``) is built from the generator's own pitch functions and predicts 8460 um2 for the sized arrays with their dummy ring against the 9500 um2 line. Until the array exists, ``make test`` runs ``pawsizer area``, which compares the predicted area of ``unitcap`` and ``group_slice`` (drawn with the sized unit) with the ``area_um2`` that signoff reports and fails past 5 percent, and ``tests/test_floorplan.py`` compares the model of ``group_slice`` with the bounding box of what the generator paints. ``tests/test_sizing.py::test_area_of_a_small_array_by_hand`` compares the array model with a hand calculation. The test of a generated array against its bounding box and the signoff area row come with the array.
      - area model in this release, array open (layout:array)
    * - R10
      - CI fits 60 minutes only on 8 cores, and the studies were not budgeted

@@ -55,11 +55,11 @@ def table_path(root, corner, item):
     return Path(root) / corner.name / f"{item.name}.json"
 
 
-def load(path, key):
-    """Return the cached tables, or None and the reason when they must be rebuilt.
+def load(path, key, field="tables", parse=DeviceData.from_dict):
+    """Return the cached data, or None and the reason when they must be rebuilt.
 
     A file that does not parse or lacks a field is an error, never a rebuild,
-    so that garbled data are seen.
+    so that garbled data are seen. field names the entry that parse reads.
     """
     path = Path(path)
     if not path.exists():
@@ -70,9 +70,9 @@ def load(path, key):
         raise DeviceDataError(f"{path}: does not parse ({error}); delete it to rebuild") from None
     if not isinstance(data, dict):
         raise DeviceDataError(f"{path}: does not hold a table; delete it to rebuild")
-    for field in ("key", "tables"):
-        if field not in data:
-            raise DeviceDataError(f"{path}: lacks the field {field!r}; delete it to rebuild")
+    for name in ("key", field):
+        if name not in data:
+            raise DeviceDataError(f"{path}: lacks the field {name!r}; delete it to rebuild")
     if not isinstance(data["key"], dict):
         raise DeviceDataError(f"{path}: the field 'key' is not a table; delete it to rebuild")
     changed = sorted(name for name in set(key) | set(data["key"])
@@ -80,15 +80,15 @@ def load(path, key):
     if changed:
         return None, f"stale ({', '.join(changed)})"
     try:
-        return DeviceData.from_dict(data["tables"]), "cached"
+        return parse(data[field]), "cached"
     except DeviceDataError as error:
         raise DeviceDataError(f"{path}: {error}; delete it to rebuild") from None
 
 
-def store(path, key, tables):
+def store(path, key, tables, field="tables"):
     """Write a cache file whole, through a temporary file."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps({"key": key, "tables": tables.to_dict()}))
+    temporary.write_text(json.dumps({"key": key, field: tables.to_dict()}))
     os.replace(temporary, path)

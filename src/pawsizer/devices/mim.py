@@ -1,8 +1,6 @@
 """MiM capacitance at every corner"""
 
-import json
 import math
-import os
 import time
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -109,41 +107,12 @@ def mim_path(root, corner):
 
 
 def load(path, key):
-    """Return the cached MimData, or None and the reason when it must be rebuilt.
-
-    A file that does not parse or lacks a field is an error, never a rebuild.
-    """
-    path = Path(path)
-    if not path.exists():
-        return None, "missing"
-    try:
-        data = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise DeviceDataError(f"{path}: does not parse ({error}); delete it to rebuild") from None
-    if not isinstance(data, dict):
-        raise DeviceDataError(f"{path}: does not hold a table; delete it to rebuild")
-    for field in ("key", "mim"):
-        if field not in data:
-            raise DeviceDataError(f"{path}: lacks the field {field!r}; delete it to rebuild")
-    if not isinstance(data["key"], dict):
-        raise DeviceDataError(f"{path}: the field 'key' is not a table; delete it to rebuild")
-    changed = sorted(name for name in set(key) | set(data["key"])
-                     if key.get(name) != data["key"].get(name))
-    if changed:
-        return None, f"stale ({', '.join(changed)})"
-    try:
-        return MimData.from_dict(data["mim"]), "cached"
-    except DeviceDataError as error:
-        raise DeviceDataError(f"{path}: {error}; delete it to rebuild") from None
+    """Return the cached MimData, or None and the reason when it must be rebuilt."""
+    return cache.load(path, key, "mim", MimData.from_dict)
 
 
 def store(path, key, data):
-    """Write a cache file whole, through a temporary file."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps({"key": key, "mim": data.to_dict()}))
-    os.replace(temporary, path)
+    cache.store(path, key, data, "mim")
 
 
 def render(corner, cards):
