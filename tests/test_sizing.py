@@ -196,6 +196,17 @@ def test_drivers_grow_by_four(frontend12):
         assert chain.scales[0] == 1
 
 
+def test_driver_load_against_the_oxide(frontend12):
+    _, devices, _, sizing = frontend12
+    print("the M2 gate load against Cox W L of its fingers (tox 4.148 nm)")
+    corner, chain = sizing.drivers["m2"]
+    mos = devices.roles["m2"]
+    cox_wl = 3.9 * 8.854e-12 / 4.148e-9 * mos.width_um * 0.15 * 1e-12
+    print(f"{mos.fingers} x {mos.finger_um} um at {corner}: {chain.load * 1e15:.2f} fF, "
+          f"Cox W L {cox_wl * 1e15:.2f} fF")
+    assert 0.8 <= chain.load / cox_wl <= 2.0
+
+
 def test_infeasible_noise_stops_with_the_area_it_needs():
     print("a 20 uVrms noise row needs arrays far beyond their 9500 um2 line")
     spec = load_spec(CASES / "frontend12_tight_noise.toml")
