@@ -19,7 +19,7 @@ The figures below come from commit 42872bb on an 8-core machine. The whole runs 
 
 The device sweeps, sizing, netlists and layout have 8 core-minutes in the budget of the architecture, and this release spends about 0.9 of them (cold sweeps, sizing, netlists and layouts together). The pytest line has 10 and spends about 0.8. The pytest time grew from 22 s to about 45 s of CPU with this release, mostly from the sizing tests, which size `frontend12`, `frontend10` and an infeasible case from the cached device data, and from the MiM decks and Magic extractions of the new tests. The runner puts one ngspice run on each core, one thread a run, so the cold sweeps take less than half the wall time on 8 cores that they take on two.
 
-A last `bash .ci/run` in a fresh clone at commit 83ed420, which added one sizing test and this record to 42872bb, was green in 95 s of wall time and 136 s of CPU on 8 cores (install 23 s, make test 72 s).
+A last `bash .ci/run` in a fresh clone at commit 83ed420, which added one sizing test and this record to 42872bb, was green in 95 s of wall time and 136 s of CPU on 8 cores (install 23 s, make test 72 s). The run at commit 42235b0, which added only that sentence, was green in 104 s of wall time and 145 s of CPU on 8 cores (install 25 s, make test 79 s).
 
 The earlier record, from commit 0a196ec before the sizing, had a whole run of 53 s (8 cores) and 61 s (2 cores).
 
