@@ -3,7 +3,7 @@ Design review
 
 This is the project's own record of the faults found in "Design review of the architecture", with the test or run that must cover each one and where it stands in this release.
 
-This release contains the skeleton, the first cells, the device data and the first part of the sizing engine (capacitor array, drivers and area), so most covering tests belong to a later part of the work. The status column names the rows of ``signoff/pending`` under which each fault stays open.
+This release contains the skeleton, the first cells, the device data and the sizing engine (capacitor array, switches, reset, drivers, area and the predicted figure of every row), so the bench-side tests belong to a later part of the work. The status column names the rows of ``signoff/pending`` under which each fault stays open.
 
 First review
 ------------
@@ -24,22 +24,22 @@ First review
      - high
      - At ss_cold with about 2.35 pF a side, a full-scale step from 0.1 V to 1.7 V kicks the top plate to about 2.4 V, where an NMOS M1 on vcm carries only 1 to 4 uA/um. The 6.9 um M1 of the linear RC budget leaves 320 mV (about 410 LSB) at 200 ns, while 15 um is needed.
      - M1 and M1L become transmission gates on vcm. The engine sizes M1 by integrating the kick and the discharge with drain-current tables from the worst previous state, and the top-plate peak must stay inside -0.3 V to VDD + 0.3 V at every corner.
-     - Not built yet. The engine unit test at ss_cold (2.35 pF, 1.5 V kick, 6.9 um must predict over 100 mV left and 15 um under 0.5 LSB) comes with the sizing engine, and the settling bench at ss_cold on the schematic comes with the benches.
-     - drain-current tables in this release (``pawsizer.devices``), open (engine:sizing, benches:templates)
+     - Engine side in this release: ``pawsizer.sizing.settling`` integrates the reset kick, the input kick and the discharge through M2/M3 and M1 with the drain-current tables from the worst previous state, then the small-signal tail, and the sizing chooses M1 and the reset length from it with the top-plate peak as a constraint. ``tests/test_settling.py::test_r1_m1_width`` reproduces the review's case at ss_cold (an NMOS-only M1, 2.35 pF, a 1.5 V kick and no reset: 6.9 um leaves 115 mV at 200 ns, 15 um leaves 0.0097 mV), and ``tests/test_switches.py::test_every_row_is_predicted_at_its_corners`` requires the sized design, with its reset, to meet the settling and ``top_peak`` rows at every corner. Bench side not built yet: the settling bench at ss_cold against the engine's prediction comes with the benches.
+     - engine side in this release, bench side open (benches:templates)
    * - R2
      - On-resistance per um taken from a 1 um device is 2.6 to 4.7 times off
      - high
      - For nfet_01v8 at L = 0.15 um, ss_cold and 0.9 V on the channel, the on-resistance is 266, 56.2, 23.9 and 19.3 kohm um at W = 0.42, 1, 5 and 100 um. A switch at the 0.42 um floor is then 4.7 times weaker than assumed, and ``m1_quarter_width`` lands in a bin 7.9 times weaker instead of 4.
      - Every switch is drawn as fingers of one fixed width per device class. The device data are swept at that finger width and at the 0.42 um floor, the engine scales by finger count only, and the cache is keyed by the finger width.
-     - Layout half: every switch is drawn as fingers of one fixed width per device class, and ``tests/test_cells.py`` checks the finger count and width in the Tcl and the schematic. Device-data half: ``pawsizer.devices`` sweeps one finger of every drawn class and of the 0.42 um floor at every corner. ``tests/test_devices_hand.py`` compares the tabulated on-resistance, scaled by finger count, with an ngspice operating point of the netlisted ``tgate`` (4 + 4 fingers) and of the NMOS of ``m1gate`` (8 fingers) at ss_cold, within 5 percent. The same check on every sized switch comes with the engine.
-     - layout and device data in this release, sized switches open (engine:sizing)
+     - Layout half: every switch is drawn as fingers of one fixed width per device class, and ``tests/test_cells.py`` checks the finger count and width in the Tcl and the schematic. Device-data half: ``pawsizer.devices`` sweeps one finger of every drawn class and of the 0.42 um floor at every corner. ``tests/test_devices_hand.py::test_ron_of_netlisted_switch`` compares the tabulated on-resistance, scaled by finger count, with an ngspice operating point at ss_cold, within 5 percent, of every netlisted switch cell, which now holds a sized device: ``tgate`` (M2/M3 of the MSB group), the NMOS of ``m1gate`` (M1), ``nswitch`` (M6) and ``pswitch`` (M5). M4 is compared only inside ``group_slice`` by the state test, not against its tables.
+     - in this release, except M4
    * - R3
      - ``best_case_ron`` cannot fail settling, and a stale cache hides the patch
      - high
      - THD sets the transmission gate at about 100/300 um at ss_cold. Swapping its worst on-resistance (0.97 kohm) for its best (7 ohm) frees under 10 percent of the 11 kohm budget, so with a 20 percent margin the faulted copy still settles to 0.0013 LSB and the fault entry fails on a healthy design. The cache key also had no code hash, so a patch in the device code never ran.
      - Every sizing path reads on-resistance through one accessor, and the fault patches it to return the minimum as a flat curve. The cache key holds the source hash of the device code, every included model file, the ngspice version and the finger width.
-     - Cache part in this release: the key of every cache file holds the corner, the device, the finger width and length, the sweep, the source hash of the device code, the hash of every model file that the kit's library section includes (followed through nested includes) and the ngspice version. ``tests/test_device_cache.py`` shows that editing an included model file, editing the device code or a new ngspice version rebuilds the tables, that a current cache runs no deck, and that a garbled cache file stops the run with its name. Every sizing path is meant to read on-resistance through ``pawsizer.devices.on_resistance``, whose tests are in ``tests/test_device_tables.py``. The test that sizes the patched copy and the ``[[fault]]`` run come with the engine and the fault.
-     - cache and accessor in this release, fault open (engine:sizing, fault:best_case_ron)
+     - Cache part in this release: the key of every cache file holds the corner, the device, the finger width and length, the sweep, the source hash of the device code, the hash of every model file that the kit's library section includes (followed through nested includes) and the ngspice version. ``tests/test_device_cache.py`` shows that editing an included model file, editing the device code or a new ngspice version rebuilds the tables, that a current cache runs no deck, and that a garbled cache file stops the run with its name. Every sizing path reads on-resistance through ``pawsizer.devices.on_resistance``, whose tests are in ``tests/test_device_tables.py``: the THD model takes its curve over the tone's swing, and the input gate's settling bound its worst value over the input range, while the large-signal integrations read the drain-current tables. ``tests/test_fault_best_case_ron.py`` applies ``tests/faults/best_case_ron.patch`` to a copy of the source, shows that the copy rebuilds its device tables (77 of them), sizes the input gate in it (1 + 1 fingers against 70 + 35 in a clean copy) and predicts 41.6 LSB at ss_cold for the step to the gate's peak, against 0.10 LSB in the clean copy. The ``[[fault]]`` run comes with the settling bench.
+     - cache, accessor and engine test in this release, fault run open (fault:best_case_ron)
    * - R4
      - The noise bench reads one group's voltage, not the sampled charge
      - high
@@ -66,15 +66,15 @@ First review
      - high
      - With the package model (0.4 ohm, 2 nH, 0.2 pF at the pin) and about 0.5 pF of switched load, the best zeta over every switch resistance is 0.44 (at 102 ohm), so a bound of 0.7 stops the engine. M5's on-resistance was taken at 0.9 V with 1 mV across it, which makes M5 about 370 times too wide.
      - No zeta bound. M5 and M6 are sized by a time-domain model of the MSB step (pin capacitance, bond wire, the switch's drain-current table at its reference, the array's series capacitance, the bottom-plate junctions), from the error and overshoot at 40 ns.
-     - Not built yet. The unit test at 0.5 pF that finds the best zeta at 0.44 +/- 0.02 and the engine run on ``specs/frontend12.toml`` come with the sizing engine, and the ``msb`` bench against the engine's prediction comes with the benches.
-     - drain-current tables in this release (``pawsizer.devices``), open (engine:sizing, benches:templates)
+     - Engine side in this release: ``pawsizer.sizing.msb`` integrates the MSB step through the reference pin's package model with the drain-current table of M5 or M6 at its reference, the array's series capacitance, the bottom-plate junctions and every other group's M4, and M5 and M6 are the least finger counts that leave the top plate within their share of 0.5 LSB at 40 ns, with no damping bound. ``tests/test_damping.py::test_best_damping_with_half_a_picofarad`` finds the best zeta at 0.439 (at 102 ohm) with 0.5 pF on the package model, ``tests/test_msb.py`` compares the step with hand RC values of a small array, and the engine completes on ``specs/frontend12.toml`` (``tests/test_switches.py``). Bench side not built yet: the ``msb`` bench against the engine's prediction.
+     - engine side in this release, bench side open (benches:templates)
    * - R8
      - M4 carries the MSB step's return current but was sized from hold alone
      - medium
      - When the MSB group switches, the top plate moves by about 0.4 V and kicks the bottom plates of every other group, which return to vcm through their M4 into about 0.59 pF. At ss_cold a 10 um NMOS M4 takes 45 to 60 ns, against 26 ns from the linear estimate.
      - M4 is a transmission gate, sized from the larger of the hold settling and the MSB step's return, in the same time-domain model as R7.
-     - Not built yet. The ``msb`` bench at ss_cold comes with the benches.
-     - open (engine:sizing, benches:templates). ``group_slice`` already draws M4 as a transmission gate.
+     - Engine side in this release: M4 is the larger of the count that settles the hold phase and the count that returns the other groups within half the MSB step's budget when the MSB bottom plate steps at once (``ideal=True`` of ``pawsizer.sizing.msb.dac_step``). For ``frontend12`` the return binds at ss_cold. ``tests/test_msb.py::test_ideal_step_with_weak_m4_follows_its_return`` compares the return with a hand RC value, and ``tests/test_msb.py::test_ideal_step_with_strong_m4_is_tiny`` shows that only the return is left. Bench side not built yet: the ``msb`` bench at ss_cold.
+     - engine side in this release, bench side open (benches:templates). ``group_slice`` draws M4 as a transmission gate.
    * - R9
      - The array does not fit its area line with the kit generator's MiM pitch
      - medium
@@ -125,26 +125,26 @@ The second review's case 1 became R13 in "Design review of the architecture", an
      - high
      - At ff_hot, after sampling vinp = 1.7 V and vinn = 0.1 V, topn sits near 1.7 V and the PMOS half of M1 has 0.1 V of gate-source voltage the wrong way. One 1.5 um finger at L = 0.15 um leaks 6.5 nA, and 0.5 LSB of a 1.7 pF side is 0.66 fC, so one finger over 80 ns spends the budget.
      - M1 and M1L are an NMOS at L = 0.15 um with a PMOS half at L = 0.5 um. Off-current tables join the device data and the engine integrates the charge lost through the bit cycles. Track begins with a reset, and the rows ``hold_leak`` and ``top_peak`` are judged at every corner.
-     - Device data in this release: the cell ``m1gate`` draws the two halves and passes drc, lvs and pex in ``signoff run``. The off-current tables of M1's classes are swept at every corner, and ``tests/test_devices_hand.py`` requires that at ff_hot the 1.5 um PMOS finger at L = 0.15 um leaks 2 to 20 nA with 1.7 V on one side and vcm on the other, that the L = 0.5 um finger leaks at least 100 times less, and that one point of the table agrees with a direct operating point. The leak integral, the ``hold`` bench and the ``top_peak`` row come with the engine and the benches.
-     - device data in this release, open (engine:sizing, benches:templates)
+     - Device data in this release: the cell ``m1gate`` draws the two halves and passes drc, lvs and pex in ``signoff run``. The off-current tables of M1's classes are swept at every corner, and ``tests/test_devices_hand.py`` requires that at ff_hot the 1.5 um PMOS finger at L = 0.15 um leaks 2 to 20 nA with 1.7 V on one side and vcm on the other, that the L = 0.5 um finger leaks at least 100 times less, and that one point of the table agrees with a direct operating point. Engine side in this release: ``pawsizer.sizing.leak`` follows the top plate and the LSB node of both sides through the hold and the bit cycles of a full-scale conversion and integrates the off-current tables of M1 and M1L along it, and the sizing bounds M1 by the ``hold_leak`` row. ``tests/test_leak.py::test_flat_current_by_hand`` checks the integral for one constant table point against current times time over capacitance, and ``tests/test_switches.py::test_r13_ten_short_pmos_fingers_lose_the_charge`` predicts more than 0.5 LSB at ff_hot for ten 1.5 um PMOS fingers at L = 0.15 um and less for the sized M1. The settling model also carries the reset and predicts the ``top_peak`` row at every corner. Bench side not built yet: the ``hold`` bench and the ``top_peak`` row of the settling bench.
+     - device data and engine side in this release, bench side open (benches:templates)
    * - R14
      - The hold bench's reference run contained the hold phase
      - high
      - At ff_hot the 40 ns hold holds the largest excursion (vcm +/- 0.75 V). A reference run that recloses after the hold cancels the hold phase's loss, and the bench reads about 0.0002 LSB for a design that fails.
      - The reference run recloses right after the sampling edge, before the hold phase. Both runs keep the reset.
-     - Not built yet. The ``hold`` bench with a ten-finger PMOS half at L = 0.15 um in M1 must read above 0.5 LSB at ff_hot.
-     - open (benches:templates)
+     - Engine side in this release: the leak integral starts at the sampling edge and counts the hold phase, and the ten-finger case of R13 predicts more than 0.5 LSB at ff_hot (``tests/test_switches.py::test_r13_ten_short_pmos_fingers_lose_the_charge``). Bench side not built yet: the ``hold`` bench with that M1 must read above 0.5 LSB at ff_hot.
+     - engine side in this release, bench side open (benches:templates)
    * - R15
      - best_case_ron no longer reliably fails settling once track starts from a reset
      - high
      - At ss_cold every settling step starts at vcm and ends at 0.1 V or 1.7 V, where the gate is strongest, so a gate at the width floor settles there by 190 ns and leaves 67 mV only at 1.0 V.
      - The settling bench and the engine's settling model add the step to the level of the input gate's peak on-resistance (about 1.0 V a side at ss_cold).
-     - Not built yet. The ``best_case_ron`` fault run on the settling row and the engine test that the patched copy predicts more than 0.5 LSB at ss_cold.
-     - open (engine:sizing, fault:best_case_ron)
+     - Engine side in this release: the settling model steps each side to the full scale and to the level given by ``[settling] peak`` of the specification (+0.2 V differential, 1.0 V and 0.8 V a side), with M2/M3 of every group in the model. ``tests/test_fault_best_case_ron.py::test_best_case_ron_fails_settling_at_the_gate_peak`` shows that the patched copy predicts 41.6 LSB at ss_cold for that step. The ``best_case_ron`` fault run on the settling row comes with the settling bench.
+     - engine side in this release, fault run open (fault:best_case_ron)
    * - R16
      - M1's tail resistance was read where both terminals move
      - medium
      - At ss_cold the channel sweep of one 1.5 um NMOS finger reads 10.0, 27.0 and 91.7 kohm at 0.85, 0.9 and 0.95 V, and the worst of vcm +/- 50 mV (91.7 kohm) never occurs in the tail, where the source stays on vcm.
      - The tail conductance comes from the vcm drain-current table with the other terminal within vcm +/- 50 mV.
-     - Device data in this release: the drain-current tables step 1 mV within 50 mV of each fixed level, and ``tests/test_devices_hand.py`` reads the three channel-sweep values above within 5 percent and checks that the drain-current table's conductance near vcm is far above the channel sweep's worst. The engine's settling prediction against one ngspice transient comes with the engine.
-     - device data in this release, open (engine:sizing)
+     - Device data in this release: the drain-current tables step 1 mV within 50 mV of each fixed level, and ``tests/test_devices_hand.py`` reads the three channel-sweep values above within 5 percent and checks that the drain-current table's conductance near vcm is far above the channel sweep's worst. Engine side in this release: the tail of the settling model takes the least chord conductance of the drain-current table with the other terminal within 50 mV of the final voltage, and ``tests/test_settling.py::test_r16_settle_time_against_ngspice`` compares the predicted time for 10 fingers on 2.35 pF from 2.4 V to reach 0.5 LSB (158.2 ns) with one ngspice transient of that M1 and capacitor (139.4 ns), within 30 percent.
+     - in this release

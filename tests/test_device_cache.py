@@ -111,12 +111,24 @@ def test_a_new_ngspice_forces_a_rebuild(spec, built, library, monkeypatch):
 
 def test_every_cache_file_of_the_design(spec):
     print("every corner and device class has its own file name")
-    from pawsizer.cells import load_cells
     from pawsizer.devices import device_classes
-    classes = device_classes(load_cells(spec.cells), spec.devices.extra)
+    classes = device_classes(spec, spec.devices.extra)
     paths = {cache.table_path("build/devices", corner, item)
              for corner in spec.corners for item in classes}
     assert len(paths) == len(spec.corners) * len(classes)
+
+
+def test_the_key_does_not_hold_the_roles(spec):
+    print("a class keeps its key whichever roles draw it")
+    from pawsizer.devices import device_classes
+    from pawsizer.devices.sweeps import Sweep, levels_of
+    drawn = next(item for item in device_classes(spec) if item.identity() == FINGER.identity())
+    print(f"{drawn.name} is drawn as {drawn.users}, the bare class as {FINGER.users}")
+    assert drawn.users and not FINGER.users
+    corner = spec.corner("tt")
+    keys = [cache.table_key(corner, item, Sweep.from_spec(spec), spec.vdd, levels_of(spec),
+                            "code", "models", "ngspice-45") for item in (drawn, FINGER)]
+    assert keys[0] == keys[1]
 
 
 @pytest.mark.parametrize("garble, message", [

@@ -18,12 +18,16 @@ ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "frontend12.toml"
 BUILD = ROOT / "build"
 NETLISTS = BUILD / "netlist"
-CELLS = ("tgate", "m1gate")
+CELLS = ("tgate", "m1gate", "nswitch", "pswitch")
 
 EPS0 = 8.8541878128e-12
 TOXE = {"n": 4.148e-9, "p": 4.23e-9}
 ACROSS = 1e-3
 CHANNEL_POINTS = (0.3, 0.9, 1.5)
+
+# Channel voltages of each cell, where its switch conducts at ss_cold
+CELL_POINTS = {"tgate": CHANNEL_POINTS, "m1gate": CHANNEL_POINTS, "nswitch": (0.3, 0.9),
+               "pswitch": (0.9, 1.5)}
 RAMP = (0.85, 0.95, 10e-9)
 INSTANCE = re.compile(r"^(X\S+)(?:\s+\S+){4}\s+(sky130_fd_pr__[np]fet_01v8)\s+L=(\S+)\s+W=(\S+)"
                       r"\s+m=(\d+)\s*$", re.M)
@@ -131,13 +135,16 @@ def ss_cold_deck(spec, data):
     sources, dut, measures = [], [], []
 
     # Drive each cell with 1 mV from b to a at every channel voltage
-    gates = {"tgate": "vdd 0", "m1gate": "vdd vdd"}
+    gates = {"tgate": "vdd 0", "m1gate": "vdd vdd", "nswitch": "vdd", "pswitch": "0"}
+    supplies = {"tgate": "vdd 0", "m1gate": "vdd 0", "nswitch": "0", "pswitch": "vdd"}
     for cell in CELLS:
         for k, volts in enumerate(CHANNEL_POINTS):
+            if volts not in CELL_POINTS[cell]:
+                continue
             node = f"{cell}{k}"
             sources += [f"va_{node} a_{node} 0 {volts:g}",
                         f"vb_{node} b_{node} 0 {{{volts:g} + across}}"]
-            dut.append(f"x{node} a_{node} b_{node} {gates[cell]} vdd 0 {cell}")
+            dut.append(f"x{node} a_{node} b_{node} {gates[cell]} {supplies[cell]} {cell}")
             measures += [f"let ia_{node} = i(va_{node})", f"let ib_{node} = -i(vb_{node})",
                          f"print ia_{node} ib_{node}"]
 
@@ -201,13 +208,13 @@ def ramp_deck(spec, data):
 
 @pytest.mark.parametrize("cell, volts", [
     pytest.param(cell, volts, marks=OFF_SWITCH_MISS if (cell, volts) == ("m1gate", 1.5) else ())
-    for cell in CELLS for volts in CHANNEL_POINTS])
+    for cell in CELLS for volts in CELL_POINTS[cell]])
 def test_ron_of_netlisted_switch(tables, simulate, cell, volts):
     """Design review R2: on-resistance of a multi-finger switch from the finger tables."""
     data = tables()
     values = simulate("ss_cold")
     on = [(name, item, fingers) for name, item, fingers in netlist_devices(data, cell)
-          if cell == "tgate" or item.kind == "n"]
+          if cell in ("tgate", "pswitch") or item.kind == "n"]
     print(f"{cell} at ss_cold, {volts:g} V on the channel: on "
           + ", ".join(f"{name} {fingers} x {item.name}" for name, item, fingers in on))
 

@@ -7,13 +7,15 @@ from pathlib import Path
 import pytest
 
 from pawsizer.cells import Inverter, Mim, Mos, Tgate, load_cells
-from pawsizer.layout.cells import group_slice
+from pawsizer.layout.cells import group_slice, slice_top
 from pawsizer.layout.floorplan import (FloorplanError, array_extent, group_slice_extent,
                                        ring_area)
 from pawsizer.layout.mim import FOOTPRINT_SPACING_NM
+from pawsizer.sizing.saved import sized_cells
+from pawsizer.spec import load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = ROOT / "specs" / "first_cut.toml"
+CASES = ROOT / "tests" / "cases"
 
 # Bounding box of the first-cut group_slice GDS, as sign-off reports it. It is 85 nm
 # taller than the painted shapes because Magic writes the psdm implant 125 nm around
@@ -22,7 +24,19 @@ SIGNOFF_GROUP_SLICE_UM2 = 376.64505
 
 
 def first_cut():
-    return load_cells(SPEC).group_slice
+    return load_cells(CASES / "first_cut.toml").group_slice
+
+
+def small_group():
+    """The 2-unit group of a sizing, with floor devices and the minimum inverter."""
+    return sized_cells(load_spec(ROOT / "specs" / "frontend12.toml"),
+                       CASES / "sizing_small.json").group_slice
+
+
+def floor_group():
+    """Every switch one finger at the 0.42 um floor, which raises the row above its columns."""
+    return sized_cells(load_spec(ROOT / "specs" / "frontend12.toml"),
+                       CASES / "sizing_floor.json").group_slice
 
 
 def wide_group():
@@ -76,7 +90,7 @@ def test_bounding_box_reader():
         bounding_box(Tcl("empty"))
 
 
-@pytest.mark.parametrize("make", [first_cut, wide_group, tall_group])
+@pytest.mark.parametrize("make", [first_cut, wide_group, tall_group, small_group, floor_group])
 def test_group_slice_extent_against_tcl(make):
     group = make()
     width, height = group_slice_extent(group)
@@ -86,6 +100,35 @@ def test_group_slice_extent_against_tcl(make):
     print(f"{make.__name__}: model {width} x {height} nm ({model:.4f} um2), "
           f"painted {x1 - x0} x {y1 - y0} nm ({drawn:.4f} um2)")
     assert abs(model - drawn) <= 0.01 * drawn
+
+
+def floor_switches(driver):
+    n, p = Mos.from_um("n", 1, 0.42), Mos.from_um("p", 1, 0.42)
+    return replace(first_cut(), m23=Tgate(n, p), m4=Tgate(n, p), m5=p, m6=n, driver=driver)
+
+
+MINIMUM = Inverter(Mos.from_um("n", 1, 0.42), Mos.from_um("p", 1, 0.84))
+FIRST_CUT_DRIVER = Inverter(Mos.from_um("n", 1, 1.0), Mos.from_um("p", 1, 2.0))
+
+
+@pytest.mark.parametrize("name, make, top", [
+    # M23 column: 2 + 4 um and 1.38 um of strips and buses
+    ("first cut", first_cut, 7380),
+    # M5 landing from the driver drain bus: 0.84 + 0.52 + 0.34 um, 0.2 um gap, and the
+    # jog over the driver NMOS drain bus: 0.42 + 0.52 + 0.34 um
+    ("floor switches, minimum driver", lambda: floor_switches(MINIMUM), 3180),
+    # The same with the 1 um / 2 um driver: 2.86 + 0.2 + 1.86 um
+    ("floor switches, first-cut driver", lambda: floor_switches(FIRST_CUT_DRIVER), 4920),
+    # Well over the deepest PMOS (4 um + 0.86 um), 0.34 um to the widest NMOS of 5 um
+    ("wide M6", lambda: replace(first_cut(), m6=Mos.from_um("n", 1, 5.0),
+                                m5=Mos.from_um("p", 1, 0.42)), 10200),
+    ("wide M4 NMOS", lambda: replace(first_cut(), m4=Tgate(Mos.from_um("n", 1, 5.0),
+                                                           Mos.from_um("p", 1, 0.42))), 10200),
+])
+def test_slice_top_by_hand(name, make, top):
+    found = slice_top(make())
+    print(f"{name}: PMOS origin {found} nm, by hand {top} nm")
+    assert found == top
 
 
 def test_first_cut_against_signoff():

@@ -141,3 +141,49 @@ def test_bad_capacitance_node_refused(node, message):
 def test_error_is_value_error():
     print("NetworkError is a ValueError")
     assert issubclass(NetworkError, ValueError)
+
+
+# Charge added at a free node
+
+def test_charge_step_by_hand():
+    network = series_to_ground()
+    print(f"1 C on x with 4 pF to held nodes: {network.charge_step('x', 'x')} V against 1/4 pF")
+    assert network.charge_step("x", "x") == pytest.approx(1 / (4 * PF), rel=1e-12)
+
+    # Inverse of the Maxwell matrix [[7, -2], [-2, 5]] pF is [[5, 2], [2, 7]] / 31 per pF
+    network = two_free_nodes()
+    for node, probe, expected in (("x", "x", 5 / 31), ("x", "y", 2 / 31),
+                                  ("y", "x", 2 / 31), ("y", "y", 7 / 31)):
+        found = network.charge_step(node, probe) * PF
+        print(f"charge at {node}, step at {probe}: {found} V per pC against {expected}")
+        assert found == pytest.approx(expected, rel=1e-12)
+
+
+def test_charge_step_matches_capacitance():
+    network = two_free_nodes()
+    for node in ("x", "y"):
+        inverse = 1 / network.capacitance(node)
+        print(f"charge_step({node!r}, {node!r}) {network.charge_step(node, node)} "
+              f"against 1 / capacitance {inverse}")
+        assert network.charge_step(node, node) == pytest.approx(inverse, rel=1e-12)
+
+
+@pytest.mark.parametrize("node, probe, message", [
+    ("nowhere", "x", "unknown node 'nowhere'"),
+    ("x", "nowhere", "unknown probe 'nowhere'"),
+    ("a", "x", "node 'a' is a driven"),
+    ("x", "a", "probe 'a' is a driven"),
+    ("0", "x", "node '0' is a driven"),
+])
+def test_bad_charge_step_refused(node, probe, message):
+    print(f"charge_step({node!r}, {probe!r}) must be refused with '{message}'")
+    with pytest.raises(NetworkError, match=message):
+        series_to_ground().charge_step(node, probe)
+
+
+def test_charge_step_refuses_floating_node():
+    network = series_to_ground()
+    network.add("y", "z", 1 * PF)
+    print("charge_step on a network with a floating pair must be refused, naming y")
+    with pytest.raises(NetworkError, match="'y'"):
+        network.charge_step("x", "x")

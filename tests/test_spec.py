@@ -33,7 +33,6 @@ def test_corners_are_the_limits_files():
 
 def mutated(tmp_path, old, new):
     text = SPEC.read_text().replace('"../signoff/', f'"{ROOT}/signoff/')
-    text = text.replace('cells = "first_cut.toml"', f'cells = "{ROOT}/specs/first_cut.toml"')
     assert old in text, old
     path = tmp_path / "spec.toml"
     path.write_text(text.replace(old, new))
@@ -54,7 +53,7 @@ def mutated(tmp_path, old, new):
     ('vdd = "1.8 V"', 'vdd = "1.75 V"', "corner tt has vdd = 1.8 V"),
     ('vdd = "1.8 V"', 'vdd = "1.8 V"\nvddio = "3.3 V"', "unknown key supply.vddio"),
     ('limits = ', 'limit = ', "unknown key limit"),
-    (f'cells = "{ROOT}/specs/first_cut.toml"\n', "", "missing key cells"),
+    ('own = ', 'cells = "first_cut.toml"\nown = ', "unknown key cells"),
     ('kind = "p"', 'kind = "x"', "devices.extra"),
     ('[{ kind', '[{ kinds = "p", kind', "unknown key devices.extra[0].kinds"),
     ('kit = "sky130"', 'kit = "nokit"', "kit 'nokit' is not on this machine"),
@@ -87,6 +86,94 @@ def test_bad_specification_names_key_and_file(tmp_path, old, new, message):
     print(caught.value)
     assert message in str(caught.value)
     assert str(path) in str(caught.value) or "limits.toml" in str(caught.value)
+
+
+def test_fingers_of_frontend12():
+    spec = load_spec(SPEC)
+    expected = {"m1_n": ("n", 1500, 150), "m1_p": ("p", 1500, 500), "m2": ("n", 2000, 150),
+                "m3": ("p", 4000, 150), "m4_n": ("n", 1000, 150), "m4_p": ("p", 2000, 150),
+                "m5": ("p", 2000, 150), "m6": ("n", 1000, 150)}
+    found = {role: (mos.kind, mos.finger_nm, mos.length_nm) for role, mos in spec.fingers.items()}
+    print(f"fingers {found}")
+    print(f"expected {expected}")
+    assert found == expected
+    assert {mos.fingers for mos in spec.fingers.values()} == {1}
+
+
+def test_frontend10_has_the_same_fingers():
+    print("the 10-bit study draws the same device classes")
+    assert load_spec(ROOT / "specs" / "frontend10.toml").fingers == load_spec(SPEC).fingers
+
+
+def test_margins_and_peak_of_frontend12():
+    spec = load_spec(SPEC)
+    margins = spec.margins
+    print(f"margins {margins}, peak input {spec.peak_input:g} V")
+    assert (margins.noise, margins.settling, margins.leak, margins.thd, margins.msb) == \
+        (0.1, 0.2, 0.2, 0.3, 0.2)
+    assert spec.noise_margin == margins.noise
+    assert spec.peak_input == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("old, new, check", [
+    ('m4_n = { width = "1 um" }', 'm4_n = { width = "0.42 um" }',
+     lambda spec: spec.fingers["m4_n"].finger_nm == 420),
+    ('m6 = { width = "1 um" }', 'm6 = { width = "1.005 um", length = "0.15 um" }',
+     lambda spec: (spec.fingers["m6"].finger_nm, spec.fingers["m6"].length_nm) == (1005, 150)),
+    ('m3 = { width = "4 um" }', 'm3 = { width = "4 um", length = "0.18 um" }',
+     lambda spec: spec.fingers["m3"].length_nm == 180),
+    ('thd = 0.3', 'thd = 0.9', lambda spec: spec.margins.thd == 0.9),
+    ('leak = 0.2', 'leak = 0', lambda spec: spec.margins.leak == 0.0),
+    ('peak = "0.2 V"', 'peak = "1.6 V"', lambda spec: spec.peak_input == pytest.approx(1.6)),
+    ('peak = "0.2 V"', 'peak = "-1.6 V"', lambda spec: spec.peak_input == pytest.approx(-1.6)),
+    ('peak = "0.2 V"', 'peak = "0 V"', lambda spec: spec.peak_input == 0.0),
+])
+def test_values_at_the_limits_are_read(tmp_path, old, new, check):
+    print(f"{old.strip()!r} -> {new.strip()!r} must be read")
+    assert check(load_spec(mutated(tmp_path, old, new)))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('m5 = { width = "2 um" }\n', "", "missing key fingers.m5"),
+    ('m6 = { width = "1 um" }', 'm6 = { width = "1 um" }\nm7 = { width = "1 um" }',
+     "unknown key fingers.m7"),
+    ('m3 = { width = "4 um" }', 'm3 = { length = "0.15 um" }', "missing key fingers.m3.width"),
+    ('m2 = { width = "2 um" }', 'm2 = { widths = "2 um" }', "unknown key fingers.m2.widths"),
+    ('m2 = { width = "2 um" }', 'm2 = "2 um"', "fingers.m2 is not a table"),
+    ('m4_n = { width = "1 um" }', 'm4_n = { width = "1.002 um" }',
+     "fingers.m4_n.width = 1.002 um is off the 5 nm grid"),
+    ('m4_n = { width = "1 um" }', 'm4_n = { width = "0.415 um" }',
+     "fingers.m4_n.width = 0.415 um is under the 0.42 um floor"),
+    ('m5 = { width = "2 um" }', 'm5 = { width = "2 uF" }',
+     "fingers.m5.width = '2 uF' does not parse"),
+    ('m5 = { width = "2 um" }', 'm5 = { width = 2 }', "fingers.m5.width must be a string"),
+    ('m5 = { width = "2 um" }', 'm5 = { width = "-2 um" }', "fingers.m5.width must be positive"),
+    ('m1_p = { width = "1.5 um", length = "0.5 um" }',
+     'm1_p = { width = "1.5 um", length = "0.1 um" }', "fingers.m1_p: gate length 0.1 um"),
+    ('m1_p = { width = "1.5 um", length = "0.5 um" }',
+     'm1_p = { width = "1.5 um", length = "0.502 um" }',
+     "fingers.m1_p.length = 0.502 um is off the 5 nm grid"),
+    ('[fingers]\n', '[finger]\n', "unknown key finger"),
+    ('msb = 0.2\n', "", "missing key margins.msb"),
+    ('settling = 0.2\n', 'settling = 0.2\nlatch = 0.1\n', "unknown key margins.latch"),
+    ('thd = 0.3', 'thd = 0.91', "margins.thd = 0.91 is outside 0 to 0.9"),
+    ('leak = 0.2', 'leak = -0.01', "margins.leak = -0.01 is outside 0 to 0.9"),
+    ('settling = 0.2', 'settling = "20 %"', "margins.settling must be a number"),
+    ('peak = "0.2 V"\n', "", "missing key settling.peak"),
+    ('[settling]\npeak = "0.2 V"\n', "", "missing key settling"),
+    ('peak = "0.2 V"', 'peak = "0.2 Vpp"', "settling.peak = '0.2 Vpp' does not parse"),
+    ('peak = "0.2 V"', 'peak = 0.2', "settling.peak must be a string"),
+    ('peak = "0.2 V"', 'peak = "1.605 V"', "settling.peak = 1.605 V is beyond the differential"),
+    ('peak = "0.2 V"', 'peak = "-1.605 V"', "settling.peak = -1.605 V is beyond the differential"),
+])
+def test_bad_fingers_margins_and_peak(tmp_path, old, new, message):
+    print(f"{old.strip()!r} -> {new.strip()!r} must fail with {message!r}")
+    path = mutated(tmp_path, old, new)
+    with pytest.raises(SpecError) as caught:
+        load_spec(path)
+    print(caught.value)
+    assert message in str(caught.value)
+    assert str(path) in str(caught.value)
 
 
 def test_frontend10_reads():

@@ -15,6 +15,11 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
+# Drawn switch roles and their kinds, and the minimum inverter of every driver
+ROLES = {"m1_n": "n", "m1_p": "p", "m2": "n", "m3": "p", "m4_n": "n", "m4_p": "p",
+         "m5": "p", "m6": "n"}
+INVERTER_ROLES = {"inverter_n": "n", "inverter_p": "p"}
+
 
 class ParameterError(ValueError):
     """A cell parameter that the generators refuse."""

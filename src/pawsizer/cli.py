@@ -4,6 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from . import ngspice
 from .cells import ParameterError
 from .layout.magic import LayoutError
 from .ngspice import SimulationError
@@ -26,7 +27,7 @@ def _cells(args):
 
     spec = load_spec(args.spec)
     sizing = args.sizing or args.build / "sizing" / f"{spec.name}.json"
-    print(f"{args.command}: {spec.name}: cells of {spec.cells} with the unit of {sizing}")
+    print(f"{args.command}: {spec.name}: cells of the sizing {sizing}")
     return sized_cells(spec, sizing)
 
 
@@ -75,7 +76,7 @@ def size(args):
     spec = load_spec(args.spec)
     data = characterise(spec, args.build, args.jobs)
     mim = characterise_mim(spec, args.build, args.jobs)
-    sizing = run(spec, data, mim)
+    sizing = run(spec, data, mim, jobs=args.jobs or ngspice.workers())
     json_path = args.build / "sizing" / f"{spec.name}.json"
     doc_path = args.doc / f"{spec.name}.md"
     report.write(sizing, " ".join(["pawsizer", *args.argv]), json_path, doc_path)

@@ -4,8 +4,6 @@ from pathlib import Path
 
 import jinja2
 
-from .cells import load_cells
-
 TEMPLATES = Path(__file__).parent / "templates"
 
 
@@ -29,11 +27,6 @@ def render_all(cells, source):
     }
     return {name: env.get_template(f"{name}.spice.j2").render(source=source, **values)
             for name, values in context.items()}
-
-
-def write_all(spec, folder):
-    """Render every schematic of a cell file into folder and return the paths written."""
-    return write_cells(load_cells(spec), Path(spec).as_posix(), folder)
 
 
 def write_cells(cells, source, folder):

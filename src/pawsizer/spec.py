@@ -7,6 +7,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .cells import GATE_LENGTH_NM, GRID_NM, ROLES, WIDTH_FLOOR_NM, Mos, ParameterError
+
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0,
             "k": 1e3, "M": 1e6, "G": 1e9}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -102,6 +104,17 @@ class Drivers:
 
 
 @dataclass(frozen=True)
+class Margins:
+    """Part of each limit that the sizing keeps free."""
+
+    noise: float
+    settling: float
+    leak: float
+    thd: float
+    msb: float
+
+
+@dataclass(frozen=True)
 class AreaBudget:
     arrays: float
     switches: float
@@ -119,7 +132,6 @@ class Spec:
     name: str
     kit: str
     limits: Path
-    cells: Path
     corners: tuple
     rows: tuple
     bits: int
@@ -131,7 +143,9 @@ class Spec:
     phases: Phases
     tones: Tones
     package: dict
-    noise_margin: float
+    margins: Margins
+    peak_input: float
+    fingers: dict
     capacitor: Capacitor
     drivers: Drivers
     area: AreaBudget
@@ -151,6 +165,10 @@ class Spec:
         if len(rows) > 1:
             raise SpecError(f"{self.limits}: more than one row judges {figure}")
         return rows[0] if rows else None
+
+    @property
+    def noise_margin(self):
+        return self.margins.noise
 
     @property
     def full_scale(self):
@@ -177,15 +195,18 @@ def quantity(text, unit, key, path):
 
 
 KEYS = {
-    "": {"name", "kit", "limits", "own", "cells", "converter", "supply", "levels", "phases", "tones",
-         "package", "margins", "capacitor", "drivers", "area", "options", "devices"},
+    "": {"name", "kit", "limits", "own", "converter", "supply", "levels", "phases", "tones",
+         "package", "margins", "settling", "fingers", "capacitor", "drivers", "area", "options",
+         "devices"},
     "converter.": {"bits", "rate"},
     "supply.": {"vdd"},
     "levels.": {"vcm", "vrefp", "vrefm"},
     "phases.": {"track", "reset_min", "reset_max", "hold", "msb", "bit"},
     "tones.": {"amplitude", "samples", "startup", "bins"},
     "package.": set(PINS),
-    "margins.": {"noise"},
+    "margins.": {"noise", "settling", "leak", "thd", "msb"},
+    "settling.": {"peak"},
+    "fingers.": set(ROLES),
     "capacitor.": {"min_side", "mismatch", "sigma", "bridge_lsb"},
     "drivers.": {"n", "p", "fanout"},
     "area.": {"arrays", "switches", "guard_ring", "margin"},
@@ -329,6 +350,33 @@ def _extra(entries, path):
     return tuple(found)
 
 
+def _fingers(table, path):
+    """One finger of every drawn device class, by role."""
+    fingers = {}
+    for role, kind in ROLES.items():
+        where = f"fingers.{role}."
+        entry = _get(table, role, path, "fingers.")
+        _known(entry, {"width", "length"}, path, where)
+        width = _measure(entry, "width", "m", path, where)
+        length = (_measure(entry, "length", "m", path, where) if "length" in entry
+                  else GATE_LENGTH_NM * 1e-9)
+        sizes = {}
+        for key, value in (("width", width), ("length", length)):
+            nm = value * 1e9
+            sizes[key] = round(nm / GRID_NM) * GRID_NM
+            if abs(nm - sizes[key]) > 1e-6:
+                raise SpecError(f"{path}: {where}{key} = {value * 1e6:g} um is off the "
+                                f"{GRID_NM} nm grid")
+        if sizes["width"] < WIDTH_FLOOR_NM:
+            raise SpecError(f"{path}: {where}width = {width * 1e6:g} um is under the "
+                            f"{WIDTH_FLOOR_NM / 1000:g} um floor")
+        try:
+            fingers[role] = Mos(kind, 1, sizes["width"], sizes["length"])
+        except ParameterError as error:
+            raise SpecError(f"{path}: {where.rstrip('.')}: {error}") from None
+    return fingers
+
+
 def _kit(name, path):
     if name not in KITS:
         raise SpecError(f"{path}: kit {name!r} is not on this machine "
@@ -383,7 +431,7 @@ def load_spec(path):
     folder = path.parent
     _known(data, KEYS[""], path)
     for section in ("converter", "supply", "levels", "phases", "tones", "package", "margins",
-                    "capacitor", "drivers", "area", "options", "devices"):
+                    "settling", "fingers", "capacitor", "drivers", "area", "options", "devices"):
         _known(_get(data, section, path), KEYS[f"{section}."], path, f"{section}.")
 
     name = _get(data, "name", path)
@@ -391,7 +439,6 @@ def load_spec(path):
         raise SpecError(f"{path}: name {name!r} is not a cell name")
     kit = _kit(_get(data, "kit", path), path)
     limits = folder / _get(data, "limits", path)
-    cells = folder / _get(data, "cells", path)
     limits_data = _toml(limits)
     if limits_data.get("kit") != kit:
         raise SpecError(f"{limits}: kit {limits_data.get('kit')!r} differs from {path}'s "
@@ -438,8 +485,16 @@ def load_spec(path):
     if tones.amplitude > 2 * (volts["vrefp"] - volts["vrefm"]):
         raise SpecError(f"{path}: tones.amplitude is beyond the full scale")
 
-    margins = data["margins"]
-    noise_margin = _number(margins, "noise", path, "margins.", 0, 0.9)
+    margins = Margins(**{key: float(_number(data["margins"], key, path, "margins.", 0, 0.9))
+                         for key in ("noise", "settling", "leak", "thd", "msb")})
+
+    # Keep the peak of the input gate's on-resistance inside the differential full scale
+    peak = quantity(_get(data["settling"], "peak", path, "settling."), "V", "settling.peak",
+                    path)
+    span = volts["vrefp"] - volts["vrefm"]
+    if abs(peak) > span * (1 + 1e-9):
+        raise SpecError(f"{path}: settling.peak = {peak:g} V is beyond the differential "
+                        f"full scale of +/-{span:g} V")
 
     table = data["capacitor"]
     capacitor = Capacitor(
@@ -465,8 +520,8 @@ def load_spec(path):
     hold = _measure(devices, "hold", "F", path, "devices.")
     sweep = DeviceSweep(edge, hold, _extra(devices.get("extra", []), path))
 
-    return Spec(path=path, name=name, kit=kit, limits=limits, cells=cells, corners=corners,
+    return Spec(path=path, name=name, kit=kit, limits=limits, corners=corners,
                 rows=rows, bits=bits, rate=rate, vdd=vdd, phases=phases, tones=tones,
-                package=_package(data["package"], path), noise_margin=float(noise_margin),
-                capacitor=capacitor, drivers=drivers, area=area, split=split,
-                devices=sweep, **volts)
+                package=_package(data["package"], path), margins=margins, peak_input=peak,
+                fingers=_fingers(data["fingers"], path), capacitor=capacitor,
+                drivers=drivers, area=area, split=split, devices=sweep, **volts)

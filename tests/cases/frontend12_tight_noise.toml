@@ -4,7 +4,6 @@
 name = "frontend12"
 kit = "sky130"
 limits = "limits_tight_noise.toml"
-cells = "../../specs/first_cut.toml"
 
 [converter]
 bits = 12
@@ -68,6 +67,23 @@ pin = "0.2 pF"
 # Part of each limit kept free by the sizing
 [margins]
 noise = 0.1
+settling = 0.2
+leak = 0.2
+thd = 0.3
+msb = 0.2
+
+[settling]
+peak = "0.2 V"
+
+[fingers]
+m1_n = { width = "1.5 um" }
+m1_p = { width = "1.5 um", length = "0.5 um" }
+m2 = { width = "2 um" }
+m3 = { width = "4 um" }
+m4_n = { width = "1 um" }
+m4_p = { width = "2 um" }
+m5 = { width = "2 um" }
+m6 = { width = "1 um" }
 
 # Unit capacitor
 # The kit's cap_mim_m3_1 model gives one device a relative sigma of 0.028 / sqrt(area in um2).

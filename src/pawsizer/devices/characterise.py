@@ -5,7 +5,6 @@ from collections import defaultdict
 from pathlib import Path
 
 from .. import ngspice
-from ..cells import load_cells
 from . import cache, kit, sweeps
 from .classes import device_classes, drawn_devices
 from .tables import DeviceDataError
@@ -45,8 +44,7 @@ def characterise(spec, build="build", jobs=None, progress=print, library=None,
     """
     start = time.monotonic()
     root = Path(build) / "devices"
-    cells = load_cells(spec.cells)
-    classes = list(classes or device_classes(cells, spec.devices.extra))
+    classes = list(classes or device_classes(spec, spec.devices.extra))
     corners = list(corners or spec.corners)
     sweep = sweeps.Sweep.from_spec(spec)
     levels = sweeps.levels_of(spec)
@@ -109,4 +107,4 @@ def characterise(spec, build="build", jobs=None, progress=print, library=None,
 
     built = sum(len(entries) for entries in missing.values())
     progress(f"devices: {len(tables)} tables, {built} built, in {time.monotonic() - start:.1f} s")
-    return Devices(spec, classes, tables, drawn_devices(cells), built)
+    return Devices(spec, classes, tables, drawn_devices(spec), built)

@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass
 
-from ..cells import WIDTH_FLOOR_NM, Mos, to_nm
+from ..cells import (GATE_LENGTH_NM, INVERTER_ROLES, WIDTH_FLOOR_NM, Mos, ParameterError,
+                     to_nm)
 from ..layout.mos import interior_diffusion_um
 
 
@@ -42,23 +43,26 @@ class DeviceClass:
         return (self.kind, self.finger_nm, self.length_nm)
 
 
-def drawn_devices(cells):
-    """Every transistor of the cell set, by its role."""
-    slice_ = cells.group_slice
-    return {
-        "tgate_n": cells.tgate.n, "tgate_p": cells.tgate.p,
-        "m1_n": cells.m1gate.n, "m1_p": cells.m1gate.p,
-        "nswitch": cells.nswitch, "pswitch": cells.pswitch,
-        "inverter_n": cells.inverter.n, "inverter_p": cells.inverter.p,
-        "m2": slice_.m23.n, "m3": slice_.m23.p, "m4_n": slice_.m4.n, "m4_p": slice_.m4.p,
-        "m5": slice_.m5, "m6": slice_.m6,
-    }
+def drawn_devices(spec):
+    """One finger of every drawn device, by role, the minimum inverter included."""
+    drawn = dict(spec.fingers)
+    widths = {"inverter_n": spec.drivers.n_um, "inverter_p": spec.drivers.p_um}
+    for role, kind in INVERTER_ROLES.items():
+        key = f"drivers.{kind}"
+        try:
+            drawn[role] = Mos(kind, 1, to_nm(widths[role], key), GATE_LENGTH_NM)
+        except ParameterError as error:
+            text = str(error)
+            if not text.startswith(key):
+                text = f"{key}: {text}"
+            raise ParameterError(f"{spec.path}: {text}") from None
+    return drawn
 
 
-def device_classes(cells, extra=()):
+def device_classes(spec, extra=()):
     """The drawn classes, the 0.42 um floor at every drawn kind and length, and extras."""
     users = {}
-    for role, mos in drawn_devices(cells).items():
+    for role, mos in drawn_devices(spec).items():
         users.setdefault((mos.kind, mos.finger_nm, mos.length_nm), []).append(role)
     for kind, _, length in list(users):
         roles = users.setdefault((kind, WIDTH_FLOOR_NM, length), [])

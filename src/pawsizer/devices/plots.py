@@ -36,15 +36,15 @@ def plot_on_resistance(devices, path, command):
     vdd = devices.spec.vdd
     figure, axes = plt.subplots(1, 3, figsize=(12, 4.2), sharey=True)
     for corner in corners:
-        n = devices.role(corner, "tgate_n")
-        p = devices.role(corner, "tgate_p")
+        n = devices.role(corner, "m2")
+        p = devices.role(corner, "m3")
         panels = (([(n.ron, 1)], "NMOS"), ([(p.ron, 1)], "PMOS"),
                   ([(n.ron, 1), (p.ron, 1)], "transmission gate"))
         for axis, (branches, _) in zip(axes, panels):
             volts, ohms = on_resistance(branches, 0.0, vdd, curve=True)
             axis.semilogy(volts, ohms, label=corner)
-    n_class = devices.roles["tgate_n"]
-    p_class = devices.roles["tgate_p"]
+    n_class = devices.roles["m2"]
+    p_class = devices.roles["m3"]
     titles = (f"NMOS, one finger of {n_class.finger_um:g} um",
               f"PMOS, one finger of {p_class.finger_um:g} um",
               "transmission gate, one finger each")

@@ -2,7 +2,8 @@
 
 from .magic import Tcl
 from .mim import CAPM_TO_OTHER_MET3_NM, draw_unit, footprint_nm, unit_pitch_nm
-from .mos import Rect, paint_array, array_extent, STRIP_GAP, STRIP, DRAIN_BUS_GAP, BUS
+from .mos import (Rect, paint_array, array_extent, drain_bus_y, gate_pad_y, STRIP_GAP, STRIP,
+                  DRAIN_BUS_GAP, BUS)
 
 ROUTE = 340
 ROUTE_GAP = 300
@@ -115,6 +116,12 @@ VIA2_PAD = 400
 # Shared well of the slice, above the vdd rail
 WELL_OVER_RAIL = 200
 
+# Least metal1 gap between a PMOS gate landing and the NMOS gate jog below it
+LANDING_GAP = 200
+
+# Nwell to N+ diffusion spacing, which the shared well must keep from every NMOS
+WELL_TO_NDIFF = 340
+
 
 def square(tcl, layer, x, y, size):
     tcl.paint(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
@@ -167,12 +174,38 @@ def column_reach(n, p):
     return -min(array_extent(d.fingers, d.length_nm)[0] for d in (n, p) if d) + GATE_REACH
 
 
+def slice_top(group):
+    """Origin of the flipped PMOS row of a group slice.
+
+    The tallest column sets it, unless a PMOS gate landing would come too close
+    to the jog that feeds the NMOS gate under it, or the shared well to an NMOS.
+    """
+    inv = group.driver
+    columns = [(inv.n, inv.p), (group.m23.n, group.m23.p), (group.m4.n, group.m4.p),
+               (group.m6, group.m5)]
+    top = max(stack_offset(n, p) for n, p in columns)
+
+    # Keep each PMOS gate landing clear of its NMOS gate jog
+    jog_floor = drain_bus_y(inv.n.finger_nm)[0] + BAND
+    strap_depth = gate_pad_y(inv.p.finger_nm)[0] + BAND
+    drain_depth = drain_bus_y(inv.p.finger_nm)[0] + BAND
+    for n, p, depth in ((group.m23.n, group.m23.p, strap_depth),
+                        (group.m4.n, group.m4.p, strap_depth),
+                        (group.m6, group.m5, drain_depth)):
+        landing = max(gate_pad_y(p.finger_nm)[1], depth)
+        jog = max(gate_pad_y(n.finger_nm)[1], jog_floor)
+        top = max(top, landing + LANDING_GAP + jog)
+
+    # Keep the well off every NMOS diffusion
+    deepest = max(drain_bus_y(p.finger_nm)[1] for _, p in columns)
+    widest = max(n.finger_nm for n, _ in columns)
+    return max(top, deepest + WELL_TO_NDIFF + widest)
+
+
 def group_slice(group):
     tcl = Tcl("group_slice")
     inv = group.driver
-    devices = [(inv.n, inv.p), (group.m23.n, group.m23.p), (group.m4.n, group.m4.p),
-               (group.m6, group.m5)]
-    top = max(stack_offset(n, p) for n, p in devices)
+    top = slice_top(group)
 
     # Place the columns from left to right
     order = ["B1", "B2", "M23", "B3", "B4", "M4", "B5", "B6", "B7", "M56"]
@@ -194,11 +227,14 @@ def group_slice(group):
             column.input = column.nmos.gate.union(column.pmos.gate)
             tcl.paint("metal1", *column.input.tuple())
 
-    # Chain B1 to B2, B3 to B4, B6 to B7 on metal1 through the drain band
-    band_y = (top // 2) // 5 * 5
+    # Chain B1 to B2, B3 to B4, B6 to B7 on metal1 across the middle of the driver drains
+    drain = columns["B1"].drain
+    band_y = (drain.y0 + drain.y1 - BAND) // 2 // 5 * 5
+    chains = {}
     for source, sink in (("B1", "B2"), ("B3", "B4"), ("B6", "B7")):
-        tcl.paint("metal1", columns[source].drain.x0, band_y,
-                  columns[sink].input.x1, band_y + BAND)
+        chains[sink] = Rect(columns[source].drain.x0, band_y, columns[sink].input.x1,
+                            band_y + BAND)
+        tcl.paint("metal1", *chains[sink].tuple())
 
     # Drive a gate band of the next column from a driver's drain
     def jog(driver, gate):
@@ -210,25 +246,27 @@ def group_slice(group):
     jog("B4", columns["M4"].gn)
     jog("B7", columns["M56"].gn)
 
-    # Cross a column on metal2 from a driver input strap or drain to a gate route
-    def cross(start_x, gate, y0):
-        y1 = y0 + BAND
-        tcl.paint("metal2", start_x - VIA_PAD // 2, y0, gate.x0 + VIA_PAD, y1)
-        for x in (start_x, gate.x0 + VIA_PAD // 2):
+    # Carry a driver node over the columns between on metal2 and land it on a PMOS gate route.
+    # The band stays on the node's metal1 and as near the gate as it can, and the landing
+    # spans from the band to the gate, which may lie above or below it.
+    def carry(node, gate, chain=None):
+        y0 = min(max(gate.y0, node.y0), node.y1 - BAND)
+        landing = Rect(gate.x0, min(y0, gate.y0), gate.x0 + ROUTE, max(y0 + BAND, gate.y1))
+        tcl.paint("metal1", *landing.tuple())
+        tcl.paint("metal2", node.cx - VIA_PAD // 2, y0, landing.x1, y0 + BAND)
+        for x in (node.cx, landing.cx):
             via1(tcl, x, y0 + BAND // 2)
 
-    cross(columns["B2"].input.cx, columns["M23"].gp, columns["M23"].gp.y0)
-    cross(columns["B4"].input.cx, columns["M4"].gp, columns["M4"].gp.y0)
+        # Fill the strap out to the via pad's width up to the chain band, because the
+        # pad is wider than the strap and would leave a metal1 notch beside the band
+        if chain:
+            pad = Rect(node.cx - VIA1_PAD // 2, y0 + (BAND - VIA1_PAD) // 2,
+                       node.cx + VIA1_PAD // 2, y0 + (BAND + VIA1_PAD) // 2)
+            tcl.paint("metal1", pad.x0, min(pad.y0, chain.y0), pad.x1, max(pad.y1, chain.y1))
 
-    # Carry up_b over B6 and B7, then step up to the M5 gate route
-    b5 = columns["B5"].drain
-    up_y0 = b5.y1 - BAND
-    m5 = columns["M56"].gp
-    landing = Rect(m5.x0, up_y0, m5.x0 + ROUTE, m5.y1)
-    tcl.paint("metal1", *landing.tuple())
-    tcl.paint("metal2", b5.cx - VIA_PAD // 2, up_y0, landing.x1, up_y0 + BAND)
-    for x in (b5.cx, landing.cx):
-        via1(tcl, x, up_y0 + BAND // 2)
+    carry(columns["B2"].input, columns["M23"].gp, chains["B2"])
+    carry(columns["B4"].input, columns["M4"].gp, chains["B4"])
+    carry(columns["B5"].drain, columns["M56"].gp)
 
     # Lift every switch drain to the bottom-plate bus on metal3
     drains = [columns[name].drain for name in ("M23", "M4", "M56")]

@@ -4,7 +4,7 @@ import math
 
 from ..cells import GRID_NM, GroupSlice, Mim, Mos
 from .cells import (BAND, COLUMN_GAP, ROUTE, ROUTE_GAP, WELL_OVER_RAIL, column_reach,
-                    stack_offset)
+                    slice_top)
 from .mim import CAPM_TO_OTHER_MET3_NM, FOOTPRINT_SPACING_NM, footprint_nm, unit_pitch_nm
 from .mos import (BUS, BUS_GAP, DRAIN_BUS_GAP, STRIP, STRIP_GAP, TAP_DIFF, TAP_GAP,
                   TAP_RAIL, WELL_ENCLOSURE, array_extent as finger_extent)
@@ -74,7 +74,7 @@ def group_slice_extent(group):
     left = min(gate_left, well_left)
 
     # Stack the row between the vss rail and the shared well
-    top = max(stack_offset(n, p) for n, p, _ in columns)
+    top = slice_top(group)
     row_bottom = -RAIL_DEPTH
     tap_well = top + RAIL_DEPTH - (TAP_RAIL - TAP_DIFF) // 2 + WELL_ENCLOSURE
     row_top = max(top + RAIL_DEPTH + WELL_OVER_RAIL, tap_well)

@@ -18,6 +18,7 @@ STRIP_GAP = 160
 STRIP = 330
 POLY_CONTACT_INSET = 80
 POLY_END = 50
+PAD_BEYOND_CONTACT = 60
 
 # Buses and taps
 BUS = 340
@@ -100,6 +101,18 @@ def array_extent(fingers, length_nm):
     return -edge, column_x(fingers, length_nm) + edge
 
 
+def gate_pad_y(width_nm):
+    """Bottom and top of the gate pad over a diffusion of the given width."""
+    contact_y0 = width_nm + STRIP_GAP + POLY_CONTACT_INSET
+    return contact_y0 - PAD_BEYOND_CONTACT, contact_y0 + CONTACT + PAD_BEYOND_CONTACT
+
+
+def drain_bus_y(width_nm):
+    """Bottom and top of the drain bus over a diffusion of the given width."""
+    bottom = width_nm + STRIP_GAP + STRIP + DRAIN_BUS_GAP
+    return bottom, bottom + BUS
+
+
 def interior_diffusion_um(mos):
     """Area (um2) and perimeter (um) of one source or drain side of an inner finger.
 
@@ -152,12 +165,12 @@ def paint_array(tcl, mos, x=0, y=0, flip=False, source_on_rail=False):
 
     # Put the gate pad over column 0, which carries a source and stops at the diffusion
     paint.paint("viali", Rect(-half, contact_y0, half, contact_y1))
-    gate = Rect(-STRIPE // 2, contact_y0 - 60, STRIPE // 2, contact_y1 + 60)
+    pad_y0, pad_y1 = gate_pad_y(width)
+    gate = Rect(-STRIPE // 2, pad_y0, STRIPE // 2, pad_y1)
     paint.paint("metal1", gate)
 
     # Contact the source and drain columns
-    drain_y0 = strip_y1 + DRAIN_BUS_GAP
-    drain_y1 = drain_y0 + BUS
+    drain_y0, drain_y1 = drain_bus_y(width)
     source_y1 = -BUS_GAP
     source_y0 = source_y1 - BUS
     for k in range(fingers + 1):

@@ -1,5 +1,6 @@
 """Plate parasitics of the MiM unit"""
 
+import functools
 import math
 import os
 from pathlib import Path
@@ -63,6 +64,12 @@ def default_extract_lines(path, text):
 def magic_coefficients(tech=None):
     """Substrate coefficients of metal3 and metal4: area in F/um2, perimeter in F/um."""
     path = Path(tech) if tech else tech_path()
+    return dict(_coefficients(str(path)))
+
+
+@functools.lru_cache(maxsize=8)
+def _coefficients(name):
+    path = Path(name)
     try:
         text = path.read_text(errors="replace")
     except OSError as error:
@@ -84,7 +91,7 @@ def magic_coefficients(tech=None):
             raise LayoutError(f"{path}: the line '{' '.join(wanted)} <value>' reads "
                               f"{' '.join(words)!r}, not one positive value in aF")
         coefficients[name] = value * ATTOFARAD
-    return coefficients
+    return tuple(coefficients.items())
 
 
 def plate_parasitics(mim, coefficients=None):

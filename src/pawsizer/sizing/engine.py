@@ -1,8 +1,8 @@
-"""Sizing of the capacitor array and the drivers"""
+"""Sizing of the array, the switches and the drivers"""
 
 from dataclasses import dataclass, field, replace
 
-from ..cells import WIDTH_FLOOR_NM, load_cells
+from ..cells import WIDTH_FLOOR_NM, GroupSlice, Inverter, Mos, Tgate
 from ..layout.floorplan import group_slice_extent
 from ..layout.mim import footprint_nm
 from . import area as areas
@@ -10,6 +10,11 @@ from .array import (MAX_UNIT_NM, SizingError, CornerLoad, build, side_floor_nm,
                     smallest_side, worst_noise, UV)
 from .drivers import taper
 from .pick import largest
+from .switches import Counts, Models, Search, parallel
+
+# First guess of M1's fingers, for the junctions on the top and LSB nodes
+START = Counts(m1_n=8, m1_p=4, m2=16, m3=16, m4=8, m5=16, m6=16, reset=0.0)
+ROUNDS = 3
 
 # Drawn switches whose gates the drivers load, by role
 DRIVEN = ("m2", "m3", "m4_n", "m4_p", "m5", "m6", "m1_n", "m1_p")
@@ -48,6 +53,11 @@ class Sizing:
     drivers: dict = field(default_factory=dict)
     cells: dict = field(default_factory=dict)
     unit_binding: str = ""
+    counts: object = None
+    models: object = None
+    bounds: dict = field(default_factory=dict)
+    predicted: dict = field(default_factory=dict)
+    rows: list = field(default_factory=list)
 
 
 def nominal_corner(spec):
@@ -59,13 +69,13 @@ def nominal_corner(spec):
     return min(typical, key=lambda corner: abs(corner.temp - 27)).name
 
 
-def corner_loads(spec, devices, mim):
+def corner_loads(spec, devices, mim, counts=START):
     """MiM data, temperature and M1, M1L junctions at every corner."""
     loads = {}
+    fingers = {"m1_n": counts.m1_n, "m1_p": counts.m1_p}
     for corner in spec.corners:
-        junction = sum(devices.roles[role].fingers
-                       * devices.role(corner.name, role).junction.at(spec.vcm)
-                       for role in ("m1_n", "m1_p"))
+        junction = sum(number * devices.role(corner.name, role).junction.at(spec.vcm)
+                       for role, number in fingers.items())
         if corner.name not in mim:
             raise SizingError(f"no MiM data at {corner.name}")
         loads[corner.name] = CornerLoad(corner.name, corner.temp, mim[corner.name],
@@ -80,13 +90,16 @@ def _floor_class(devices, kind):
     raise SizingError(f"no device data for the {kind}-channel floor class")
 
 
-def size_drivers(spec, devices):
-    """A tapered chain for the gate of every drawn switch, at the corner of the largest ratio."""
+def size_drivers(spec, devices, sized):
+    """A tapered chain for the gate of every sized switch, at the corner of the largest ratio.
+
+    sized holds the MSB group's switches and M1 by role.
+    """
     chains = {}
     n_floor, p_floor = _floor_class(devices, "n"), _floor_class(devices, "p")
     floor_um = WIDTH_FLOOR_NM / 1000
     for role in DRIVEN:
-        mos = devices.roles[role]
+        mos = sized[role]
         ratios, inputs, loads = {}, {}, {}
         for corner in spec.corners:
             gate = devices.role(corner.name, role)
@@ -101,14 +114,13 @@ def size_drivers(spec, devices):
     return chains
 
 
-def size(spec, devices, mim, progress=print):
-    """Size the unit, the split point, the bridge and the drivers of a specification."""
+def size_array(spec, loads, progress=print):
+    """The unit, the split point and the bridge with the least arrays area."""
     row = spec.row("noise.noise_uvrms")
     if row is None or row.high is None:
         raise SizingError(f"{spec.limits}: no row bounds noise.noise_uvrms")
     limit = row.high * UV
     target = limit * (1 - spec.noise_margin)
-    loads = corner_loads(spec, devices, mim)
     nominal = nominal_corner(spec)
     floor = side_floor_nm(spec)
     progress(f"sizing: {spec.name}: noise at most {target / UV:.1f} uVrms at "
@@ -141,7 +153,6 @@ def size(spec, devices, mim, progress=print):
                           f"{noise / UV:.1f} uVrms at {corner})")
     m = min(candidates, key=lambda key: candidates[key][1].arrays)
     array, predicted = candidates[m]
-
     sizing = Sizing(spec, nominal, array, predicted, candidates)
     sizing.constraints = constraints(spec, sizing, row, limit, target, floor)
     for item in sizing.constraints:
@@ -151,10 +162,67 @@ def size(spec, devices, mim, progress=print):
                               f"{item.limit:.4g} {item.unit} (m = {m}, unit "
                               f"{array.unit.w_um:g} um){'; ' + item.note if item.note else ''}")
     progress(f"sizing: chose m = {m}, unit {array.unit.w_um:g} x {array.unit.l_um:g} um, "
-             f"bridge {array.bridge.w_um:g} um, predicted area {predicted.total:.0f} um2")
+             f"bridge {array.bridge.w_um:g} um, arrays {predicted.arrays:.0f} um2")
+    return sizing
 
-    sizing.drivers = size_drivers(spec, devices)
-    sizing.cells = cell_areas(spec, array)
+
+def size_switches(models, start, progress=print, jobs=1):
+    """Finger counts of every switch and the reset length."""
+    search = Search(models, progress, jobs)
+    counts = search.gate(start)
+    progress(f"sizing: M2/M3 {counts.m2} + {counts.m3} fingers")
+    for _ in range(ROUNDS):
+        held = search.hold_gate(counts)
+        stepped = search.dac(held)
+        progress(f"sizing: M4 {stepped.m4} + {stepped.m4}, M5 {stepped.m5}, M6 {stepped.m6} "
+                 f"fingers")
+        if stepped == counts:
+            break
+        counts = stepped
+    counts = search.top_switch(counts)
+    return counts, search.bounds
+
+
+def size(spec, devices, mim, progress=print, jobs=1):
+    """Size the array, the switches, the reset and the drivers of a specification."""
+    sizing = size_array(spec, corner_loads(spec, devices, mim, START), progress)
+    models = Models(spec, devices, sizing.array)
+    counts, bounds = size_switches(models, replace(START, reset=spec.phases.reset_min),
+                                   progress, jobs)
+
+    # Size the array again with the junctions of the sized M1, until neither moves
+    for _ in range(ROUNDS):
+        again = size_array(spec, corner_loads(spec, devices, mim, counts), lambda line: None)
+        if (again.array.m, again.array.unit, again.array.bridge) == \
+                (sizing.array.m, sizing.array.unit, sizing.array.bridge):
+            break
+        progress(f"sizing: the sized M1 moves the array to a unit of "
+                 f"{again.array.unit.w_um:g} um and a bridge of {again.array.bridge.w_um:g} um")
+        sizing = again
+        models = Models(spec, devices, sizing.array)
+        sizing.counts, sizing.models = counts, models
+        sizing.predicted = predict(models, counts, jobs)
+        if all(row["met"] for row in row_figures(spec, sizing)):
+            progress("sizing: the switches still meet every row on the new array")
+            continue
+        counts, bounds = size_switches(models, counts, progress, jobs)
+    else:
+        raise SizingError(f"the array and M1 do not settle in {ROUNDS} rounds")
+
+    sizing.counts, sizing.bounds, sizing.models = counts, bounds, models
+    sized = models.devices_of(counts)
+    sizing.drivers = size_drivers(spec, devices, sized)
+    sizing.cells = cell_areas(spec, sizing)
+    sizing.predicted = predict(models, counts, jobs)
+    sizing.rows = row_figures(spec, sizing)
+    for row in sizing.rows:
+        progress(f"sizing: {row['row']} at {row['corner']}: {row['value']:.4g} {row['unit']}"
+                 f" ({row['margin_text']})")
+    failed = [row for row in sizing.rows if not row["met"]]
+    if failed:
+        row = failed[0]
+        raise SizingError(f"{row['row']}: predicted {row['value']:.4g} {row['unit']} at "
+                          f"{row['corner']} against {row['limit_text']}")
     return sizing
 
 
@@ -184,7 +252,7 @@ def constraints(spec, sizing, row, limit, target, floor):
     if area_row is not None and area_row.high is not None:
         found.append(Constraint("block area", predicted.total, area_row.high, "um2",
                                 note="switches, drivers and phase generator at their budget "
-                                     "line until they are sized"))
+                                     "line until the top cell is drawn"))
 
     # Mark what set the unit side
     if array.unit.w_nm > floor:
@@ -201,10 +269,110 @@ def constraints(spec, sizing, row, limit, target, floor):
     return found
 
 
-def cell_areas(spec, array):
-    """Predicted bounding boxes of the cells drawn with the sized unit, in um2."""
-    cells = load_cells(spec.cells)
-    group = replace(cells.group_slice, unit=array.unit)
-    width, height = footprint_nm(array.unit)
-    slice_width, slice_height = group_slice_extent(group)
+def two_unit_slice(spec, sizing):
+    """The group slice that the layout draws: the MSB sub-array's group of two units."""
+    array = sizing.array
+    switches = sizing.models.switches(sizing.counts)
+    group = next(k for k in range(array.bits)
+                 if array.group_node(k) == "top" and array.group_units(k) == 2)
+    devices = switches.group(group)
+    driver = Inverter(Mos.from_um("n", 1, spec.drivers.n_um, "drivers.n"),
+                      Mos.from_um("p", 1, spec.drivers.p_um, "drivers.p"))
+    return GroupSlice(m23=Tgate(devices["m2"], devices["m3"]),
+                      m4=Tgate(devices["m4_n"], devices["m4_p"]), m5=devices["m5"],
+                      m6=devices["m6"], driver=driver, unit=array.unit)
+
+
+def cell_areas(spec, sizing):
+    """Predicted bounding boxes of the unit and the group slice, in um2."""
+    width, height = footprint_nm(sizing.array.unit)
+    slice_width, slice_height = group_slice_extent(two_unit_slice(spec, sizing))
     return {"unitcap": width * height / 1e6, "group_slice": slice_width * slice_height / 1e6}
+
+
+# Predicted figures
+
+def _corner_figures(models, counts, name):
+    spec = models.spec
+    tones = spec.tones
+    settled = models.settling(name, counts)
+    figures = {
+        "settling.error_lsb": settled.error_lsb,
+        "settling.top_high_v": settled.high,
+        "settling.top_low_v": settled.low,
+        "settling.cases": {case: error for case, (error, _, _) in settled.cases.items()},
+        "msb.error_lsb": models.msb(name, counts),
+        "hold.settle_lsb": models.hold(name, counts),
+        "hold.lost_lsb": models.leak(name, counts),
+    }
+    span, offset = models.pedestal(name, counts, settled)
+    figures["pedestal.span_mv"] = span * 1e3
+    figures["pedestal.offset_mv"] = offset * 1e3
+    for bench, bin_ in zip(("thd", "thd490"), tones.bins):
+        figures[f"{bench}.thd_dbc"] = models.thd(name, counts, bin_ * spec.rate / tones.samples)
+    return figures
+
+
+def predict(models, counts, jobs=1):
+    """Every predicted figure at every corner."""
+    names = [corner.name for corner in models.spec.corners]
+    found = parallel(lambda name: _corner_figures(models, counts, name), names, jobs)
+    predicted = dict(zip(names, found))
+    for name, state in models.array.corners.items():
+        predicted[name]["noise.noise_uvrms"] = state.noise / UV
+    return predicted
+
+
+def _peak(figures, row):
+    """The top-plate extreme nearer its bound."""
+    high, low = figures["settling.top_high_v"], figures["settling.top_low_v"]
+    return high if (row.high - high) <= (low - row.low) else low
+
+
+def row_figures(spec, sizing):
+    """The predicted figure of every row at each of its corners, with its margin."""
+    found = []
+    area = sizing.area.total
+    for row in spec.rows:
+        # Judge the area once, and a mismatch row at the nominal corner without mismatch
+        corners = row.corners
+        if row.figure == f"{spec.name}.area_um2":
+            found.append(_row(row, "layout", area))
+            continue
+        if row.samples:
+            corners = [sizing.nominal]
+        for corner in corners:
+            if row.figure == "settling.top_peak_v":
+                value = _peak(sizing.predicted[corner], row)
+            elif row.figure in sizing.predicted.get(corner, {}):
+                value = sizing.predicted[corner][row.figure]
+            else:
+                raise SizingError(f"{spec.limits}: row {row.name} judges {row.figure}, which "
+                                  f"the engine does not predict")
+            found.append(_row(row, corner, value))
+    return found
+
+
+def _row(row, corner, value):
+    value = float(value)
+    margins = []
+    if row.high is not None:
+        margins.append(row.high - value)
+    if row.low is not None:
+        margins.append(value - row.low)
+    slack = float(min(margins))
+    if row.unit == "dBc":
+        text = f"{slack:.1f} dB"
+    else:
+        span = max(abs(row.high if row.high is not None else row.low), 1e-30)
+        text = f"{slack / span * 100:.1f} %"
+    limits = []
+    if row.low is not None:
+        limits.append(f"at least {row.low:g}")
+    if row.high is not None:
+        limits.append(f"at most {row.high:g}")
+    return {"row": row.name, "figure": row.figure, "corner": corner, "value": value,
+            "unit": row.unit, "low": row.low, "high": row.high, "stretch": row.stretch,
+            "samples": row.samples, "slack": slack, "margin_text": text,
+            "limit_text": f"{' and '.join(limits)} {row.unit}",
+            "met": bool(slack >= 0 or row.stretch)}

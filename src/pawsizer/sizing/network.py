@@ -74,6 +74,20 @@ class Network:
         volts = self._solve(maxwell, coupling)
         return float(volts[index[probe]])
 
+    def charge_step(self, node, probe):
+        """Step in V at free node probe per coulomb added at free node node, driven nodes held."""
+        self._known(node, "node")
+        self._known(probe, "probe")
+        for name, what in ((node, "node"), (probe, "probe")):
+            if name in self.driven:
+                raise NetworkError(f"{what} {name!r} is a driven node")
+
+        free = self.free_nodes()
+        charge = numpy.zeros(len(free))
+        charge[free.index(node)] = 1.0
+        volts = self._solve(self._maxwell(free), charge)
+        return float(volts[free.index(probe)])
+
     def capacitance(self, node):
         """Driving-point capacitance in F of a free node, driven nodes at AC ground."""
         self._known(node, "node")

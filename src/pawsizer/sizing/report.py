@@ -20,19 +20,72 @@ def commit(folder):
     return result.stdout.strip() if result.returncode == 0 else "unknown"
 
 
+def _device(mos):
+    return {"kind": mos.kind, "fingers": mos.fingers, "finger_um": mos.finger_um,
+            "length_um": mos.length_um}
+
+
 def groups(sizing):
     array = sizing.array
     state = array.corners[sizing.nominal]
     weights = state.weights_lsb()
     msb = array.group_units(array.bits - 1)
+    switches = sizing.models.switches(sizing.counts)
     rows = []
     for k in reversed(range(array.bits)):
         units = array.group_units(k)
         node = array.group_node(k)
         rows.append({"group": k, "node": node, "units": units,
                      "weight_lsb": weights[k], "ideal_lsb": 2 ** k,
-                     "scale": units / msb})
+                     "scale": units / msb,
+                     "devices": {role: _device(mos) for role, mos in switches.group(k).items()}})
     return rows
+
+
+# Drawn devices outside the groups, by role
+def devices(sizing):
+    spec = sizing.spec
+    sized = sizing.models.devices_of(sizing.counts)
+    found = {role: _device(sized[role]) for role in ("m1_n", "m1_p")}
+    found["inverter_n"] = {"kind": "n", "fingers": 1, "finger_um": spec.drivers.n_um,
+                           "length_um": 0.15}
+    found["inverter_p"] = {"kind": "p", "fingers": 1, "finger_um": spec.drivers.p_um,
+                           "length_um": 0.15}
+    return found
+
+
+# Rows whose figure sets a device, and the device it sets
+SETS = {
+    "settling.error_lsb": ("m1",),
+    "settling.top_peak_v": ("m1",),
+    "hold.lost_lsb": ("m1",),
+    "thd.thd_dbc": ("m2, m3",),
+    "msb.error_lsb": ("m5", "m6", "m4"),
+}
+
+
+# What the M1 bound names, by the row's figure
+M1_ROWS = {"settling.error_lsb": "settling", "settling.top_peak_v": "top-plate peak",
+           "hold.lost_lsb": "hold leak"}
+
+
+def row_binding(sizing, row):
+    """What the row set at this corner, or an empty string."""
+    if row["stretch"] or row["samples"]:
+        return ""
+    if row["figure"] == "noise.noise_uvrms":
+        return "unit MiM" if sizing.unit_binding == f"noise at {row['corner']}" else ""
+    names = []
+    for key in SETS.get(row["figure"], ()):
+        bound = sizing.bounds.get(key)
+        if bound is None or bound.corner != row["corner"]:
+            continue
+        if key == "m4" and bound.constraint != "return of the MSB step":
+            continue
+        if key == "m1" and bound.constraint != M1_ROWS[row["figure"]]:
+            continue
+        names.append(bound.device.upper().replace(", ", "/"))
+    return ", ".join(names)
 
 
 def to_dict(sizing, command, revision):
@@ -78,7 +131,12 @@ def to_dict(sizing, command, revision):
                            "widths_um": chain.widths(spec.drivers.n_um, spec.drivers.p_um)}
                     for role, (corner, chain) in sizing.drivers.items()},
         "fanout": spec.drivers.fanout,
-        "switches": "not sized yet",
+        "devices": devices(sizing),
+        "reset_s": sizing.counts.reset,
+        "bounds": [{"device": b.device, "constraint": b.constraint, "corner": b.corner,
+                    "fingers": b.fingers} for b in sizing.bounds.values()],
+        "predicted": sizing.predicted,
+        "rows": [dict(row, binding=row_binding(sizing, row)) for row in sizing.rows],
         "constraints": [{"name": c.name, "value": c.value, "limit": c.limit, "unit": c.unit,
                          "sense": c.sense, "margin": c.margin, "binding": c.binding,
                          "note": c.note} for c in sizing.constraints],
@@ -129,8 +187,41 @@ def summary(data):
     stages = [chain["stages"] for chain in data["drivers"].values()]
     lines.append(f"| drivers | {min(stages)} to {max(stages)} stages | fan-out of at most "
                  f"{data['fanout']:g} a stage | |")
-    lines.append("| switches | not sized yet | part 2 of the sizing engine | |")
+    bounds = {item["device"]: item for item in data["bounds"]}
+    sized = data["devices"]
+    msb = data["groups"][0]["devices"]
+    for label, key, widths in (
+            ("M1 and M1L", "m1, m1l, reset", [("NMOS", sized["m1_n"]), ("PMOS", sized["m1_p"])]),
+            ("M2/M3 of the MSB group", "m2, m3", [("NMOS", msb["m2"]), ("PMOS", msb["m3"])]),
+            ("M4 of the MSB group", "m4", [("NMOS", msb["m4_n"]), ("PMOS", msb["m4_p"])]),
+            ("M5 of the MSB group", "m5", [("PMOS", msb["m5"])]),
+            ("M6 of the MSB group", "m6", [("NMOS", msb["m6"])])):
+        bound = bounds[key]
+        text = ", ".join(f"{kind} {_fingers(device)}" for kind, device in widths)
+        lines.append(f"| {label} | {text} | {bound['constraint']} at {bound['corner']} | "
+                     f"{_row_margin(data, bound)} |")
+    bound = bounds["m1, m1l, reset"]
+    lines.append(f"| reset | {data['reset_s'] * 1e9:g} ns | {bound['constraint']} at "
+                 f"{bound['corner']} | |")
     return lines
+
+
+def _fingers(device):
+    return (f"{device['fingers']} x {device['finger_um']:g} / {device['length_um']:g} um")
+
+
+# Row whose margin each bound reports
+BOUND_ROWS = {"m2, m3": "thd", "m4": "msb_settling", "m5": "msb_settling",
+              "m6": "msb_settling"}
+M1_BOUND_ROWS = {"settling": "settling", "top-plate peak": "top_peak", "hold leak": "hold_leak"}
+
+
+def _row_margin(data, bound):
+    name = BOUND_ROWS.get(bound["device"]) or M1_BOUND_ROWS.get(bound["constraint"])
+    for row in data["rows"]:
+        if row["row"] == name and row["corner"] == bound["corner"]:
+            return row["margin_text"]
+    return ""
 
 
 def markdown(data):
@@ -138,12 +229,13 @@ def markdown(data):
     lines = [
         f"<!-- Generated by `{data['generated']}` (pawsizer.sizing.report) at commit "
         f"{data['commit']}. Do not edit. -->",
-        f"# {spec_name} sizing, part 1",
+        f"# {spec_name} sizing",
         "",
         f"This page was written by `{data['generated']}` at commit {data['commit']}. It holds "
-        f"the capacitor array, the drivers and the area that the engine derives from the "
-        f"specification and the device data at the corners of the limits file "
-        f"({', '.join(data['corners'])}). The bridge is solved at {data['nominal']}.",
+        f"the capacitor array, the switches, the reset, the drivers and the area that the "
+        f"engine derives from the specification and the device data at the corners of the "
+        f"limits file ({', '.join(data['corners'])}), and the figure that the engine "
+        f"predicts for every row. The bridge is solved at {data['nominal']}.",
         "",
         "## Summary",
         "",
@@ -219,7 +311,8 @@ def markdown(data):
               "| line | predicted |", "|---|---|",
               f"| capacitor arrays with dummies | {area['arrays']:.0f} um2 |",
               f"| guard ring | {area['guard_ring']:.0f} um2 |",
-              f"| switches, drivers, phase generator (budget line, not sized yet) | "
+              f"| switches, drivers, phase generator (budget line, the top cell is not drawn "
+              f"yet) | "
               f"{area['switches']:.0f} um2 |",
               f"| total | {area['total']:.0f} um2 |",
               "", "Arrays area at each split point:", "",
@@ -229,7 +322,7 @@ def markdown(data):
 
     lines += ["", "## Drivers", "",
               "Each chain starts from the minimum inverter and grows by the fan-out. The loads "
-              "are the gates of the first-cut switches until part 2 sizes them.", "",
+              "are the gates of the sized switches of the MSB group and of M1.", "",
               "| gate | corner | load | stages | last fan-out | NMOS widths (um) |",
               "|---|---|---|---|---|---|"]
     for role, chain in data["drivers"].items():
@@ -237,10 +330,54 @@ def markdown(data):
         lines.append(f"| {role} | {chain['corner']} | {chain['load_farads'] * FEMTO:.2f} fF | "
                      f"{chain['stages']} | {chain['last_fanout']:.2f} | {widths} |")
 
-    lines += ["", "## Switches", "",
-              "M1, M1L, M2/M3, M4, M5 and M6 are not sized yet. Their widths come from the "
-              "dynamics in part 2 of the sizing engine.", ""]
+    lines += switch_section(data) + row_section(data)
     return "\n".join(lines)
+
+
+def switch_section(data):
+    sized = data["devices"]
+    lines = ["", "## Switches", "",
+             "Every switch is drawn as fingers of one width per device class. M1L is drawn "
+             "like M1. The groups scale with their capacitance in whole fingers of the MSB "
+             "group's finger, down to one finger at the 0.42 um floor.", "",
+             "| device | fingers x finger / length | width |", "|---|---|---|"]
+    for role, label in (("m1_n", "M1, M1L NMOS"), ("m1_p", "M1, M1L PMOS"),
+                        ("inverter_n", "minimum inverter NMOS"),
+                        ("inverter_p", "minimum inverter PMOS")):
+        device = sized[role]
+        lines.append(f"| {label} | {_fingers(device)} | "
+                     f"{device['fingers'] * device['finger_um']:g} um |")
+    lines += ["", f"The reset is {data['reset_s'] * 1e9:g} ns long.", "",
+              "| group | units | M2 | M3 | M4 NMOS | M4 PMOS | M5 | M6 |",
+              "|---|---|---|---|---|---|---|---|"]
+    for group in data["groups"]:
+        cells = " | ".join(_fingers(group["devices"][role])
+                           for role in ("m2", "m3", "m4_n", "m4_p", "m5", "m6"))
+        lines.append(f"| {group['group']} ({group['node']}) | {group['units']} | {cells} |")
+    lines += ["", "| device | set by | corner | fingers asked |", "|---|---|---|---|"]
+    for bound in data["bounds"]:
+        lines.append(f"| {bound['device'].upper()} | {bound['constraint']} | "
+                     f"{bound['corner']} | {bound['fingers']} |")
+    return lines
+
+
+def row_section(data):
+    lines = ["", "## Predicted figures", "",
+             "Each row of the limits file is predicted at each of its corners. Settling and "
+             "the MSB step are integrated with the drain-current tables, THD with the tracking "
+             "model and the on-resistance curve of the input gate, and the hold leak with the "
+             "off-current tables along a full-scale conversion. The pedestal model holds the "
+             "channel charge and feedthrough of M1 at the top plate's voltage at the sampling "
+             "edge, so its span shows only what the settling leaves. The mismatch row is "
+             "predicted without mismatch, at the nominal corner. The binding column names the "
+             "device that the row set at that corner.", "",
+             "| row | corner | predicted | limit | margin | binding |",
+             "|---|---|---|---|---|---|"]
+    for row in data["rows"]:
+        name = row["row"] + (" (stretch)" if row["stretch"] else "")
+        lines.append(f"| {name} | {row['corner']} | {row['value']:.4g} {row['unit']} | "
+                     f"{row['limit_text']} | {row['margin_text']} | {row['binding']} |")
+    return lines
 
 
 def write(sizing, command, json_path, doc_path):

@@ -1,6 +1,6 @@
 # First-cut cell sizes
-# Hand estimates, written down in the document "Layout" under "First-cut widths".
-# The sizing engine replaces them.
+# Hand estimates from before the sizing engine, kept as a fixed input for the
+# generator tests and the area model.
 
 [unitcap]
 w_um = 4.0

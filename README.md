@@ -2,7 +2,7 @@
 
 pawsizer sizes the sampling front end of a charge-redistribution SAR ADC from a specification file, writes its netlists and its layout, and hands the block to `signoff` for DRC, LVS, extraction and simulation over corners. The first block is `frontend12`, the 12-bit, 1 MS/s differential front end at 1.8 V on SKY130. It contains two capacitor DACs with their bottom-plate sampling switches, the DAC reference switches, the switch drivers and a sampling-phase generator.
 
-This release contains the skeleton of the tool, the first cells of the block, the device data of the kit's switches at every corner and the first part of the sizing engine, which sizes the capacitor array, the drivers and the area. The switch widths, the full array, the benches and the views come in later releases, and every item that is not built yet is listed on `signoff/pending`.
+This release contains the skeleton of the tool, the first cells of the block, the device data of the kit's switches at every corner and the sizing engine, which sizes the capacitor array, every switch, the reset, the drivers and the area, and predicts the figure of every row at every corner. The top cell, the benches and the views come in later releases, and every item that is not built yet is listed on `signoff/pending`.
 
 ## Install
 
@@ -33,7 +33,7 @@ The limits are locked. `signoff/frontend12.limits.toml` is a copy of the locked 
 
 ## Cells
 
-Every switch uses L = 0.15 um, except the PMOS half of M1 at L = 0.5 um, and is drawn as fingers of one fixed width per device class. Every capacitor is a `sky130_fd_pr__cap_mim_m3_1`, and `unitcap` and `group_slice` take the unit size from the sizing. The first-cut switch widths live in `specs/first_cut.toml`. They are hand estimates, which part 2 of the sizing engine will replace.
+Every switch uses L = 0.15 um, except the PMOS half of M1 at L = 0.5 um, and is drawn as fingers of one fixed width per device class. Every capacitor is a `sky130_fd_pr__cap_mim_m3_1`. Every cell takes its sizes from the sizing: `unitcap` the unit, `tgate` the input gate M2/M3 of the MSB group, `m1gate` M1 (and M1L), `pswitch` and `nswitch` M5 and M6 of the MSB group, `inverter` the minimum inverter, and `group_slice` the group of two units with its scaled switches.
 
 | cell | contents | ports |
 |---|---|---|
@@ -56,13 +56,14 @@ The device names M1 to M6 follow the reference thesis, *Applying the "Split-ADC"
 | `name`, `kit` | the block's name and the kit (`sky130`) |
 | `limits` | the limits file, whose rows are the limits and whose corners are the sizing corners |
 | `own` | a file with the project's own rows (`hold_leak`, `top_peak`), which bind like the limits |
-| `cells` | the first-cut switch widths, until part 2 of the sizing replaces them |
 | `[converter]` | resolution and sample rate |
 | `[supply]`, `[levels]` | VDD, vcm, vrefp and vrefm |
 | `[phases]` | track, the reset's shortest and longest length, hold, the MSB cycle and the other bit cycles |
 | `[tones]` | the THD tones: differential peak-to-peak amplitude, record length, start-up samples and the tone bins |
 | `[package.PIN]` | source resistance, bond-wire resistance and inductance, and pin capacitance of every analog pin |
-| `[margins]` | the part of a limit that the sizing keeps free (noise) |
+| `[margins]` | the part of a limit that the sizing keeps free (noise, settling, hold leak, THD, MSB step) |
+| `[settling]` | `peak`, the differential input at which the input gate's on-resistance peaks (ss at -40 C), the second step of the settling model |
+| `[fingers]` | the finger of every drawn device class (M1 and its PMOS half, M2, M3, M4, M5, M6), which the device data sweep and the sizing counts |
 | `[capacitor]` | the smallest MiM side, the kit's MiM mismatch coefficient, the sigma target of one unit and the largest bridge error in LSB |
 | `[drivers]` | the minimum inverter and the fan-out of the tapered drivers |
 | `[area]` | the area budget: arrays with dummies, switch bank, guard ring and margin |
@@ -77,9 +78,9 @@ The corners are never listed there. They come from the limits file, `signoff/fro
 
 ## Sizing
 
-`pawsizer size specs/frontend12.toml` reads the specification, the device data and the MiM data, and sizes the static half of the design. It chooses the split point m and the unit MiM of least array area that meets the noise row at its hot corners with the noise margin, the MiM's smallest side and the matching target. It then solves the bridge with the parasitic of the LSB node, computes the weights with a capacitor-network solver, sizes a tapered driver for every switch gate and predicts the area from the layout generator's pitch functions. It prints its progress and writes `build/sizing/frontend12.json` and `doc/sizing/frontend12.md`, which list every result with its binding constraint and margin. A specification that cannot be met stops with the constraint that failed and its numbers, for example `arrays area: 1.05e+04 um2 against at most 9500 um2`.
+`pawsizer size specs/frontend12.toml` reads the specification, the device data and the MiM data, and sizes the design. It chooses the split point m and the unit MiM of least array area that meets the noise row at its hot corners with the noise margin, the MiM's smallest side and the matching target. It then solves the bridge with the parasitic of the LSB node, computes the weights with a capacitor-network solver, sizes the switches from the dynamics and a tapered driver for every switch gate, and predicts the area from the layout generator's pitch functions. The switches are sized in this order: M2/M3 from the THD of the tracking model with the input gate's on-resistance curve, M4 from the larger of the hold settling and the return of the MSB step, M5 and M6 from a time-domain model of the MSB step through the reference pin's package, and M1 with the reset length from the acquisition, integrated with the drain-current tables from the worst previous state to the full scale and to the gate's peak level, with the top-plate peak and the hold leak as constraints. It then predicts the figure of every row at every corner. It prints its progress and writes `build/sizing/frontend12.json` and `doc/sizing/frontend12.md`, which list every result with its binding constraint and margin. A specification that cannot be met stops with the constraint that failed and its numbers, for example `arrays area: 1.05e+04 um2 against at most 9500 um2`.
 
-`make` runs the sizing of both designs after the device data and before the netlists and layouts, which take the unit capacitor from `build/sizing/frontend12.json`. It writes its reports under `build/sizing/`, and `make docs` rewrites the committed ones in `doc/sizing/`. The switch widths are not sized yet and come from part 2 of the engine.
+`make` runs the sizing of both designs after the device data and before the netlists and layouts, which take every size from `build/sizing/frontend12.json`. It writes its reports under `build/sizing/`, and `make docs` rewrites the committed ones in `doc/sizing/`. The sizing of one design takes about a minute on 8 cores, because the searches integrate the acquisition and the DAC steps many times. Add `--jobs N` to set the worker count.
 
 ## Outputs
 
@@ -100,7 +101,7 @@ The corners are never listed there. They come from the limits file, `signoff/fro
 
 | folder | contents |
 |---|---|
-| `specs/` | the specification files `frontend12.toml` and `frontend10.toml`, the limits of the 10-bit study, and `first_cut.toml` with the first-cut switch widths |
+| `specs/` | the specification files `frontend12.toml` and `frontend10.toml`, and the limits of the 10-bit study |
 | `src/pawsizer/` | the Python package: specification reader, cell parameters, netlist and layout generators, the ngspice runner, the device data and the sizing engine |
 | `netlist/` | the generated SPICE netlists |
 | `signoff/` | the signoff configuration, the locked limits copy and `pending` |

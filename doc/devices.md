@@ -6,32 +6,33 @@ You build the tables with
 
     pawsizer devices specs/frontend12.toml
 
-which `make` runs as `make devices`. It reads the design inputs and the cell sizes named by the specification, takes the corners from the limits file, and prints what it took from the cache and what it ran:
+which `make` runs as `make devices`. It reads the finger of every device class from the specification, takes the corners from the limits file, and prints what it took from the cache and what it ran:
 
-    devices: 10 classes at 7 corners, ngspice-45
-    devices: tt: 0 from the cache, 10 missing, 0 stale
+    devices: 11 classes at 7 corners, ngspice-45
+    devices: tt: 0 from the cache, 11 missing, 0 stale
     ...
     devices: running 14 decks on 8 workers
     devices: tt_static: done in 2.0 s
     ...
-    devices: 70 tables, 70 built, in 5.7 s
+    devices: 77 tables, 77 built, in 5.7 s
 
 ## Device classes
 
-A device class is one finger of one kind, width and gate length. The classes are the ones that the cells draw, the 0.42 um floor at every drawn kind and length, and the extra fingers that the specification lists under `[devices]`. The extra finger of `frontend12` is the PMOS half of M1 at L = 0.15 um, which design review R13 rejects for its off current. It is swept so that the tables show why.
+A device class is one finger of one kind, width and gate length. The classes are the fingers that the specification gives each drawn role under `[fingers]`, the minimum inverter of the drivers under `[drivers]`, the 0.42 um floor at every drawn kind and length, and the extra fingers that the specification lists under `[devices]`. The sizing gives each device a number of these fingers, or one finger at the floor. The extra finger of `frontend12` is the PMOS half of M1 at L = 0.15 um, which design review R13 rejects for its off current. It is swept so that the tables show why.
 
 | class | drawn as |
 |---|---|
-| `nfet_w0p42_l0p15` | floor |
-| `nfet_w1_l0p15` | `nswitch`, driver NMOS, M4 NMOS, M6 |
-| `nfet_w1p5_l0p15` | M1, NMOS half |
-| `nfet_w2_l0p15` | `tgate` NMOS, M2 |
+| `nfet_w0p42_l0p15` | driver NMOS (`inverter_n`), floor |
+| `nfet_w1_l0p15` | M4 NMOS (`m4_n`), M6 (`m6`, also `nswitch`) |
+| `nfet_w1p5_l0p15` | M1 and M1L, NMOS half (`m1_n`) |
+| `nfet_w2_l0p15` | M2 (`m2`, also the NMOS of `tgate`) |
 | `pfet_w0p42_l0p15` | floor |
+| `pfet_w0p84_l0p15` | driver PMOS (`inverter_p`) |
 | `pfet_w1p5_l0p15` | not drawn (extra) |
-| `pfet_w2_l0p15` | `pswitch`, driver PMOS, M4 PMOS, M5 |
-| `pfet_w4_l0p15` | `tgate` PMOS, M3 |
+| `pfet_w2_l0p15` | M4 PMOS (`m4_p`), M5 (`m5`, also `pswitch`) |
+| `pfet_w4_l0p15` | M3 (`m3`, also the PMOS of `tgate`) |
 | `pfet_w0p42_l0p5` | floor |
-| `pfet_w1p5_l0p5` | M1, PMOS half |
+| `pfet_w1p5_l0p5` | M1 and M1L, PMOS half (`m1_p`) |
 
 Every finger carries the source and drain diffusion of an inner finger of the drawn array, as Magic extracts it: each side has an area of 0.165 um times W and a perimeter of W + 0.33 um, at both gate lengths. The bulk is tied to its rail (NMOS to ground, PMOS to `vdd`).
 

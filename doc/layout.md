@@ -1,6 +1,6 @@
 # Layout
 
-Every cell is drawn by `pawsizer.layout` as a Magic Tcl script from the switch widths in `specs/first_cut.toml` and the unit capacitor of the sizing (`build/sizing/frontend12.json`, 3.065 x 3.065 um in the report "frontend12 sizing, part 1"), and batch Magic runs the script with the kit's rc file in a folder of its own under `build/layout/`. Each run writes `build/gds/CELL.gds` and `build/mag/CELL.mag`, which `signoff` checks for DRC, LVS and extraction. The same sizes feed the Jinja2 schematics in `netlist/`, so the two views cannot drift apart. You build both with `make`.
+Every cell is drawn by `pawsizer.layout` as a Magic Tcl script from the sizes in the sizing (`build/sizing/frontend12.json`, listed in the report "frontend12 sizing"), and batch Magic runs the script with the kit's rc file in a folder of its own under `build/layout/`. Each run writes `build/gds/CELL.gds` and `build/mag/CELL.mag`, which `signoff` checks for DRC, LVS and extraction. The same sizes feed the Jinja2 schematics in `netlist/`, so the two views cannot drift apart. You build both with `make`.
 
 ## Switches and drivers
 
@@ -51,21 +51,20 @@ A cell with both device types places the NMOS at the bottom and mirrors the PMOS
 
 A driver output reaches the next column on metal1 and crosses a column on metal2. The drains of M23, M4 and M56 rise through via stacks to a met3 bus, which ends 1.34 um short of the capacitors (Magic's capm.11 counts a joined met3 bus as unrelated metal) and drops to a met2 strip that joins the bottom-plate pads of the two unit capacitors. Their top plates join on metal4, where `top` is labelled. One nwell covers the PMOS band of every column.
 
-## First-cut widths
+## Sizes from the sizing
 
-The widths below are hand estimates that let the cells be drawn and signed off before the sizing engine exists. The engine replaces all of them.
+Every cell takes its devices from the sizing of `frontend12`. The finger of each device class is fixed in the specification file under `[fingers]`, and the sizing chooses the finger counts.
 
-| device | first cut | estimate |
-|---|---|---|
-| unit capacitor (replaced by the sizing) | 4 x 4 um (about 35 fF) | The MiM gives about 2 fF/um2. The second review puts the noise row at about 1.7 pF on each side, which is about 27 fF a unit with a 6-bit MSB array of 64 units, so 4 x 4 um leaves margin. |
-| M2/M3 (group slice) | 4 x 2 um NMOS, 6 x 4 um PMOS | The design review puts the input gate near 100/300 um at ss_cold for THD. A group of 2 units holds about 1/32 of the MSB array, which scales that to about 3/9 um, and the first cut takes almost three times more. |
-| M4 | 2 x 1 um NMOS, 2 x 2 um PMOS | Hold settling of about 70 fF to 0.5 LSB in 40 ns (9 time constants) allows about 60 kohm. A 2 um device has a few kohm at mid-rail, which leaves room for the MSB step's return current (R8). |
-| M5, M6 | 2 x 2 um PMOS, 2 x 1 um NMOS | The MSB step through the package model must settle in 40 ns (section 5.7 of the thesis). The group's share of the array is small, so the switch is near the width floor. |
-| driver inverter | 1 x 1 um NMOS, 1 x 2 um PMOS | The largest gate in the slice is M3, about 24 um or 30 fF, which a 1 um NMOS drives in well under a nanosecond. |
-| `tgate` | 4 x 2 um NMOS, 4 x 4 um PMOS | A first M1 of one side, drawn before design review R13 moved M1 to `m1gate`. The design review's R1 needs 15 um for an NMOS-only M1 at ss_cold, and the transmission gate shares the load. |
-| M1 NMOS (`m1_n`) | 8 x 1.5 um at L = 0.15 um | Design review R16 finds that 7 to 10 fingers of 1.5 um carry the settling tail at ss and -40 C. The first cut takes 8. |
-| M1 PMOS (`m1_p`) | 2 x 1.5 um at L = 0.5 um | The PMOS half only helps pull a kicked top plate back towards `vcm` (design review R13), and the engine may leave it empty later. The first cut draws two fingers. |
-| `nswitch`, `pswitch` | 2 x 1 um, 2 x 2 um | The same as M6 and M5 in the slice. |
+| cell | devices |
+|---|---|
+| `unitcap` | the unit MiM |
+| `tgate` | M2 and M3 of the MSB group |
+| `m1gate` | M1, whose NMOS half is at L = 0.15 um and PMOS half at L = 0.5 um, drawn alike for M1L |
+| `pswitch`, `nswitch` | M5 and M6 of the MSB group |
+| `inverter` | the minimum inverter of the drivers |
+| `group_slice` | the group of two units of the MSB array, with its own scaled M2/M3, M4, M5 and M6 and the minimum inverter as every driver |
+
+The switches of a small group fall to one finger at the 0.42 um floor. In `group_slice` a PMOS gate feed is landed above or below the metal2 band, whichever side is free, and the row grows when a landing would come within 0.2 um of the NMOS gate jog or the shared nwell within 0.34 um of an NMOS diffusion. The area model of the sizing calls the same row-height function.
 
 ## Unit capacitor
 
