@@ -110,7 +110,7 @@ def test_a_larger_lsb_group_is_not_the_msb(spec, tmp_path):
 
     def edit(data):
         group_of(data, 4)["units"] = 128
-        group_of(data, 4)["devices"]["m2"]["fingers"] = 99
+        group_of(data, 4)["devices"]["m4_n"]["fingers"] = 99
     cells = sized_cells(spec, written(tmp_path, edit))
     assert cells.tgate.n.fingers == 30
 
@@ -200,12 +200,17 @@ def every_group(edit):
     (setting(6, "units", value=2.0), "groups[5].units must be a whole number"),
     (setting(6, "group", value="six"), "groups[5].group must be a whole number"),
     (setting("groups", 0, value="group 11"), "groups[0] is not a table"),
-    (every_group(lambda group: group.update(node="lsb")),
+    (every_group(lambda group: (group.update(node="lsb"), group["devices"].pop("m2", None),
+                                group["devices"].pop("m3", None))),
      "groups holds no MSB group (node 'top' with the most units)"),
     (setting(10, "units", value=64), "more than one MSB group (node 'top' with the most units) "
                                      "(groups 11, 10)"),
     (setting(6, "units", value=3), "groups holds no 2-unit group in the MSB sub-array"),
-    (setting(6, "node", value="lsb"), "groups holds no 2-unit group in the MSB sub-array"),
+    (every_group(lambda group: group["group"] == 6 and (
+        group.update(node="lsb"), group["devices"].pop("m2"), group["devices"].pop("m3"))),
+     "groups holds no 2-unit group in the MSB sub-array"),
+    (every_group(lambda group: group["node"] == "lsb" and group["devices"].update(
+        m2=dict(group["devices"]["m6"]))), "devices has the unknown field m2"),
     (setting(5, "units", value=2), "more than one 2-unit group in the MSB sub-array (groups 6, 5)"),
     (setting("name", value="frontend10"), "holds the sizing of 'frontend10', not of 'frontend12'"),
     (drop("unit"), "lacks unit.w_um or unit.l_um"),

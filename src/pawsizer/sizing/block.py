@@ -8,6 +8,9 @@ from ..devices.tables import DeviceDataError
 from .transient import Circuit, TransientError
 
 GROUP_ROLES = ("m2", "m3", "m4_n", "m4_p", "m5", "m6")
+
+# The LSB groups stay on vcm during track, so they have no input gate
+LSB_ROLES = ("m4_n", "m4_p", "m5", "m6")
 LSB = "bl"
 
 # Switches that conduct in each phase
@@ -79,8 +82,7 @@ class Corner:
         farads = 0.0
         for k in groups:
             farads += self.units(k) * self.bottom_parasitic
-            for role in GROUP_ROLES:
-                mos = switches.group(k)[role]
+            for mos in switches.group(k).values():
                 farads += mos.fingers * self.tables(mos).drain_off.at(self.vcm)
         return farads
 
@@ -191,7 +193,7 @@ def check_tables(corner, switches):
         for mos in (switches.m1_n, switches.m1_p):
             corner.tables(mos)
         for group in switches.groups.values():
-            for role in GROUP_ROLES:
-                corner.tables(group[role])
+            for mos in group.values():
+                corner.tables(mos)
     except DeviceDataError as error:
         raise TransientError(f"{corner.name}: {error}") from None

@@ -58,6 +58,7 @@ class Sizing:
     bounds: dict = field(default_factory=dict)
     predicted: dict = field(default_factory=dict)
     rows: list = field(default_factory=list)
+    bank: float = 0.0
 
 
 def nominal_corner(spec):
@@ -191,6 +192,7 @@ def size(spec, devices, mim, progress=print, jobs=1):
                                    progress, jobs)
 
     # Size the array again with the junctions of the sized M1, until neither moves
+    predicted = None
     for _ in range(ROUNDS):
         again = size_array(spec, corner_loads(spec, devices, mim, counts), lambda line: None)
         if (again.array.m, again.array.unit, again.array.bridge) == \
@@ -201,10 +203,11 @@ def size(spec, devices, mim, progress=print, jobs=1):
         sizing = again
         models = Models(spec, devices, sizing.array)
         sizing.counts, sizing.models = counts, models
-        sizing.predicted = predict(models, counts, jobs)
+        sizing.predicted = predicted = predict(models, counts, jobs)
         if all(row["met"] for row in row_figures(spec, sizing)):
             progress("sizing: the switches still meet every row on the new array")
             continue
+        predicted = None
         counts, bounds = size_switches(models, counts, progress, jobs)
     else:
         raise SizingError(f"the array and M1 do not settle in {ROUNDS} rounds")
@@ -213,7 +216,8 @@ def size(spec, devices, mim, progress=print, jobs=1):
     sized = models.devices_of(counts)
     sizing.drivers = size_drivers(spec, devices, sized)
     sizing.cells = cell_areas(spec, sizing)
-    sizing.predicted = predict(models, counts, jobs)
+    sizing.bank = slice_bank(spec, sizing)
+    sizing.predicted = predicted or predict(models, counts, jobs)
     sizing.rows = row_figures(spec, sizing)
     for row in sizing.rows:
         progress(f"sizing: {row['row']} at {row['corner']}: {row['value']:.4g} {row['unit']}"
@@ -281,6 +285,31 @@ def two_unit_slice(spec, sizing):
     return GroupSlice(m23=Tgate(devices["m2"], devices["m3"]),
                       m4=Tgate(devices["m4_n"], devices["m4_p"]), m5=devices["m5"],
                       m6=devices["m6"], driver=driver, unit=array.unit)
+
+
+def slice_bank(spec, sizing):
+    """Area in um2 of both sides' switches and drivers, drawn as one group slice a group.
+
+    Each group is taken as the switch part of a group_slice with its own devices, which
+    is what the cells draw today, and an LSB group with the floor input gate of a slice.
+    The top cell may pack the bank more densely.
+    """
+    array = sizing.array
+    switches = sizing.models.switches(sizing.counts)
+    base = two_unit_slice(spec, sizing)
+    width, _ = footprint_nm(array.unit)
+    total = 0.0
+    for k in range(array.bits):
+        devices = switches.group(k)
+        floor = {role: replace(spec.fingers[role], finger_nm=WIDTH_FLOOR_NM)
+                 for role in ("m2", "m3")}
+        devices = {**floor, **devices}
+        group = replace(base, m23=Tgate(devices["m2"], devices["m3"]),
+                        m4=Tgate(devices["m4_n"], devices["m4_p"]), m5=devices["m5"],
+                        m6=devices["m6"], units=1)
+        slice_width, slice_height = group_slice_extent(group)
+        total += (slice_width - width) * slice_height / 1e6
+    return 2 * total
 
 
 def cell_areas(spec, sizing):

@@ -54,6 +54,9 @@ def devices(sizing):
     return found
 
 
+DEVICE_LABELS = {"m1, m1l, reset": "M1, M1L and the reset", "m2, m3": "M2/M3", "m4": "M4",
+                 "m5": "M5", "m6": "M6"}
+
 # Rows whose figure sets a device, and the device it sets
 SETS = {
     "settling.error_lsb": ("m1",),
@@ -84,7 +87,7 @@ def row_binding(sizing, row):
             continue
         if key == "m1" and bound.constraint != M1_ROWS[row["figure"]]:
             continue
-        names.append(bound.device.upper().replace(", ", "/"))
+        names.append(DEVICE_LABELS[bound.device])
     return ", ".join(names)
 
 
@@ -125,6 +128,7 @@ def to_dict(sizing, command, revision):
         "split_points": {str(m): {"unit_um": a.unit.w_um, "arrays_um2": p.arrays}
                          for m, (a, p) in sorted(sizing.candidates.items())},
         "cells_area_um2": sizing.cells,
+        "slice_bank_um2": sizing.bank,
         "drivers": {role: {"corner": corner, "load_farads": chain.load,
                            "input_farads": chain.input, "stages": chain.stages,
                            "last_fanout": chain.last_fanout,
@@ -315,6 +319,12 @@ def markdown(data):
               f"yet) | "
               f"{area['switches']:.0f} um2 |",
               f"| total | {area['total']:.0f} um2 |",
+              "", f"The switches and drivers of both sides, drawn as one `group_slice` a group "
+              f"as the cells draw them today, would take {data['slice_bank_um2']:.0f} um2 "
+              f"against the {area['switches']:.0f} um2 line. "
+              + ("The total above keeps the line, so the switch bank of the top cell must be "
+                 "packed more densely than the slices."
+                 if data["slice_bank_um2"] > area["switches"] else "They fit the line."),
               "", "Arrays area at each split point:", "",
               "| m | unit side | arrays |", "|---|---|---|"]
     for m, point in data["split_points"].items():
@@ -339,7 +349,8 @@ def switch_section(data):
     lines = ["", "## Switches", "",
              "Every switch is drawn as fingers of one width per device class. M1L is drawn "
              "like M1. The groups scale with their capacitance in whole fingers of the MSB "
-             "group's finger, down to one finger at the 0.42 um floor.", "",
+             "group's finger, down to one finger at the 0.42 um floor. The LSB groups stay "
+             "on vcm during track and have no input gate.", "",
              "| device | fingers x finger / length | width |", "|---|---|---|"]
     for role, label in (("m1_n", "M1, M1L NMOS"), ("m1_p", "M1, M1L PMOS"),
                         ("inverter_n", "minimum inverter NMOS"),
@@ -351,14 +362,21 @@ def switch_section(data):
               "| group | units | M2 | M3 | M4 NMOS | M4 PMOS | M5 | M6 |",
               "|---|---|---|---|---|---|---|---|"]
     for group in data["groups"]:
-        cells = " | ".join(_fingers(group["devices"][role])
-                           for role in ("m2", "m3", "m4_n", "m4_p", "m5", "m6"))
+        cells = " | ".join(_fingers(group["devices"][role]) if role in group["devices"]
+                           else "none" for role in ("m2", "m3", "m4_n", "m4_p", "m5", "m6"))
         lines.append(f"| {group['group']} ({group['node']}) | {group['units']} | {cells} |")
     lines += ["", "| device | set by | corner | fingers asked |", "|---|---|---|---|"]
     for bound in data["bounds"]:
-        lines.append(f"| {bound['device'].upper()} | {bound['constraint']} | "
+        lines.append(f"| {DEVICE_LABELS[bound['device']]} | {bound['constraint']} | "
                      f"{bound['corner']} | {bound['fingers']} |")
     return lines
+
+
+def _value(row):
+    """A figure with its unit, where a settled error below 1e-9 reads as such."""
+    if row["unit"] in ("LSB", "mV") and abs(row["value"]) < 1e-9:
+        return f"< 1e-9 {row['unit']}"
+    return f"{row['value']:.4g} {row['unit']}"
 
 
 def row_section(data):
@@ -375,7 +393,7 @@ def row_section(data):
              "|---|---|---|---|---|---|"]
     for row in data["rows"]:
         name = row["row"] + (" (stretch)" if row["stretch"] else "")
-        lines.append(f"| {name} | {row['corner']} | {row['value']:.4g} {row['unit']} | "
+        lines.append(f"| {name} | {row['corner']} | {_value(row)} | "
                      f"{row['limit_text']} | {row['margin_text']} | {row['binding']} |")
     return lines
 

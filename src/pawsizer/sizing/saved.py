@@ -11,6 +11,9 @@ from .array import SizingError
 DEVICE_FIELDS = ("kind", "fingers", "finger_um", "length_um")
 SHARED_ROLES = ("m1_n", "m1_p", "inverter_n", "inverter_p")
 GROUP_ROLES = ("m2", "m3", "m4_n", "m4_p", "m5", "m6")
+
+# The LSB groups stay on vcm during track, so they have no input gate
+LSB_ROLES = ("m4_n", "m4_p", "m5", "m6")
 GROUP_FIELDS = ("group", "node", "units", "devices")
 NODES = ("top", "lsb")
 KINDS = {**ROLES, **INVERTER_ROLES}
@@ -105,7 +108,8 @@ def _groups(entries, drawn, path):
             raise SizingError(f"{path}: {where}.node is {entry['node']!r}, not one of {NODES}")
         _whole(entry["group"], f"{where}.group", 0, path)
         units = _whole(entry["units"], f"{where}.units", 1, path)
-        devices = _devices(entry["devices"], GROUP_ROLES, f"{where}.devices", drawn, path)
+        roles = GROUP_ROLES if entry["node"] == "top" else LSB_ROLES
+        devices = _devices(entry["devices"], roles, f"{where}.devices", drawn, path)
         groups.append((entry["group"], entry["node"], units, devices))
     return groups
 

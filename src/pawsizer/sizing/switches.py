@@ -9,7 +9,7 @@ from ..devices.tables import on_resistance
 from ..layout.parasitics import plate_parasitics
 from . import bridge as bridges
 from .array import SizingError
-from .block import Corner, Switches, attenuation
+from .block import GROUP_ROLES, LSB_ROLES, Corner, Switches, attenuation
 from .distortion import tracking_thd
 from .leak import conversion_path, lost_lsb
 from .msb import dac_step, hold_error, msb_error
@@ -92,8 +92,8 @@ class Models:
         groups = {}
         for k in range(array.bits):
             ratio = array.group_units(k) / msb_units
-            groups[k] = {role: scale(devices[role], ratio)
-                         for role in ("m2", "m3", "m4_n", "m4_p", "m5", "m6")}
+            roles = GROUP_ROLES if array.group_node(k) == "top" else LSB_ROLES
+            groups[k] = {role: scale(devices[role], ratio) for role in roles}
         return Switches(devices["m1_n"], devices["m1_p"], groups, counts.reset)
 
     # Figures of one corner

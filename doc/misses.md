@@ -16,4 +16,4 @@ A miss is a case that the project has written and that fails, or a weakness that
 | The settling and MSB-step models hold `vcm` as an ideal source and integrate one side at a time. The `vcm` pin's package model is left out, because in the differential steps the two sides draw nearly opposite currents from it, which is exact only for a symmetric pair of kicks. | reading `pawsizer.sizing.block` | Open. The settling and msb benches drive `vcm` through its package and show the difference. |
 | The thesis prints eq. 5.11 with the channel term +(V_H - V_T) W L Cox / C_s, which is -2 times what eq. 5.6 gives at V_IN = 0, and eq. 5.9 with a gain of (1 - eps) where the sign of eq. 5.5 gives (1 + eps). `pawsizer.sizing.pedestal.offset` follows eq. 5.6 and 5.7. | `tests/test_pedestal.py::test_printed_offset_is_both_steps_at_zero_input`, which fails against the printed form | Open. The case stays as the record of the printed form. |
 | In the split array a full-scale input (each input at its reference) does not give all ones. The MSB groups' weights sum exactly to the attenuation, so after the MSB cycles both top plates are equal and the tie is decided as 0, which gives 1...1 0 1...1 (code 4063 for 12 bits with m = 6). The array's code range is slightly larger than the input range. | `tests/test_leak.py`, which pins the code of a 4-bit, m = 2 case at 1101 | Open. The hold bench must set the codes that the SAR logic would set, which are these. |
-| The block-area prediction keeps the switches, drivers and phase generator at their 2500 um2 budget line. The sized `tgate` of the MSB group alone draws 339 um2 in `signoff run`, and both sides hold seven input gates that scale down from it. | reading `pawsizer.sizing.area` against the signoff areas of the sized cells | Open until the top cell is drawn, whose area the signoff area row judges. |
+| The block-area prediction keeps the switches, drivers and phase generator at their 2500 um2 budget line. Drawn as one `group_slice` a group, as the cells draw them today, the switches and drivers of both sides of `frontend12` take about 6550 um2 (the line "switches and drivers ... drawn as one group_slice a group" of the report "frontend12 sizing"), which would put the block near 16000 um2, over the 15000 um2 area row. Most of it is the seven drivers, the gaps and the routing of each slice, since the small groups are at the width floor. | the switch-bank estimate of `pawsizer.sizing.engine.slice_bank` | Open. The switch bank of the top cell must be packed more densely than the slices (shared drivers, groups side by side in one row), and the area row judges the drawn block. |
