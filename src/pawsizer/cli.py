@@ -16,9 +16,15 @@ from .sizing.bridge import BridgeError
 from .sizing.drivers import DriverError
 from .sizing.network import NetworkError
 from .layout.floorplan import FloorplanError
+from .sizing.damping import DampingError
+from .sizing.distortion import DistortionError
+from .sizing.leak import LeakError
+from .sizing.pedestal import PedestalError
+from .sizing.transient import TransientError
 
 DeviceError = (DeviceDataError, KitError)
-SizingErrors = (SizingError, BridgeError, DriverError, NetworkError, FloorplanError)
+SizingErrors = (SizingError, BridgeError, DriverError, NetworkError, FloorplanError,
+                TransientError, DistortionError, LeakError, PedestalError, DampingError)
 
 
 def _cells(args):
