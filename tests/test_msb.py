@@ -1,35 +1,21 @@
 """Hold and MSB steps of the DAC"""
 
 import math
-from dataclasses import dataclass
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from pawsizer.devices.tables import Curve
 from pawsizer.sizing.block import GROUP_ROLES, Corner, Switches, attenuation, side
 from pawsizer.sizing.msb import _settled, dac_step, hold_error, hold_step, msb_error
 from pawsizer.sizing.transient import OutsideTables, TransientError
 from pawsizer.spec import Package
 
-FF = 1e-15
-VCM = 0.9
-VREFP = 1.7
-VREFM = 0.1
-LEVELS = {"vcm": VCM, "vrefp": VREFP, "vrefm": VREFM}
+import tiny_array
+from tiny_array import FF, VCM, VREFM, VREFP, Device, device_data
+
 STEP = 40e-9
 STRONG = 1.0
 WEAK = 1e5
-
-# Made-up array of 4 bits with m = 2: MSB groups 3 and 2 of 2 and 1 units, LSB groups
-# 1 and 0 of 2 and 1 units behind the bridge, and one termination unit to vcm
-UNIT = 100 * FF
-BRIDGE = 100 * FF
-TOP_PARASITIC = 50 * FF
-LSB_PARASITIC = 20 * FF
-BOTTOM_PARASITIC = 5 * FF
-DRAIN_OFF = 1 * FF
 
 # Package small enough to be an ideal source, and damped so that it does not ring
 TINY_PACKAGE = Package(source=0.5, wire=0.5, inductance=1e-15, pin=0.1e-12)
@@ -54,32 +40,8 @@ C_EFFECTIVE = {
 }
 
 
-def linear_table(ohms, level, span=1.6, step=0.01):
-    count = round(2 * span / step) + 1
-    volts = np.linspace(level - span, level + span, count)
-    return Curve(volts, (volts - level) / ohms, "amps", f"linear_{ohms:g}", level)
-
-
-@dataclass(frozen=True)
-class Device:
-    role: str
-    fingers: int
-    ohms: float
-
-
-def device_data(corner_name, mos):
-    drain = {name: linear_table(mos.ohms, level) for name, level in LEVELS.items()}
-    return SimpleNamespace(
-        drain=drain,
-        drain_off=Curve([-1.0, 3.0], [DRAIN_OFF, DRAIN_OFF], "farads", "drain_off"),
-        ron=Curve([-1.0, 3.0], [mos.ohms, mos.ohms], "ohms", "ron"))
-
-
 def tiny_corner(package=TINY_PACKAGE, data=device_data):
-    return Corner(name="tiny", vdd=1.8, vcm=VCM, vrefp=VREFP, vrefm=VREFM, bits=4, m=2,
-                  unit=UNIT, bridge=BRIDGE, top_parasitic=TOP_PARASITIC,
-                  lsb_parasitic=LSB_PARASITIC, bottom_parasitic=BOTTOM_PARASITIC,
-                  data=data, package={"vinp": package, "vrefp": package, "vrefm": package})
+    return tiny_array.tiny_corner(package, data=data)
 
 
 def switches(m4=STRONG, m5=STRONG, m6=STRONG, m4_by_group=None):

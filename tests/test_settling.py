@@ -2,9 +2,7 @@
 
 import dataclasses
 import math
-from dataclasses import dataclass
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -17,6 +15,10 @@ from pawsizer.sizing.block import GROUP_ROLES, Corner, Switches, attenuation
 from pawsizer.sizing.settling import acquisition, chord, discharge, settle_time
 from pawsizer.sizing.transient import Switch, TransientError
 from pawsizer.spec import Package, load_spec
+
+import tiny_array
+from tiny_array import (BRIDGE, LSB_PARASITIC, TOP_PARASITIC, UNIT, Device, device_data,
+                        linear_table)
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "frontend12.toml"
@@ -37,12 +39,6 @@ R1_START = 2.4
 R1_TRACK = 200e-9
 R16_FINGERS = 10
 R16_STEP = 0.1e-9
-
-
-def linear_table(ohms, level=VCM, span=SPAN, step=0.01):
-    count = round(2 * span / step) + 1
-    volts = np.linspace(level - span, level + span, count)
-    return Curve(volts, (volts - level) / ohms, "amps", f"linear_{ohms:g}", level)
 
 
 def kinked_table(below, above, level=VCM):
@@ -217,39 +213,13 @@ def test_r16_settle_time_against_ngspice(kit_table, tmp_path):
 
 # Acquisition on a tiny array: 4 bits, m = 2
 
-UNIT = 100 * FF
-BRIDGE = 100 * FF
-TOP_PARASITIC = 50 * FF
-LSB_PARASITIC = 20 * FF
-BOTTOM_PARASITIC = 5 * FF
-DRAIN_OFF = 1 * FF
 PACKAGE = Package(source=0.1, wire=0.3, inductance=2 * NH, pin=0.2 * PF)
 TRACK = 200e-9
 RESET = 20e-9
 
 
-@dataclass(frozen=True)
-class Device:
-    role: str
-    fingers: int
-    ohms: float
-
-
-def device_data(corner_name, mos):
-    """Linear tables of a device at every level, and a flat drain capacitance."""
-    drain = {name: linear_table(mos.ohms, level) for name, level in LEVELS.items()}
-    return SimpleNamespace(
-        drain=drain,
-        drain_off=Curve([-1.0, 3.0], [DRAIN_OFF, DRAIN_OFF], "farads", "drain_off"),
-        ron=Curve([-1.0, 3.0], [mos.ohms, mos.ohms], "ohms", "ron"))
-
-
 def tiny_corner(bridge=BRIDGE):
-    return Corner(name="tiny", vdd=1.8, vcm=VCM, vrefp=1.7, vrefm=0.1, bits=4, m=2,
-                  unit=UNIT, bridge=bridge, top_parasitic=TOP_PARASITIC,
-                  lsb_parasitic=LSB_PARASITIC, bottom_parasitic=BOTTOM_PARASITIC,
-                  data=device_data,
-                  package={"vinp": PACKAGE, "vrefp": PACKAGE, "vrefm": PACKAGE})
+    return tiny_array.tiny_corner(PACKAGE, bridge=bridge)
 
 
 def switches(m1, m23, m4, reset=RESET):
