@@ -79,13 +79,19 @@ def mutated(tmp_path, old, new):
     ('[options]\nsplit = false\n', "", "missing key options"),
 ])
 def test_bad_specification_names_key_and_file(tmp_path, old, new, message):
+    error, path = refused(tmp_path, old, new, message)
+    assert str(path) in error or "limits.toml" in error
+
+
+def refused(tmp_path, old, new, message):
+    """Load a mutated specification, which must fail with message; return the error text."""
     print(f"{old.strip()!r} -> {new.strip()!r} must fail with {message!r}")
     path = mutated(tmp_path, old, new)
     with pytest.raises(SpecError) as caught:
         load_spec(path)
     print(caught.value)
     assert message in str(caught.value)
-    assert str(path) in str(caught.value) or "limits.toml" in str(caught.value)
+    return str(caught.value), path
 
 
 def test_fingers_of_frontend12():
@@ -167,13 +173,8 @@ def test_values_at_the_limits_are_read(tmp_path, old, new, check):
     ('peak = "0.2 V"', 'peak = "-1.605 V"', "settling.peak = -1.605 V is beyond the differential"),
 ])
 def test_bad_fingers_margins_and_peak(tmp_path, old, new, message):
-    print(f"{old.strip()!r} -> {new.strip()!r} must fail with {message!r}")
-    path = mutated(tmp_path, old, new)
-    with pytest.raises(SpecError) as caught:
-        load_spec(path)
-    print(caught.value)
-    assert message in str(caught.value)
-    assert str(path) in str(caught.value)
+    error, path = refused(tmp_path, old, new, message)
+    assert str(path) in error
 
 
 def test_frontend10_reads():

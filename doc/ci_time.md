@@ -19,6 +19,8 @@ The figures below come from commit 6a3fc4e on an 8-core machine. The whole runs 
 
 The device sweeps, sizing, netlists and layout have 8 core-minutes in the budget of the architecture, and this release spends about 3.1 of them on two cores (cold sweeps, then sizing, netlists and layouts together). The pytest line has 10 and spends about 5.0 on two cores. The sizing became the largest stage with this release. Each design takes a few hundred transients of one side of the block in the searches of the switches, which fork one worker a core, and pytest sizes `frontend12` once more for its tests, sizes `frontend10`, and sizes the input gate in two copies of the source for the `best_case_ron` test. On 8 cores the searches spend more CPU than on two for the same work. Each parallel step forks up to seven workers there instead of two, and the likely cost is the start of every forked worker, which copies the memory pages that it touches. This was not measured apart.
 
+A last `bash .ci/run` in a fresh clone at commit 8093297, which added only this record to 6a3fc4e, was green in 365 s of wall time and 628 s of CPU on 8 cores (install 20 s, make test 345 s).
+
 Before BLAS was held to one thread (commit 0003301), the sizing spent 307 s of CPU on 8 cores and 188 s on two, and a whole run took 415 s of wall time and 1005 s of CPU on 8 cores (at commit ce945ad) and 511 s and 699 s on two. The earlier record, from commit 42872bb before the switches were sized, had a whole run of 99 s (8 cores) and 113 s (2 cores).
 
 ## Does signoff spread its runs over the cores
