@@ -6,12 +6,20 @@ STAMP := $(VENV)/.installed
 DESIGN := specs/frontend12.toml
 STUDY := specs/frontend10.toml
 CONFIG := signoff/frontend12.toml
-CELLS := unitcap tgate m1gate nswitch pswitch inverter group_slice
+CELLS := unitcap tgate m1gate nswitch pswitch inverter group_slice frontend12
+BENCHES := settling hold
+FORMS := full short
 
-.PHONY: all venv netlists layouts devices sizing docs plots views test pytest signoff area \
-	pending clean
+# Bench form that signoff judges: full for a release, short in CI
+FORM ?= full
 
-all: netlists layouts
+# Flags of the sizing, such as --unmet, which writes a sizing that misses a row
+SIZE_FLAGS ?=
+
+.PHONY: all venv netlists benches layouts devices sizing docs plots views test pytest signoff \
+	signoff-full area pending clean
+
+all: netlists benches layouts
 
 # Install the package and its test tools into the project's own environment
 venv: $(STAMP)
@@ -22,7 +30,10 @@ $(STAMP): pyproject.toml
 	touch $@
 
 netlists: sizing
-	$(PYTHON) -m pawsizer netlist $(DESIGN) --out build/netlist
+	$(PYTHON) -m pawsizer netlist $(DESIGN) --out build/netlist --fingers build/netlist_fingers
+
+benches: sizing
+	$(PYTHON) -m pawsizer benches $(DESIGN) --out build/benches
 
 layouts: sizing
 	$(PYTHON) -m pawsizer layout $(DESIGN) --build build
@@ -33,8 +44,8 @@ devices: $(STAMP)
 
 # Size both designs, keeping the committed reports as they are
 sizing: devices
-	$(PYTHON) -m pawsizer size $(DESIGN) --doc build/sizing
-	$(PYTHON) -m pawsizer size $(STUDY) --doc build/sizing
+	$(PYTHON) -m pawsizer size $(DESIGN) --doc build/sizing $(SIZE_FLAGS)
+	$(PYTHON) -m pawsizer size $(STUDY) --doc build/sizing $(SIZE_FLAGS)
 
 # Rewrite the committed sizing reports
 docs: devices
@@ -45,21 +56,29 @@ docs: devices
 plots: $(STAMP)
 	$(PYTHON) -m pawsizer devices $(DESIGN) --plots doc/devices
 
-# Copy the rebuilt netlists over the committed views
-views: netlists
+# Copy the rebuilt netlists and benches over the committed views
+views: netlists benches
 	cp $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) netlist/
+	$(foreach form,$(FORMS),mkdir -p benches/$(form) && \
+		cp $(addprefix build/benches/$(form)/,$(addsuffix .sp,$(BENCHES))) benches/$(form)/ &&) true
 
+# CI judges the short bench forms
+test: FORM = short
 test: all pytest signoff area pending
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest
 
 signoff: all
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -D form=$(FORM)
+
+# The release forms of every bench
+signoff-full: all
+	signoff run $(CONFIG) -D form=full
 
 # Compare the predicted cell areas with the ones signoff reports
 area:
-	$(PYTHON) -m pawsizer area build/sizing/frontend12.json build/signoff/frontend12/report.json
+	$(PYTHON) -m pawsizer area build/sizing/frontend12.json build/signoff/frontend12-$(FORM)/report.json
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -10,6 +10,8 @@ from .layout.magic import LayoutError
 from .ngspice import SimulationError
 from .spec import SpecError
 from .devices import DeviceDataError, KitError
+from .frontend import FrontendError
+from .benches import BenchError
 
 from .sizing.array import SizingError
 from .sizing.bridge import BridgeError
@@ -38,10 +40,37 @@ def _cells(args):
 
 
 def netlist(args):
-    from .netlist import write_cells
+    from .frontend import build
+    from .netlist import render_top, write_cells
+    from .spec import load_spec
 
     for path in write_cells(_cells(args), args.spec.as_posix(), args.out):
         print(f"netlist: wrote {path}")
+
+    # Render the top cell, and with --fingers the view with one device a finger
+    spec = load_spec(args.spec)
+    top = build(spec, args.sizing or args.build / "sizing" / f"{spec.name}.json")
+    path = args.out / f"{spec.name}.spice"
+    path.write_text(render_top(top, args.spec.as_posix()))
+    print(f"netlist: wrote {path} ({top.devices()} instances)")
+    if args.fingers:
+        args.fingers.mkdir(parents=True, exist_ok=True)
+        path = args.fingers / f"{spec.name}.spice"
+        path.write_text(render_top(top, args.spec.as_posix(), expand=True))
+        print(f"netlist: wrote {path}, one device a finger")
+
+
+def benches(args):
+    from .benches import write_all
+    from .frontend import build
+    from .sizing.saved import load_sizing
+    from .spec import load_spec
+
+    spec = load_spec(args.spec)
+    sizing = args.sizing or args.build / "sizing" / f"{spec.name}.json"
+    top = build(spec, sizing)
+    for path in write_all(spec, top, load_sizing(sizing), args.spec.as_posix(), args.out):
+        print(f"benches: wrote {path}")
 
 
 def layout(args):
@@ -82,7 +111,7 @@ def size(args):
     spec = load_spec(args.spec)
     data = characterise(spec, args.build, args.jobs)
     mim = characterise_mim(spec, args.build, args.jobs)
-    sizing = run(spec, data, mim, jobs=args.jobs or ngspice.workers())
+    sizing = run(spec, data, mim, jobs=args.jobs or ngspice.workers(), unmet=args.unmet)
     json_path = args.build / "sizing" / f"{spec.name}.json"
     doc_path = args.doc / f"{spec.name}.md"
     report.write(sizing, " ".join(["pawsizer", *args.argv]), json_path, doc_path)
@@ -113,6 +142,8 @@ def main(argv=None):
     sub.add_argument("--doc", type=Path, default=Path("doc/sizing"),
                      help="folder of the sizing report (default: doc/sizing)")
     sub.add_argument("--jobs", type=positive, help="ngspice runs at a time (default: the cores)")
+    sub.add_argument("--unmet", action="store_true",
+                     help="write the sizing even where a row is unmet, and print those rows")
     sub.set_defaults(run=size)
 
     sub = commands.add_parser("netlist", help="render the cell schematics")
@@ -120,7 +151,16 @@ def main(argv=None):
     sub.add_argument("--build", type=Path, default=Path("build"))
     sub.add_argument("--sizing", type=Path, help="sizing JSON (default: build/sizing/NAME.json)")
     sub.add_argument("--out", type=Path, default=Path("build/netlist"))
+    sub.add_argument("--fingers", type=Path,
+                     help="also write the top cell with one device a finger into this folder")
     sub.set_defaults(run=netlist)
+
+    sub = commands.add_parser("benches", help="render the testbench decks of the top cell")
+    sub.add_argument("spec", type=Path)
+    sub.add_argument("--build", type=Path, default=Path("build"))
+    sub.add_argument("--sizing", type=Path, help="sizing JSON (default: build/sizing/NAME.json)")
+    sub.add_argument("--out", type=Path, default=Path("build/benches"))
+    sub.set_defaults(run=benches)
 
     sub = commands.add_parser("layout", help="draw the cell layouts in batch Magic")
     sub.add_argument("spec", type=Path)
@@ -146,8 +186,8 @@ def main(argv=None):
     args.argv = argv
     try:
         args.run(args)
-    except (ParameterError, LayoutError, SpecError, SimulationError, *DeviceError,
-            *SizingErrors) as error:
+    except (ParameterError, LayoutError, SpecError, SimulationError, FrontendError, BenchError,
+            *DeviceError, *SizingErrors) as error:
         print(f"pawsizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -29,6 +29,14 @@ def render_all(cells, source):
             for name, values in context.items()}
 
 
+def render_top(top, source, expand=False):
+    """The top cell's schematic, with every finger a device of its own when expand is set."""
+    template = environment().get_template("frontend12.spice.j2")
+    return template.render(top=top, source=source, bank=top.bank, phases=top.phases,
+                           inverter=top.inverter, unit=top.unit, bridge=top.bridge,
+                           expand=expand)
+
+
 def write_cells(cells, source, folder):
     """Render every schematic of a cell set into folder and return the paths written."""
     folder = Path(folder)

@@ -167,9 +167,9 @@ def size_array(spec, loads, progress=print):
     return sizing
 
 
-def size_switches(models, start, progress=print, jobs=1):
+def size_switches(models, start, progress=print, jobs=1, unmet=False):
     """Finger counts of every switch and the reset length."""
-    search = Search(models, progress, jobs)
+    search = Search(models, progress, jobs, unmet)
     counts = search.gate(start)
     progress(f"sizing: M2/M3 {counts.m2} + {counts.m3} fingers")
     for _ in range(ROUNDS):
@@ -184,12 +184,16 @@ def size_switches(models, start, progress=print, jobs=1):
     return counts, search.bounds
 
 
-def size(spec, devices, mim, progress=print, jobs=1):
-    """Size the array, the switches, the reset and the drivers of a specification."""
+def size(spec, devices, mim, progress=print, jobs=1, unmet=False):
+    """Size the array, the switches, the reset and the drivers of a specification.
+
+    With unmet set, a row that the sized design misses is printed instead of stopping, and
+    an M1 that nothing meets keeps the count that comes closest.
+    """
     sizing = size_array(spec, corner_loads(spec, devices, mim, START), progress)
     models = Models(spec, devices, sizing.array)
     counts, bounds = size_switches(models, replace(START, reset=spec.phases.reset_min),
-                                   progress, jobs)
+                                   progress, jobs, unmet)
 
     # Size the array again with the junctions of the sized M1, until neither moves
     predicted = None
@@ -208,7 +212,7 @@ def size(spec, devices, mim, progress=print, jobs=1):
             progress("sizing: the switches still meet every row on the new array")
             continue
         predicted = None
-        counts, bounds = size_switches(models, counts, progress, jobs)
+        counts, bounds = size_switches(models, counts, progress, jobs, unmet)
     else:
         raise SizingError(f"the array and M1 do not settle in {ROUNDS} rounds")
 
@@ -223,7 +227,11 @@ def size(spec, devices, mim, progress=print, jobs=1):
         progress(f"sizing: {row['row']} at {row['corner']}: {row['value']:.4g} {row['unit']}"
                  f" ({row['margin_text']})")
     failed = [row for row in sizing.rows if not row["met"]]
-    if failed:
+    if unmet:
+        for row in failed:
+            progress(f"sizing: unmet: {row['row']} at {row['corner']}: {row['value']:.4g} "
+                     f"{row['unit']} against {row['limit_text']}")
+    elif failed:
         row = failed[0]
         raise SizingError(f"{row['row']}: predicted {row['value']:.4g} {row['unit']} at "
                           f"{row['corner']} against {row['limit_text']}")

@@ -138,22 +138,46 @@ class Models:
             "gate peak": ((spec.vrefm, spec.vcm + peak), (spec.vrefp, spec.vcm - peak)),
         }
 
-    def settling(self, name, counts, only=None):
+    def settling(self, name, counts, only=None, track=None):
         spec, corner = self.spec, self.corners[name]
         switches = self.switches(counts)
         cases = self.settling_cases()
+        track = spec.phases.track if track is None else track
         found, high, low, worst = {}, -math.inf, math.inf, 0.0
         for case, (positive, negative) in cases.items():
             if only is not None and case not in only:
                 continue
-            rising = acquisition(corner, switches, *positive, spec.phases.track, pin="vinp")
-            falling = acquisition(corner, switches, *negative, spec.phases.track, pin="vinn")
+            rising = acquisition(corner, switches, *positive, track, pin="vinp")
+            falling = acquisition(corner, switches, *negative, track, pin="vinn")
             error = abs(rising.error - falling.error) / spec.lsb
             found[case] = (error, rising, falling)
             worst = max(worst, error)
             high = max(high, rising.high, falling.high)
             low = min(low, rising.low, falling.low)
         return Settling(worst, high, low, found)
+
+    def settling_time(self, name, counts, case, limit, resolution=0.5e-9):
+        """Shortest track (s) after which a settling case is within `limit` LSB."""
+        if case not in self.settling_cases():
+            raise SizingError(f"no settling case {case!r}")
+
+        def error(track):
+            return self.settling(name, counts, only=(case,), track=track).error_lsb
+
+        low, high = counts.reset + resolution, self.spec.phases.track
+        while error(high) > limit:
+            low, high = high, 2 * high
+            if high > 100 * self.spec.phases.track:
+                raise SizingError(f"{case} at {name} does not settle within {limit} LSB")
+        if error(low) <= limit:
+            return low
+        while high - low > resolution:
+            middle = (low + high) / 2
+            if error(middle) > limit:
+                low = middle
+            else:
+                high = middle
+        return high
 
     def leak(self, name, counts):
         spec, array = self.spec, self.array
@@ -252,9 +276,10 @@ def parallel(task, items, jobs):
 class Search:
     """Finger counts from the rows of a specification, corner by corner."""
 
-    def __init__(self, models, progress=print, jobs=1):
+    def __init__(self, models, progress=print, jobs=1, unmet=False):
         self.models, self.spec, self.progress = models, models.spec, progress
         self.jobs = jobs
+        self.unmet = unmet
         self.names = [corner.name for corner in self.spec.corners]
         self.bounds = {}
         margins = self.spec.margins
@@ -430,9 +455,20 @@ class Search:
             # Grow both halves together at a middle reset
             n = first_passing(lambda c: joint(corner, c) <= 1, 1, MAX_FINGERS)
             if n is None:
-                raise SizingError(f"settling: no M1 up to {MAX_FINGERS} fingers settles within "
-                                  f"{self.settle_target:.3g} LSB with the top plate inside "
-                                  f"{self.peak_low:.2f} to {self.peak_high:.2f} V at {corner}")
+                text = (f"settling: no M1 up to {MAX_FINGERS} fingers settles within "
+                        f"{self.settle_target:.3g} LSB with the top plate inside "
+                        f"{self.peak_low:.2f} to {self.peak_high:.2f} V at {corner}")
+                if not self.unmet:
+                    raise SizingError(text)
+
+                # Keep the count that comes closest, on a doubling grid
+                grid = sorted({*(2 ** power for power in range(9)), MAX_FINGERS})
+                scores = parallel(lambda c: joint(corner, c), grid, self.jobs)
+                n = grid[min(range(len(grid)), key=lambda index: scores[index])]
+                current = replace(counts, m1_n=n, m1_p=max(1, n // 2), reset=middle)
+                self.progress(f"{text}; unmet, keeping the closest, {n} + {current.m1_p} "
+                              f"fingers")
+                break
             current = replace(counts, m1_n=n, m1_p=max(1, n // 2), reset=middle)
 
             # Take the best reset, then trim each half

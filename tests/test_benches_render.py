@@ -1,0 +1,226 @@
+"""Testbench decks of frontend12"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from pawsizer import benches
+from pawsizer.benches import BenchError, codes, render
+from pawsizer.frontend import build
+from pawsizer.sizing.saved import load_sizing
+from pawsizer.spec import load_spec
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "specs" / "frontend12.toml"
+SIZING = ROOT / "build" / "sizing" / "frontend12.json"
+SOURCE = "specs/frontend12.toml"
+NETLIST = "../../netlist/frontend12.spice"
+LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+BITS = 12
+
+# Port order of the architecture's port table
+PORTS = ("vinp vinn vcm vrefp vrefm topp topn sample test_hold".split()
+         + [f"z{k}" for k in range(BITS)] + [f"u{k}" for k in range(BITS)]
+         + [f"d{k}" for k in range(BITS)] + ["vdd", "vss"])
+PINS = ("vinp", "vinn", "vcm", "vrefp", "vrefm")
+CASES = ("fsp", "fsn", "peak")
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """A SPICE number with its scale suffix and any unit letters after it."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    assert match, f"not a SPICE number: {text!r}"
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def statements(deck):
+    """Lines of a deck without comments, continuation lines joined."""
+    lines = []
+    for raw in deck.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def elements(deck, letter):
+    """Element lines of one kind (first letter) outside .control, as word lists."""
+    found = []
+    inside = False
+    for line in statements(deck):
+        head = line.split()[0].lower()
+        if head == ".control":
+            inside = True
+        elif head == ".endc":
+            inside = False
+        elif not inside and head[0] == letter:
+            found.append(line.split())
+    return found
+
+
+def runs(deck):
+    """The alterparam values set before each tran of the control section."""
+    found = []
+    values = {}
+    for line in statements(deck):
+        words = line.split()
+        if words[0] == "alterparam":
+            name, value = words[1].split("=", 1)
+            values[name] = value
+        elif words[0] == "tran":
+            found.append(dict(values))
+    return found
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return load_spec(SPEC)
+
+
+@pytest.fixture(scope="module")
+def top(spec):
+    print(f"building frontend12 from {SIZING.relative_to(ROOT)}")
+    return build(spec, SIZING)
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return load_sizing(SIZING)
+
+
+@pytest.fixture(scope="module")
+def decks(spec, top, sizing):
+    return {(name, form): render(name, form, spec, top, sizing, SOURCE, NETLIST)
+            for name in benches.BENCHES for form in benches.FORMS}
+
+
+def test_number_reader():
+    print("reading SPICE numbers")
+    assert number("2e-09") == pytest.approx(2e-9)
+    assert number("205n") == pytest.approx(205e-9)
+    assert number("0.2pF") == pytest.approx(2e-13)
+    assert number("1meg") == pytest.approx(1e6)
+
+
+@pytest.mark.parametrize("name", benches.BENCHES)
+@pytest.mark.parametrize("form", benches.FORMS)
+def test_deck_frame(spec, top, decks, name, form):
+    print(f"{name} bench, {form} form: title, models and the front end")
+    deck = decks[(name, form)]
+    assert deck.splitlines()[0].startswith(f"* frontend12 {name} bench, {form} form")
+
+    # Check the models of signoff's own corner
+    lines = statements(deck)
+    assert not [line for line in lines if line.lower().startswith(".temp")]
+    libraries = [line for line in lines if line.lower().startswith(".lib")]
+    assert len(libraries) == 1, libraries
+    assert LIBRARY in libraries[0]
+    assert f".include {NETLIST}" in lines
+
+    # Find the one front end with every port in order
+    fronts = [words for words in elements(deck, "x") if words[-1] == "frontend12"]
+    assert len(fronts) == 1
+    assert fronts[0][1:-1] == PORTS == top.ports()
+    print(f"  {len(PORTS)} ports")
+
+
+@pytest.mark.parametrize("name", benches.BENCHES)
+def test_package_model(spec, decks, name):
+    print(f"{name} bench: every analog pin through its package model")
+    deck = decks[(name, "short")]
+    resistors = elements(deck, "r")
+    inductors = elements(deck, "l")
+    capacitors = elements(deck, "c")
+    sources = elements(deck, "v")
+    for pin in PINS:
+        package = spec.package[pin]
+
+        # Walk from the pin back to its ideal source
+        (pin_cap,) = [words for words in capacitors if pin in words[1:3]]
+        assert sorted(pin_cap[1:3]) == sorted([pin, "0"])
+        assert number(pin_cap[3]) == pytest.approx(package.pin)
+        (wire,) = [words for words in inductors if words[2] == pin]
+        assert number(wire[3]) == pytest.approx(package.inductance)
+        (series,) = [words for words in resistors if words[2] == wire[1]]
+        assert number(series[3]) == pytest.approx(package.source + package.wire)
+        (ideal,) = [words for words in sources if words[1] == series[1]]
+        assert ideal[2] == "0"
+
+        # Refuse a source or element that bypasses the package
+        touching = [words[0] for words in resistors + inductors + capacitors + sources
+                    if pin in words[1:3]]
+        assert sorted(touching) == sorted([pin_cap[0], wire[0]]), f"{pin}: {touching}"
+        print(f"  {pin}: {series[3]} ohm, {wire[3]} H, {pin_cap[3]} F")
+
+    # Hold the package values of the specification file
+    assert spec.package["vinp"].source + spec.package["vinp"].wire == pytest.approx(0.4)
+    assert spec.package["vinp"].inductance == pytest.approx(2e-9)
+    assert spec.package["vinp"].pin == pytest.approx(0.2e-12)
+
+
+@pytest.mark.parametrize("name", benches.BENCHES)
+def test_own_cards(spec, top, sizing, name):
+    print(f"{name} bench with its own model cards at ss_cold")
+    deck = render(name, "short", spec, top, sizing, SOURCE, NETLIST, cards=["* card"],
+                  corner=spec.corner("ss_cold"))
+    lines = statements(deck)
+    temperatures = [line.split() for line in lines if line.lower().startswith(".temp")]
+    assert len(temperatures) == 1
+    assert number(temperatures[0][1]) == -40
+    assert not [line for line in lines if line.lower().startswith(".lib")]
+    assert "* card" in deck.splitlines()
+
+
+@pytest.mark.parametrize("form", benches.FORMS)
+def test_settling_measures(decks, form):
+    print(f"settling bench, {form} form: measures and track lengths")
+    deck = decks[("settling", form)]
+    measured = re.findall(r"^meas tran (\w+)", deck, re.M)
+    expected = [f"held_{case}_{run}" for case in CASES for run in ("short", "long")]
+    expected += [f"top_{side}_{case}" for case in CASES for side in ("max", "min")]
+    assert sorted(measured) == sorted(expected)
+
+    # Time each run's sampling edge from the start of track
+    long_track = {"full": "1005n", "short": "405n"}[form]
+    found = runs(deck)
+    assert len(found) == 2 * len(CASES)
+    for index, values in enumerate(found):
+        want = "205n" if index % 2 == 0 else long_track
+        assert number(values["tf"]) == pytest.approx(number(want)), values
+        print(f"  run {index}: tf = {values['tf']}")
+
+
+def test_hold_codes(spec, top, sizing, decks):
+    print("hold bench: the bits of each run are the SAR code of its sign")
+    found = codes(spec, top, sizing)
+    print(f"  +full scale {found['p']:012b}, -full scale {found['n']:012b}")
+
+    # Check the bits by hand at the MSB
+    assert (found["p"] >> (BITS - 1)) & 1 == 1
+    assert (found["n"] >> (BITS - 1)) & 1 == 0
+
+    levels = {"p": spec.vrefp, "n": spec.vrefm}
+    for form in benches.FORMS:
+        signs = set()
+        for values in runs(decks[("hold", form)]):
+            sign = "p" if number(values["vip"]) == pytest.approx(levels["p"]) else "n"
+            signs.add(sign)
+            bits = [int(values[f"b{k}"]) for k in range(BITS)]
+            assert bits == [(found[sign] >> k) & 1 for k in range(BITS)], f"{sign}: {bits}"
+        assert signs == {"p", "n"}
+
+
+def test_unknown_bench_refused(spec, top, sizing):
+    print("an unknown bench or form must not render")
+    with pytest.raises(BenchError):
+        render("nonsense", "short", spec, top, sizing, SOURCE, NETLIST)
+    with pytest.raises(BenchError):
+        render("settling", "medium", spec, top, sizing, SOURCE, NETLIST)

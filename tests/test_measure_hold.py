@@ -1,0 +1,119 @@
+"""Hold leak figures"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from pawsizer.measure import MeasureError
+from pawsizer.measure.hold import figures, lost_lsb
+
+SOURCE = Path(__file__).resolve().parent.parent / "src"
+LSB = 3.2 / 4096
+FULL_SCALE = 1.6
+GAIN = 0.95
+
+
+def hand_values(lost_p=0.3, lost_n=0.4):
+    """Printed values at attenuation 0.95 and 1 mV offset, losing the given LSB."""
+    # held = -0.95 * vid + 0.001: -1.519 V at +1.6 V and 1.521 V at -1.6 V
+    held_p = -GAIN * FULL_SCALE + 0.001
+    held_n = GAIN * FULL_SCALE + 0.001
+
+    # Let the charge drift towards the middle in both samples
+    return {"held_p": held_p, "held_n": held_n,
+            "early_p": held_p, "late_p": held_p + lost_p * LSB * GAIN,
+            "early_n": held_n, "late_n": held_n - lost_n * LSB * GAIN}
+
+
+def test_lost_lsb_by_hand():
+    print("|1.0 - 0.3 * 0.95 * LSB - 1.0| / 0.95 / LSB = 0.3")
+    assert lost_lsb(1.0, 1.0 - 0.3 * GAIN * LSB, GAIN, LSB) == pytest.approx(0.3, abs=1e-9)
+
+
+def test_lost_lsb_just_past_half():
+    print("a loss of 0.5 + 1e-6 LSB lies above 0.5")
+    lost = lost_lsb(1.0, 1.0 + (0.5 + 1e-6) * GAIN * LSB, GAIN, LSB)
+    assert lost > 0.5
+    assert lost == pytest.approx(0.5 + 1e-6, abs=1e-9)
+
+
+@pytest.mark.parametrize("early, late, attenuation, lsb", [
+    (float("nan"), 1.0, GAIN, LSB), (1.0, None, GAIN, LSB), (1.0, 1.0, 0, LSB),
+    (1.0, 1.0, GAIN, -LSB), (1.0, "1.2.3", GAIN, LSB)])
+def test_lost_lsb_of_garbled_input_raises(early, late, attenuation, lsb):
+    print(f"early {early!r}, late {late!r}, attenuation {attenuation!r}, LSB {lsb!r}")
+    with pytest.raises(MeasureError):
+        lost_lsb(early, late, attenuation, lsb)
+
+
+@pytest.mark.parametrize("lost_p, lost_n", [(0.3, 0.4), (0.4, 0.3)])
+def test_figures_by_hand_in_both_orders(lost_p, lost_n):
+    print(f"attenuation 0.95, losses {lost_p} and {lost_n} LSB: the larger is 0.4")
+    found = figures(hand_values(lost_p, lost_n), LSB, FULL_SCALE)
+    assert list(found) == ["attenuation", "lost_lsb_p", "lost_lsb_n", "lost_lsb"]
+    assert found["attenuation"] == pytest.approx(0.95, abs=1e-12)
+    assert found["lost_lsb_p"] == pytest.approx(lost_p, abs=1e-9)
+    assert found["lost_lsb_n"] == pytest.approx(lost_n, abs=1e-9)
+    assert found["lost_lsb"] == pytest.approx(0.4, abs=1e-9)
+
+
+def test_figures_swapped_sign_raises():
+    print("held_p above held_n: the sign is swapped")
+    values = hand_values()
+    values["held_p"], values["held_n"] = values["held_n"], values["held_p"]
+    with pytest.raises(MeasureError, match="sign"):
+        figures(values, LSB, FULL_SCALE)
+
+
+@pytest.mark.parametrize("name", ["held_p", "held_n", "early_p", "late_p", "early_n", "late_n"])
+def test_figures_missing_value_raises(name):
+    print(f"{name} not printed")
+    values = hand_values()
+    del values[name]
+    with pytest.raises(MeasureError, match=name):
+        figures(values, LSB, FULL_SCALE)
+
+
+def test_figures_inf_value_raises():
+    print("late_n is inf")
+    values = hand_values()
+    values["late_n"] = float("inf")
+    with pytest.raises(MeasureError, match="late_n"):
+        figures(values, LSB, FULL_SCALE)
+
+
+def run_main(tmp_path, text):
+    log = tmp_path / "hold.log"
+    log.write_text(text)
+    environment = dict(os.environ)
+    environment["PYTHONPATH"] = os.pathsep.join(
+        [str(SOURCE), *filter(None, [environment.get("PYTHONPATH")])])
+    command = [sys.executable, "-m", "pawsizer.measure.hold", str(log), "--lsb", "7.8125e-4",
+               "--full-scale", "1.6"]
+    return subprocess.run(command, capture_output=True, text=True, env=environment,
+                          timeout=60)
+
+
+def test_main_prints_every_figure(tmp_path):
+    print("running python -m pawsizer.measure.hold on a hand log")
+    text = "".join(f"{name} = {value:.12e}\n" for name, value in hand_values().items())
+    done = run_main(tmp_path, "Circuit: hold bench\n" + text)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    assert done.stdout.splitlines() == ["attenuation = 9.500000e-01",
+                                        "lost_lsb_p = 3.000000e-01",
+                                        "lost_lsb_n = 4.000000e-01",
+                                        "lost_lsb = 4.000000e-01"]
+
+
+def test_main_garbled_value_exits_one(tmp_path):
+    print("late_p printed as nan")
+    text = "".join(f"{name} = {value:.12e}\n" for name, value in hand_values().items())
+    done = run_main(tmp_path, text + "late_p = nan\n")
+    print(done.stderr)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert done.stderr.startswith("measure: ") and "late_p" in done.stderr

@@ -1,0 +1,237 @@
+"""Benches of frontend12 on its schematic"""
+
+import re
+from pathlib import Path
+
+import jinja2
+import pytest
+
+from pawsizer import ngspice
+from pawsizer.benches import NS
+from pawsizer.devices.kit import corner_cards
+from pawsizer.measure import hold as hold_figures
+from pawsizer.measure import settling as settling_figures
+from pawsizer.measure.edges import crossing, read_wrdata
+from pawsizer.measure.searches import threshold_time
+from pawsizer.netlist import TEMPLATES
+from pawsizer.schematic import Design, run, values
+from pawsizer.sizing.bridge import split_array
+from pawsizer.sizing.leak import conversion_path, lost_lsb
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "specs" / "frontend12.toml"
+SIZING = ROOT / "build" / "sizing" / "frontend12.json"
+NETLIST = ROOT / "build" / "netlist" / "frontend12.spice"
+CASES = ROOT / "tests" / "cases"
+
+# Sampling edges of the settling sweep at ss_cold
+TRACKS = [40 * NS, 60 * NS, 80 * NS, 100 * NS, 130 * NS, 160 * NS, 200 * NS]
+
+# Agreement of the engine with the benches
+AGREEMENT = 0.3
+
+
+@pytest.fixture(scope="module")
+def design():
+    print(f"reading the schematic {NETLIST} and the sizing {SIZING}")
+    return Design(SPEC, SIZING, NETLIST)
+
+
+def ns(seconds):
+    return f"{seconds / NS:.6g}n"
+
+
+# Phase order
+
+GATES = ["phi_top", "phi_bottom", "phi_reset", "phi_track", "xbankp.m1_on", "xbankp.m1_off",
+         "xbankp.trk_on", "xbankp.trk_off"]
+
+
+def phase_deck(design, corner, folder, track=80 * NS):
+    spec, top = design.spec, design.top
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader([str(CASES), str(TEMPLATES)]),
+                             undefined=jinja2.StrictUndefined)
+    env.filters["ns"] = ns
+    msb_gates = [f"xbankp.m4on{k}" for k in top.msb] + [f"xbankp.m4off{k}" for k in top.msb]
+    nets = [f"xdut.{net}" for net in GATES + msb_gates]
+    corner = spec.corner(corner)
+    text = env.get_template("phase_order.sp.j2").render(
+        spec=spec, corner=corner, cards=corner_cards(corner), netlist=str(design.netlist),
+        track=track, msb=top.msb, lsb=top.lsb, bits=list(range(top.bits)), nets=nets,
+        levels={"vinp": spec.vrefp, "vinn": spec.vrefm, "vcm": spec.vcm,
+                "vrefp": spec.vrefp, "vrefm": spec.vrefm})
+    name = f"phase_order_{corner.name}"
+    return ngspice.Deck(name, text, Path(folder) / name, outputs=("gates.dat",)), nets
+
+
+@pytest.fixture(scope="module")
+def phase_runs(design, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("phases")
+    decks = {corner: phase_deck(design, corner, folder) for corner in ("ss_cold", "ff_hot")}
+    print("running the phase order at ss_cold and ff_hot on the schematic")
+    results = run([deck for deck, _ in decks.values()])
+    found = {}
+    for (corner, (deck, nets)), result in zip(decks.items(), results):
+        times, waves = read_wrdata(result.output("gates.dat"), [f"v({net})" for net in nets])
+        found[corner] = (times, {net.removeprefix("xdut."): waves[f"v({net})"] for net in nets})
+    return found
+
+
+def edge(times, wave, direction, after, vdd):
+    return crossing(times, wave, vdd / 2, direction, after)
+
+
+@pytest.mark.parametrize("corner", ["ss_cold", "ff_hot"])
+def test_phase_order(design, phase_runs, corner):
+    spec, top = design.spec, design.top
+    vdd = spec.vdd
+    times, waves = phase_runs[corner]
+    rise, fall = 5 * NS, 85 * NS
+
+    # Take the reset from phi_reset
+    reset_on = edge(times, waves["phi_reset"], "rise", rise, vdd)
+    reset_off = edge(times, waves["phi_reset"], "fall", reset_on, vdd)
+    reset = reset_off - reset_on
+    print(f"{corner}: reset {reset / NS:.2f} ns (sizing {design.sizing['reset_s'] / NS:g} ns, "
+          f"limits {spec.phases.reset_min / NS:g} to {spec.phases.reset_max / NS:g} ns)")
+    assert spec.phases.reset_min <= reset <= spec.phases.reset_max
+
+    # Open M4 of every MSB group before M2/M3 close
+    m4_off = max([edge(times, waves[f"xbankp.m4on{k}"], "fall", rise, vdd) for k in top.msb]
+                 + [edge(times, waves[f"xbankp.m4off{k}"], "rise", rise, vdd) for k in top.msb])
+    m23_on = min(edge(times, waves["xbankp.trk_on"], "rise", rise, vdd),
+                 edge(times, waves["xbankp.trk_off"], "fall", rise, vdd))
+    print(f"{corner}: M4 of the MSB groups off {m4_off / NS:.3f} ns, M2/M3 on "
+          f"{m23_on / NS:.3f} ns, gap {(m23_on - m4_off) / NS * 1e3:.0f} ps")
+    assert m23_on > m4_off
+
+    # Open M1 and M1L before M2/M3
+    m1_open = max(edge(times, waves["xbankp.m1_on"], "fall", fall, vdd),
+                  edge(times, waves["xbankp.m1_off"], "rise", fall, vdd))
+    m23_open = min(edge(times, waves["xbankp.trk_on"], "fall", fall, vdd),
+                   edge(times, waves["xbankp.trk_off"], "rise", fall, vdd))
+    print(f"{corner}: M1 open {m1_open / NS:.3f} ns, M2/M3 open {m23_open / NS:.3f} ns, gap "
+          f"{(m23_open - m1_open) / NS * 1e3:.0f} ps")
+    assert m23_open > m1_open
+
+    # Hold M4 off until phi_track falls after phi_bottom
+    bottom_off = edge(times, waves["phi_bottom"], "fall", fall, vdd)
+    track_off = edge(times, waves["phi_track"], "fall", fall, vdd)
+    print(f"{corner}: phi_bottom falls {bottom_off / NS:.3f} ns, phi_track "
+          f"{track_off / NS:.3f} ns")
+    assert track_off > bottom_off
+
+
+# Settling against the engine, as times to reach 0.5 LSB
+
+def settling_decks(design, folder):
+    decks = [design.deck("settling", "short", "ss_cold", folder, "reference", tracks=[])]
+    for case in ("fsp", "peak"):
+        for track in TRACKS:
+            decks.append(design.deck("settling", "short", "ss_cold", folder,
+                                     f"{case}_{track / NS:.0f}", only=[case], tracks=[track],
+                                     long=False))
+    return decks
+
+
+def test_settling_against_engine_as_times(design, frontend12, tmp_path):
+    spec = design.spec
+    decks = settling_decks(design, tmp_path)
+    print(f"running {len(decks)} settling decks at ss_cold on the schematic")
+    results = run(decks)
+    reference = values(results[:1], ["held_fsp_long", "held_fsn_long",
+                                     "held_peak_long"])[decks[0].name]
+    gain = settling_figures.attenuation(reference["held_fsp_long"],
+                                        reference["held_fsn_long"], spec.full_scale / 2,
+                                        -spec.full_scale / 2)
+
+    # Read the bench's time to 0.5 LSB of each case
+    bench = {}
+    for case in ("fsp", "peak"):
+        errors = []
+        for track, result in zip(TRACKS, [r for r in results[1:] if f"_{case}_" in r.deck.name]):
+            name = f"held_{case}_t{track / NS:.0f}"
+            held = values([result], [name])[result.deck.name][name]
+            errors.append(settling_figures.error_lsb(held, reference[f"held_{case}_long"], gain,
+                                                     spec.lsb))
+        print(f"bench {case}: " + ", ".join(f"{t / NS:g} ns {e:.3g} LSB"
+                                            for t, e in zip(TRACKS, errors)))
+        bench[case] = threshold_time(TRACKS, errors, 0.5)
+
+    # Take the engine's time of the same cases
+    _, _, _, sizing = frontend12
+    engine = {}
+    for case, name in (("fsp", "full scale"), ("peak", "gate peak")):
+        engine[case] = sizing.models.settling_time("ss_cold", sizing.counts, name, 0.5)
+    for case in bench:
+        print(f"{case}: bench {bench[case] / NS:.1f} ns, engine {engine[case] / NS:.1f} ns, "
+              f"engine/bench {engine[case] / bench[case]:.3f}")
+    worst_bench, worst_engine = max(bench.values()), max(engine.values())
+    ratio = worst_engine / worst_bench
+    print(f"worst case: bench {worst_bench / NS:.1f} ns, engine {worst_engine / NS:.1f} ns, "
+          f"engine/bench {ratio:.3f} against 1 +/- {AGREEMENT}")
+    assert abs(ratio - 1) <= AGREEMENT
+
+
+# Hold leak against the engine
+
+def r14_netlist(folder):
+    """The schematic with R13's PMOS half of M1 and M1L: ten 1.5 um fingers at L = 0.15 um."""
+    text = NETLIST.read_text()
+    changed, count = re.subn(r"(?m)^(XM1L?P \S+ \S+ \S+ \S+ sky130_fd_pr__pfet_01v8) L=\S+ W=\S+ "
+                             r"m=\d+$", r"\1 L=0.15 W=1.5 m=10", text)
+    assert count == 2, "the schematic holds no M1P and M1LP to replace"
+    path = Path(folder) / "frontend12_r14.spice"
+    path.write_text(changed)
+    return path
+
+
+def engine_leak(sizing, corner, m1_p):
+    """The engine's leak at a corner with the given PMOS half of M1 and M1L."""
+    models, counts = sizing.models, sizing.counts
+    spec, array = models.spec, models.array
+    state = array.corners[corner]
+    network = split_array(array.bits, array.m, state.unit, state.bridge, state.top_parasitic,
+                          state.lsb_parasitic)
+    conversion = conversion_path(network, array.bits, array.m, spec.vrefp, spec.vrefm,
+                                 spec.vcm, spec.vrefp, spec.vrefm, spec.phases)
+    m1_n = models.devices_of(counts)["m1_n"]
+    branches = [(models.tables(corner, m1_n).off, m1_n.fingers),
+                (models.tables(corner, m1_p).off, m1_p.fingers)]
+    return lost_lsb(network, conversion, branches, branches).lsb
+
+
+@pytest.fixture(scope="module")
+def hold_runs(design, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("hold")
+    r14 = Design(SPEC, SIZING, r14_netlist(folder))
+    decks = [design.deck("hold", "full", "ff_hot", folder, "sized"),
+             r14.deck("hold", "full", "ff_hot", folder, "r14")]
+    print("running the hold bench at ff_hot on the sized schematic and on R13's M1")
+    names = [f"{kind}_{sign}" for kind in ("held", "early", "late") for sign in ("p", "n")]
+    found = {}
+    for label, result in zip(("sized", "r14"), run(decks)):
+        printed = values([result], names)[result.deck.name]
+        found[label] = hold_figures.figures(printed, design.spec.lsb, design.spec.full_scale / 2)
+    return found
+
+
+def test_hold_leak_of_r13_m1_is_caught(hold_runs, frontend12):
+    _, _, _, sizing = frontend12
+    figures = hold_runs["r14"]
+    m1_p = sizing.models.devices_of(sizing.counts)["m1_p"].__class__("p", 10, 1500, 150)
+    predicted = engine_leak(sizing, "ff_hot", m1_p)
+    print(f"R13's M1 at ff_hot: bench {figures['lost_lsb']:.4g} LSB, engine "
+          f"{predicted:.4g} LSB, engine/bench {predicted / figures['lost_lsb']:.3f}")
+    assert figures["lost_lsb"] > 0.5
+    assert abs(predicted / figures["lost_lsb"] - 1) <= AGREEMENT
+
+
+def test_hold_leak_against_engine(hold_runs, frontend12):
+    _, _, _, sizing = frontend12
+    figures = hold_runs["sized"]
+    predicted = sizing.models.leak("ff_hot", sizing.counts)
+    print(f"sized M1 at ff_hot: bench {figures['lost_lsb']:.4g} LSB (p {figures['lost_lsb_p']:.4g}, "
+          f"n {figures['lost_lsb_n']:.4g}), engine {predicted:.4g} LSB")
+    assert figures["lost_lsb"] <= 0.5
+    assert abs(predicted / figures["lost_lsb"] - 1) <= AGREEMENT
