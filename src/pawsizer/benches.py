@@ -132,6 +132,7 @@ def hold(spec, top, sizing, form):
     times["hold"] = times["fall"] + SETTLE
     times["early_test"] = times["hold"] + SETTLE
     times["early_sample"] = times["early_test"] + SETTLE
+    times["early_read"] = times["early_sample"] + RECLOSE
     start = times["hold"] + spec.phases.hold
     times["held"] = start - 1 * NS
     times["cycles"] = {}

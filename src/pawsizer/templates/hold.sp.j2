@@ -56,13 +56,15 @@ alterparam late={{ late }}
 alterparam b{{ k }}={{ sign.levels[k] }}
 {%- endfor %}
 reset
+{%- if late %}
 tran {{ b.step | ns }} {{ t.read | ns }}
 let top = v(topp) - v(topn)
-{%- if late %}
 meas tran held_{{ sign.name }} find top at={{ t.held | ns }}
 meas tran late_{{ sign.name }} find top at={{ t.read | ns }}
 {%- else %}
-meas tran early_{{ sign.name }} find top at={{ t.read | ns }}
+tran {{ b.step | ns }} {{ t.early_read | ns }}
+let top = v(topp) - v(topn)
+meas tran early_{{ sign.name }} find top at={{ t.early_read | ns }}
 {%- endif %}
 {%- endfor %}
 {%- endfor %}

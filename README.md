@@ -2,7 +2,7 @@
 
 pawsizer sizes the sampling front end of a charge-redistribution SAR ADC from a specification file, writes its netlists and its layout, and hands the block to `signoff` for DRC, LVS, extraction and simulation over corners. The first block is `frontend12`, the 12-bit, 1 MS/s differential front end at 1.8 V on SKY130. It contains two capacitor DACs with their bottom-plate sampling switches, the DAC reference switches, the switch drivers and a sampling-phase generator.
 
-This release contains the skeleton of the tool, the first cells of the block, the device data of the kit's switches at every corner and the sizing engine, which sizes the capacitor array, every switch, the reset, the drivers and the area, and predicts the figure of every row at every corner. The top cell, the benches and the views come in later releases, and every item that is not built yet is listed on `signoff/pending`.
+This release contains the skeleton of the tool, the first cells of the block, the device data of the kit's switches at every corner, the sizing engine, which sizes the capacitor array, every switch, the reset, the drivers and the area and predicts the figure of every row at every corner, the schematic of the whole top cell with its phase generator, and the `settling` and `hold` benches, which `signoff` runs on that schematic at every corner. The layout of the top cell, the other benches and the views come in later releases, and every item that is not built yet is listed on `signoff/pending`.
 
 ## Install
 
@@ -20,8 +20,10 @@ You need two commands, both run from the repository root.
 
 | command | what it does |
 |---|---|
-| `make` | characterises the switches at every corner into `build/devices/`, sizes `frontend12` and the 10-bit study into `build/sizing/`, and builds every netlist and every layout from source into `build/` |
-| `make test` | the same build, then pytest, then `signoff run signoff/frontend12.toml`, then the comparison of the predicted cell areas with signoff's, and prints `signoff/pending` at the end |
+| `make` | characterises the switches at every corner into `build/devices/`, sizes `frontend12` and the 10-bit study into `build/sizing/`, and builds every netlist, bench and layout from source into `build/` |
+| `make test` | the same build, then pytest, then `signoff run signoff/frontend12.toml -D form=short`, then the comparison of the predicted cell areas with signoff's, and prints `signoff/pending` at the end |
+
+`make signoff` runs signoff on the full forms of the benches, as a release does, and `make signoff FORM=short` on the short forms.
 
 CI runs `bash .ci/run` on a fresh clone. It installs the Debian packages that are missing, runs `make test` with an empty home folder and prints the time of every stage and the open items.
 
@@ -29,7 +31,7 @@ CI runs `bash .ci/run` on a fresh clone. It installs the Debian packages that ar
 
 The block is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that some items fail and that every failing item is listed on `signoff/pending` with its reason. Any other last line means the run itself went wrong.
 
-The limits are locked. `signoff/frontend12.limits.toml` is a copy of the locked limits file and is never edited. `signoff/frontend12.toml` includes it and lists the cells.
+The limits are locked. `signoff/frontend12.limits.toml` is a copy of the locked limits file and is never edited. `signoff/frontend12.toml` includes it and adds the project's own rows, the cells, the benches and the planted faults. The configuration is named `frontend12-$form`, where `form` (`full` unless `-D form=short` is given) chooses the bench decks, so a pending row can name one form, such as `frontend12-full:spec:settling`.
 
 ## Cells
 
@@ -44,6 +46,18 @@ Every switch uses L = 0.15 um, except the PMOS half of M1 at L = 0.5 um, and is 
 | `pswitch` | PMOS switch (M5) | `a b g vdd` |
 | `inverter` | driver stage | `in out vdd vss` |
 | `group_slice` | one DAC group on one side (thesis Figure 5.17): the M2/M3 input gate, M4 to `vcm`, M5 to `vrefp`, M6 to `vrefm`, their drivers and two unit capacitors | `vin vcm vrefp vrefm top bot trk z up dn vdd vss` |
+| `frontend12` | the block: two `cdac`, two `bank` and `phases`, as a schematic (its layout comes later) | `vinp vinn vcm vrefp vrefm topp topn sample test_hold z0..z11 u0..u11 d0..d11 vdd vss` |
+
+`frontend12` holds three subcircuits of its own, each a cell that the layout will draw. `cdac` is one side's capacitor array: the MSB groups on the top plate, the LSB groups and the termination unit on the LSB node, and the bridge. `bank` is one side's switches: M1 and M1L, and M2/M3, M4, M5 and M6 of every group, with their drivers. One tapered chain drives the input gates of all the MSB groups and one drives M1 and M1L, each with its complementary gate net taken from the stage before the last, and each group has its own chains for M4, M5 and M6. M4 of an MSB group is on during `phi_reset`, or when `zk` is high and `phi_track` is low. `phases` makes the phases from `sample` and `test_hold`:
+
+| phase | high | drives |
+|---|---|---|
+| `phi_top` | while `sample` is high and `test_hold` is low | M1 and M1L |
+| `phi_reset` | from the rise of `sample` until a starved delay stage switches, about 18 ns at ff_cold to 28 ns at ss_hot | M4 of every MSB group |
+| `phi_bottom` | from a gap of about 1 ns after `phi_reset` falls until a gap after `sample` falls | M2/M3 of every MSB group |
+| `phi_track` | from the rise of `sample` until a gap after `phi_bottom` falls | holds M4 of the MSB groups off |
+
+The N side's bank takes `dk` on its `up` inputs and `uk` on its `dn` inputs, so that `uk` moves the P side to `vrefp` and the N side to `vrefm`. The bottom-plate nets (`botp_k`, `botn_k`), the LSB nodes (`lsbp`, `lsbn`) and the phases are nets of the top cell, so that a bench can probe them under a layout fault. `make netlists` also writes `build/netlist_fingers/frontend12.spice`, the same schematic with every finger and every unit a device of its own, as the extraction will give it, to time the benches.
 
 The device names M1 to M6 follow the reference thesis, *Applying the "Split-ADC" Architecture to a 16 bit, 1MS/s differential Successive Approximation Analog-to-Digital Converter* (C. K. Y. Chan, M.S. thesis, Worcester Polytechnic Institute, 2008).
 
@@ -82,11 +96,26 @@ The corners are never listed there. They come from the limits file, `signoff/fro
 
 `make` runs the sizing of both designs after the device data and before the netlists and layouts, which take every size from `build/sizing/frontend12.json`. It writes its reports under `build/sizing/`, and `make docs` rewrites the committed ones in `doc/sizing/`. The sizing of one design takes about a minute on 8 cores, because the searches integrate the acquisition and the DAC steps many times. Add `--jobs N` to set the worker count.
 
+## Benches
+
+The benches are plain ngspice decks rendered from Jinja2 templates into `benches/full/` and `benches/short/`. Each drives every analog pin through the package model of the specification file, feeds the block from `{vdd}`, and prints its figures as `name = value`. `signoff` supplies the models of each corner and the netlist of `frontend12`, and a `post` command of `pawsizer.measure` turns the printed voltages into the figures of the rows.
+
+| bench | what it runs | figures |
+|---|---|---|
+| `settling` | from the opposite full scale (every bottom plate on the opposite reference), a track of 200 ns and a long one, to +full scale, to -full scale and to +0.2 V differential, where the input gate's on-resistance peaks | `error_lsb`: the held differential top-plate voltage after 200 ns against the same after the long track, referred to the input by the attenuation of the long runs, the largest of the three cases; `top_peak_v`: the highest and the lowest top plate during track, printed under one name |
+| `hold` | a full-scale sample of each sign, its hold phase and the bit cycles with the codes that the SAR logic sets, then `test_hold` recloses M2/M3 with M1 open; a second run recloses right after the sampling edge | `lost_lsb`: the difference of the two runs' differential top-plate voltages, referred to the input, the larger of the two signs |
+
+The long track of `settling` is 1 us in the full form and 400 ns in the short one, which CI runs. The hold bench has one form, since its figure needs the whole conversion of both signs.
+
+`pawsizer.schematic` runs the same decks on the schematic with pawsizer's own ngspice runner, at any corner of the limits file, and the tests use it to compare the benches with the engine.
+
 ## Outputs
 
 | path | contents | committed |
 |---|---|---|
 | `netlist/*.spice` | one SPICE netlist per cell, whose first line names the generator that wrote it | yes |
+| `benches/FORM/*.sp` | the bench decks of each form, whose first lines name the bench and the generator | yes |
+| `build/netlist_fingers/` | the top cell with one device a finger | no |
 | `build/gds/` | the GDS of every cell | no |
 | `build/mag/` | the Magic view of every cell | no |
 | `build/devices/` | the device tables, one file per corner and device class, the MiM data of every corner, and the ngspice run folders | no |
@@ -95,15 +124,16 @@ The corners are never listed there. They come from the limits file, `signoff/fro
 | `doc/devices/*.png` | the plots of on-resistance and off current, each captioned with the command and commit that drew it | yes |
 | `build/signoff/` | the reports and run folders of `signoff` | no |
 
-`signoff` checks the committed netlists against the ones that `make` has just built. When you change a generator or a size, run `make views`, which copies the rebuilt netlists into `netlist/`, and commit them. Never commit anything under `build/`.
+`signoff` checks the committed netlists and benches against the ones that `make` has just built. When you change a generator, a template or a size, run `make views`, which copies the rebuilt netlists into `netlist/` and the benches into `benches/`, and commit them. Never commit anything under `build/`.
 
 ## Repository layout
 
 | folder | contents |
 |---|---|
 | `specs/` | the specification files `frontend12.toml` and `frontend10.toml`, and the limits of the 10-bit study |
-| `src/pawsizer/` | the Python package: specification reader, cell parameters, netlist and layout generators, the ngspice runner, the device data and the sizing engine |
+| `src/pawsizer/` | the Python package: specification reader, cell parameters, netlist, bench and layout generators, the ngspice runner, the device data, the sizing engine and the measurements |
 | `netlist/` | the generated SPICE netlists |
+| `benches/` | the generated bench decks, by form |
 | `signoff/` | the signoff configuration, the locked limits copy and `pending` |
 | `tests/` | the pytest tests |
 | `tests/cases/` | input files that the tests read |
