@@ -183,15 +183,22 @@ def test_own_cards(spec, top, sizing, name):
 def test_settling_measures(decks, form):
     print(f"settling bench, {form} form: measures and track lengths")
     deck = decks[("settling", form)]
+    cases = CASES if form == "full" else benches.SHORT_CASES
     measured = re.findall(r"^meas tran (\w+)", deck, re.M)
-    expected = [f"held_{case}_{run}" for case in CASES for run in ("short", "long")]
-    expected += [f"top_{side}_{case}" for case in CASES for side in ("max", "min")]
+    expected = [f"held_{case}_{run}" for case in cases for run in ("short", "long")]
+    expected += [f"top_{side}_{case}" for case in cases for side in ("max", "min")]
     assert sorted(measured) == sorted(expected)
+
+    # Print the input of every case for the measurement
+    inputs = dict(re.findall(r"^echo input_(\w+) = (\S+)$", deck, re.M))
+    print(f"  inputs {inputs}")
+    assert sorted(inputs) == sorted(cases)
+    assert float(inputs["fsp"]) == pytest.approx(1.6)
 
     # Time each run's sampling edge from the start of track
     long_track = {"full": "1005n", "short": "405n"}[form]
     found = runs(deck)
-    assert len(found) == 2 * len(CASES)
+    assert len(found) == 2 * len(cases)
     for index, values in enumerate(found):
         want = "205n" if index % 2 == 0 else long_track
         assert number(values["tf"]) == pytest.approx(number(want)), values
@@ -215,7 +222,7 @@ def test_hold_codes(spec, top, sizing, decks):
             signs.add(sign)
             bits = [int(values[f"b{k}"]) for k in range(BITS)]
             assert bits == [(found[sign] >> k) & 1 for k in range(BITS)], f"{sign}: {bits}"
-        assert signs == {"p", "n"}
+        assert signs == ({"p", "n"} if form == "full" else set(benches.SHORT_SIGNS))
 
 
 def test_unknown_bench_refused(spec, top, sizing):

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from pawsizer.measure import MeasureError
-from pawsizer.measure.hold import figures, lost_lsb
+from pawsizer.measure.hold import discover, figures, gain, lost_lsb
 
 SOURCE = Path(__file__).resolve().parent.parent / "src"
 LSB = 3.2 / 4096
@@ -117,3 +117,44 @@ def test_main_garbled_value_exits_one(tmp_path):
     assert done.returncode == 1
     assert done.stdout == ""
     assert done.stderr.startswith("measure: ") and "late_p" in done.stderr
+
+
+# One sign, as the short form runs it
+
+def test_one_sign_attenuation_by_hand():
+    # held_p = -0.95 * 1.6 V gives 0.95; the loss of 0.3 LSB is read against it
+    values = {"held_p": -0.95 * 1.6, "early_p": 0.0, "late_p": -0.3 * 0.95 * LSB}
+    found = figures(values, LSB, 1.6, ["p"])
+    print(f"one sign: {found}")
+    assert found["attenuation"] == pytest.approx(0.95, rel=1e-12)
+    assert found["lost_lsb"] == pytest.approx(0.3, rel=1e-9)
+    assert "lost_lsb_n" not in found
+
+
+def test_one_sign_of_the_wrong_polarity_is_refused():
+    # held_p above zero means the top plate followed the input
+    with pytest.raises(MeasureError):
+        gain({"held_p": 0.95 * 1.6}, ["p"], 1.6)
+
+
+@pytest.mark.parametrize("signs", [[], ["q"], ["p", "q"]])
+def test_unknown_signs_are_refused(signs):
+    with pytest.raises(MeasureError):
+        gain({"held_p": -1.5, "held_n": 1.5}, signs, 1.6)
+
+
+@pytest.mark.parametrize("text, signs", [("held_p = -1.5\n", ["p"]),
+                                         ("held_n = 1.5\nheld_p = -1.5\n", ["p", "n"]),
+                                         ("held_n = 1.5\n", ["n"])])
+def test_discover_the_signs(tmp_path, text, signs):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    print(f"log {text!r}: signs {discover(path)}")
+    assert discover(path) == signs
+
+
+def test_discover_refuses_a_log_without_signs(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("Circuit: hold\n")
+    with pytest.raises(MeasureError):
+        discover(path)

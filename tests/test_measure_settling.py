@@ -8,8 +8,8 @@ from pathlib import Path
 import pytest
 
 from pawsizer.measure import MeasureError
-from pawsizer.measure.settling import (attenuation, error_lsb, figures, names, peaks,
-                                       worst)
+from pawsizer.measure.settling import (attenuation, discover, error_lsb, figures, names, peaks,
+                                       span, worst)
 
 SOURCE = Path(__file__).resolve().parent.parent / "src"
 LSB = 3.2 / 4096
@@ -186,7 +186,7 @@ def test_figures_nan_value_raises():
         figures(values, CASES, LSB, FULL_SCALE)
 
 
-@pytest.mark.parametrize("cases", [{"fsp": 1.6, "peak": 0.2}, {"fsn": -1.6, "peak": 0.2},
+@pytest.mark.parametrize("cases", [{"fsp": 1.6}, {"fsn": -1.6, "peak": 0.2},
                                    {"fsp": 1.5, "fsn": -1.6}, {"fsp": 1.6, "fsn": 1.6},
                                    {"fsp": 1.6, "fsn": -1.6, "Peak": 0.2}])
 def test_figures_bad_cases_raise(cases):
@@ -276,3 +276,47 @@ def test_names_of_the_cases():
     assert names({"fsp": 1.6, "fsn": -1.6}) == [
         "held_fsp_short", "held_fsp_long", "top_max_fsp", "top_min_fsp",
         "held_fsn_short", "held_fsn_long", "top_max_fsn", "top_min_fsn"]
+
+
+# Cases read from the log, and the attenuation of the short form
+
+def test_span_picks_the_highest_and_lowest_input_in_both_orders():
+    print("span of fsp, peak and fsn, given in two orders")
+    assert span({"fsp": 1.6, "peak": 0.2, "fsn": -1.6}) == ("fsp", "fsn")
+    assert span({"fsn": -1.6, "fsp": 1.6, "peak": 0.2}) == ("fsp", "fsn")
+    assert span({"fsp": 1.6, "peak": 0.2}) == ("fsp", "peak")
+    assert span({"peak": 0.2, "fsp": 1.6}) == ("fsp", "peak")
+
+
+def test_short_form_attenuation_from_fsp_and_peak_by_hand():
+    # held = -0.95 vid + 1 mV: (0.19 + 0.001) - (-1.52 + 0.001) over 1.4 V is 0.95
+    values = {"held_fsp_long": -0.95 * 1.6 + 0.001, "held_peak_long": -0.95 * 0.2 + 0.001,
+              "held_fsp_short": -0.95 * 1.6 + 0.001, "held_peak_short": -0.95 * 0.2 + 0.001,
+              "top_max_fsp": 2.0, "top_min_fsp": 0.0, "top_max_peak": 1.6, "top_min_peak": 0.5}
+    found = figures(values, {"fsp": 1.6, "peak": 0.2}, LSB, 1.6)
+    print(f"attenuation {found['attenuation']:.9f}")
+    assert found["attenuation"] == pytest.approx(0.95, rel=1e-9)
+    assert found["error_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_discover_reads_the_inputs_of_the_log(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("Circuit: settling\ninput_fsp = 1.6\ninput_peak = 0.2\nother = 3\n")
+    found = discover(path)
+    print(f"cases {found}")
+    assert found == {"fsp": 1.6, "peak": 0.2}
+
+
+@pytest.mark.parametrize("text", ["Circuit: settling\n", "input_fsp = 1.6.2\n",
+                                  "input_fsp = nan\n"])
+def test_discover_refuses_a_log_without_readable_inputs(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    print(f"log {text!r} must be refused")
+    with pytest.raises(MeasureError):
+        discover(path)
+
+
+def test_discover_refuses_a_missing_log(tmp_path):
+    with pytest.raises(MeasureError):
+        discover(tmp_path / "absent.log")

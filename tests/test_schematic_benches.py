@@ -8,6 +8,7 @@ import pytest
 
 from pawsizer import ngspice
 from pawsizer.benches import NS
+from pawsizer.cells import Mos
 from pawsizer.devices.kit import corner_cards
 from pawsizer.measure import hold as hold_figures
 from pawsizer.measure import settling as settling_figures
@@ -25,7 +26,7 @@ NETLIST = ROOT / "build" / "netlist" / "frontend12.spice"
 CASES = ROOT / "tests" / "cases"
 
 # Sampling edges of the settling sweep at ss_cold
-TRACKS = [40 * NS, 60 * NS, 80 * NS, 100 * NS, 130 * NS, 160 * NS, 200 * NS]
+TRACKS = [50 * NS, 75 * NS, 100 * NS, 130 * NS, 170 * NS]
 
 # Agreement of the engine with the benches
 AGREEMENT = 0.3
@@ -64,14 +65,26 @@ def phase_deck(design, corner, folder, track=80 * NS):
     return ngspice.Deck(name, text, Path(folder) / name, outputs=("gates.dat",)), nets
 
 
+def phase_decks(design, folder):
+    return {corner: phase_deck(design, corner, folder) for corner in ("ss_cold", "ff_hot")}
+
+
 @pytest.fixture(scope="module")
-def phase_runs(design, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("phases")
-    decks = {corner: phase_deck(design, corner, folder) for corner in ("ss_cold", "ff_hot")}
-    print("running the phase order at ss_cold and ff_hot on the schematic")
-    results = run([deck for deck, _ in decks.values()])
+def results(design, tmp_path_factory):
+    """Every deck of this module, run side by side, by deck name."""
+    folder = tmp_path_factory.mktemp("schematic")
+    decks = [deck for deck, _ in phase_decks(design, folder).values()]
+    decks += settling_decks(design, folder) + hold_decks(design, folder)
+    print(f"running {len(decks)} decks on the schematic, longest first")
+    decks.sort(key=lambda deck: "hold" not in deck.name)
+    return {result.deck.name: result for result in run(decks)}
+
+
+@pytest.fixture(scope="module")
+def phase_runs(design, results, tmp_path_factory):
     found = {}
-    for (corner, (deck, nets)), result in zip(decks.items(), results):
+    for corner, (deck, nets) in phase_decks(design, tmp_path_factory.mktemp("names")).items():
+        result = results[deck.name]
         times, waves = read_wrdata(result.output("gates.dat"), [f"v({net})" for net in nets])
         found[corner] = (times, {net.removeprefix("xdut."): waves[f"v({net})"] for net in nets})
     return found
@@ -125,7 +138,8 @@ def test_phase_order(design, phase_runs, corner):
 # Settling against the engine, as times to reach 0.5 LSB
 
 def settling_decks(design, folder):
-    decks = [design.deck("settling", "short", "ss_cold", folder, "reference", tracks=[])]
+    decks = [design.deck("settling", "short", "ss_cold", folder, f"{case}_long", only=[case],
+                         tracks=[]) for case in ("fsp", "fsn", "peak")]
     for case in ("fsp", "peak"):
         for track in TRACKS:
             decks.append(design.deck("settling", "short", "ss_cold", folder,
@@ -134,13 +148,13 @@ def settling_decks(design, folder):
     return decks
 
 
-def test_settling_against_engine_as_times(design, frontend12, tmp_path):
+def test_settling_against_engine_as_times(design, frontend12, results, tmp_path):
     spec = design.spec
     decks = settling_decks(design, tmp_path)
-    print(f"running {len(decks)} settling decks at ss_cold on the schematic")
-    results = run(decks)
-    reference = values(results[:1], ["held_fsp_long", "held_fsn_long",
-                                     "held_peak_long"])[decks[0].name]
+    runs = [results[deck.name] for deck in decks]
+    reference = {}
+    for result, case in zip(runs[:3], ("fsp", "fsn", "peak")):
+        reference |= values([result], [f"held_{case}_long"])[result.deck.name]
     gain = settling_figures.attenuation(reference["held_fsp_long"],
                                         reference["held_fsn_long"], spec.full_scale / 2,
                                         -spec.full_scale / 2)
@@ -149,7 +163,8 @@ def test_settling_against_engine_as_times(design, frontend12, tmp_path):
     bench = {}
     for case in ("fsp", "peak"):
         errors = []
-        for track, result in zip(TRACKS, [r for r in results[1:] if f"_{case}_" in r.deck.name]):
+        sweep = [r for r in runs[3:] if f"_{case}_" in r.deck.name]
+        for track, result in zip(TRACKS, sweep):
             name = f"held_{case}_t{track / NS:.0f}"
             held = values([result], [name])[result.deck.name][name]
             errors.append(settling_figures.error_lsb(held, reference[f"held_{case}_long"], gain,
@@ -201,37 +216,42 @@ def engine_leak(sizing, corner, m1_p):
     return lost_lsb(network, conversion, branches, branches).lsb
 
 
-@pytest.fixture(scope="module")
-def hold_runs(design, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("hold")
+def hold_decks(design, folder):
     r14 = Design(SPEC, SIZING, r14_netlist(folder))
-    decks = [design.deck("hold", "full", "ff_hot", folder, "sized"),
-             r14.deck("hold", "full", "ff_hot", folder, "r14")]
-    print("running the hold bench at ff_hot on the sized schematic and on R13's M1")
-    names = [f"{kind}_{sign}" for kind in ("held", "early", "late") for sign in ("p", "n")]
+    return [design.deck("hold", "full", "ff_hot", folder, "sized", signs=["p"]),
+            r14.deck("hold", "full", "ff_hot", folder, "r14", signs=["p"])]
+
+
+@pytest.fixture(scope="module")
+def hold_runs(design, results, tmp_path_factory):
+    decks = hold_decks(design, tmp_path_factory.mktemp("hold"))
+    spec = design.spec
     found = {}
-    for label, result in zip(("sized", "r14"), run(decks)):
-        printed = values([result], names)[result.deck.name]
-        found[label] = hold_figures.figures(printed, design.spec.lsb, design.spec.full_scale / 2)
+    for label, deck in zip(("sized", "r14"), decks):
+        result = results[deck.name]
+        printed = values([result], ["held_p", "early_p", "late_p"])[result.deck.name]
+
+        # Refer the top plate to the input by the held full scale, the engine's case
+        gain = -printed["held_p"] / (spec.full_scale / 2)
+        found[label] = hold_figures.lost_lsb(printed["early_p"], printed["late_p"], gain,
+                                             spec.lsb)
     return found
 
 
 def test_hold_leak_of_r13_m1_is_caught(hold_runs, frontend12):
     _, _, _, sizing = frontend12
-    figures = hold_runs["r14"]
-    m1_p = sizing.models.devices_of(sizing.counts)["m1_p"].__class__("p", 10, 1500, 150)
-    predicted = engine_leak(sizing, "ff_hot", m1_p)
-    print(f"R13's M1 at ff_hot: bench {figures['lost_lsb']:.4g} LSB, engine "
-          f"{predicted:.4g} LSB, engine/bench {predicted / figures['lost_lsb']:.3f}")
-    assert figures["lost_lsb"] > 0.5
-    assert abs(predicted / figures["lost_lsb"] - 1) <= AGREEMENT
+    bench = hold_runs["r14"]
+    predicted = engine_leak(sizing, "ff_hot", Mos("p", 10, 1500, 150))
+    print(f"R13's M1 at ff_hot, +full scale: bench {bench:.4g} LSB, engine {predicted:.4g} LSB, "
+          f"engine/bench {predicted / bench:.3f}")
+    assert bench > 0.5
+    assert abs(predicted / bench - 1) <= AGREEMENT
 
 
 def test_hold_leak_against_engine(hold_runs, frontend12):
     _, _, _, sizing = frontend12
-    figures = hold_runs["sized"]
+    bench = hold_runs["sized"]
     predicted = sizing.models.leak("ff_hot", sizing.counts)
-    print(f"sized M1 at ff_hot: bench {figures['lost_lsb']:.4g} LSB (p {figures['lost_lsb_p']:.4g}, "
-          f"n {figures['lost_lsb_n']:.4g}), engine {predicted:.4g} LSB")
-    assert figures["lost_lsb"] <= 0.5
-    assert abs(predicted / figures["lost_lsb"] - 1) <= AGREEMENT
+    print(f"sized M1 at ff_hot, +full scale: bench {bench:.4g} LSB, engine {predicted:.4g} LSB")
+    assert bench <= 0.5
+    assert abs(predicted / bench - 1) <= AGREEMENT

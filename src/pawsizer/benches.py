@@ -18,6 +18,11 @@ SETTLE = 5 * NS
 # Track of the settling bench's reference, by form
 LONG_TRACK = {"full": 1000 * NS, "short": 400 * NS}
 
+# The short forms leave out the mirror image of a case in the symmetric block: -full scale
+# in settling and in hold
+SHORT_CASES = ("fsp", "peak")
+SHORT_SIGNS = ("p",)
+
 # Print step of every transient, which ngspice also takes as its longest time step
 STEP = 1 * NS
 
@@ -68,6 +73,8 @@ def settling(spec, top, form, only=None, tracks=None, long=True):
         Case("peak", f"+{spec.peak_input:g} V at the input gate's peak from -full scale",
              spec.vcm + half, spec.vcm - half, 0, 1),
     ]
+    if only is None and form == "short":
+        only = SHORT_CASES
     if only is not None:
         unknown = sorted(set(only) - {case.name for case in cases})
         if unknown:
@@ -110,7 +117,7 @@ def render(name, form, spec, top, sizing, source, netlist, cards=None, corner=No
     if name == "settling":
         context = settling(spec, top, form, **options)
     else:
-        context = hold(spec, top, sizing, form)
+        context = hold(spec, top, sizing, form, **options)
     env = environment()
     env.filters["ns"] = lambda seconds: f"{seconds / NS:.6g}n"
     template = env.get_template(f"{name}.sp.j2")
@@ -118,15 +125,25 @@ def render(name, form, spec, top, sizing, source, netlist, cards=None, corner=No
                            cards=cards, corner=corner)
 
 
-def hold(spec, top, sizing, form):
-    """A full-scale sample of each sign, reclosed before and after its conversion."""
+def hold(spec, top, sizing, form, signs=None):
+    """A full-scale sample of each sign, reclosed before and after its conversion.
+
+    signs keeps some of the two signs, p (+full scale) and n.
+    """
+    if signs is None:
+        signs = SHORT_SIGNS if form == "short" else ("p", "n")
+    unknown = sorted(set(signs) - {"p", "n"})
+    if unknown or not signs:
+        raise BenchError(f"hold takes the signs p and n, not {list(signs)}")
     found = codes(spec, top, sizing)
     cycles = [spec.phases.msb] + [spec.phases.bit] * (top.bits - 1)
     conversion = spec.phases.hold + sum(cycles)
-    signs = []
+    kept = []
     for name, vip, vin in (("p", spec.vrefp, spec.vrefm), ("n", spec.vrefm, spec.vrefp)):
+        if name not in signs:
+            continue
         code = found[name]
-        signs.append({"name": name, "vip": vip, "vin": vin, "word": f"{code:0{top.bits}b}",
+        kept.append({"name": name, "vip": vip, "vin": vin, "word": f"{code:0{top.bits}b}",
                       "levels": {k: (code >> k) & 1 for k in range(top.bits)}})
     times = {"start": START, "fall": START + spec.phases.track}
     times["hold"] = times["fall"] + SETTLE
@@ -142,7 +159,7 @@ def hold(spec, top, sizing, form):
     times["late_test"] = times["hold"] + conversion + SETTLE
     times["late_sample"] = times["late_test"] + SETTLE
     times["read"] = times["late_sample"] + RECLOSE
-    return {**_common(spec, top), "track": spec.phases.track, "signs": signs, "times": times}
+    return {**_common(spec, top), "track": spec.phases.track, "signs": kept, "times": times}
 
 
 def write_all(spec, top, sizing, source, folder, netlist="../../netlist/frontend12.spice"):

@@ -9,6 +9,9 @@ from . import MeasureError, finite, positive, printed
 
 CASE = re.compile(r"[a-z][a-z0-9_]*")
 
+# The deck prints the differential input of each case as input_<case>
+INPUT = re.compile(r"(?m)^\s*input_([a-z][a-z0-9_]*)\s*=")
+
 
 def attenuation(held_plus, held_minus, input_plus, input_minus):
     """Gain a from the differential input to the held top plate, held = -a * vid + offset."""
@@ -75,14 +78,36 @@ def names(cases):
 
 
 def check_cases(cases):
-    """Refuse case names that cannot be printed, and cases without both full-scale steps."""
+    """Refuse case names that cannot be printed, and cases without two distinct inputs."""
     for case, input_v in cases.items():
         if not CASE.fullmatch(case):
             raise MeasureError(f"case name {case!r} is not a lower-case word")
         finite(input_v, f"input of case {case}")
-    for case in ("fsp", "fsn"):
-        if case not in cases:
-            raise MeasureError(f"the cases {sorted(cases)} do not include {case}")
+    if "fsp" not in cases:
+        raise MeasureError(f"the cases {sorted(cases)} do not include fsp")
+    if len(set(cases.values())) < 2:
+        raise MeasureError(f"the cases {sorted(cases)} hold fewer than two inputs, so the "
+                           f"attenuation is undefined")
+
+
+def span(cases):
+    """The two cases of the highest and the lowest input, whose long tracks give the gain."""
+    check_cases(cases)
+    return max(cases, key=cases.get), min(cases, key=cases.get)
+
+
+def discover(path):
+    """The cases {name: differential input} that a settling log prints as input_<case>."""
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror or error}") from None
+    found = sorted(set(INPUT.findall(text)))
+    if not found:
+        raise MeasureError(f"{path}: prints no input_<case>")
+    inputs = printed.read(text, [f"input_{case}" for case in found])
+    return {case: inputs[f"input_{case}"] for case in found}
 
 
 def figures(values, cases, lsb, full_scale):
@@ -91,15 +116,16 @@ def figures(values, cases, lsb, full_scale):
     full_scale = positive(full_scale, "full scale")
     lsb = positive(lsb, "LSB")
 
-    # Check that fsp and fsn are the two full-scale steps
+    # Check that fsp is the positive full-scale step, and fsn the negative one where given
     for case, sign in (("fsp", 1), ("fsn", -1)):
-        if not math.isclose(cases[case], sign * full_scale, rel_tol=1e-9):
+        if case in cases and not math.isclose(cases[case], sign * full_scale, rel_tol=1e-9):
             raise MeasureError(f"case {case} has input {cases[case]:g} V, not "
                                f"{sign * full_scale:g} V")
 
-    # Take the attenuation from the long tracks of both full-scale steps
-    gain = attenuation(lookup(values, "held_fsp_long"), lookup(values, "held_fsn_long"),
-                       cases["fsp"], cases["fsn"])
+    # Take the attenuation from the long tracks of the highest and the lowest input
+    high, low = span(cases)
+    gain = attenuation(lookup(values, f"held_{high}_long"), lookup(values, f"held_{low}_long"),
+                       cases[high], cases[low])
     found = {"attenuation": gain}
 
     # Collect the error and the top-plate extremes of each case
@@ -140,7 +166,9 @@ def main(argv=None):
     parser.add_argument("--full-scale", type=float, required=True,
                         help="differential full scale in V")
     parser.add_argument("--case", type=case_argument, action="append", default=[],
-                        metavar="NAME=VOLTS", help="a case and its differential input")
+                        metavar="NAME=VOLTS",
+                        help="a case and its differential input (default: the input_<case> "
+                             "lines of the log)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -150,6 +178,8 @@ def main(argv=None):
             if name in cases:
                 raise MeasureError(f"case {name} is given twice")
             cases[name] = volts
+        if not cases:
+            cases = discover(arguments.log)
 
         values = printed.read_file(arguments.log, names(cases))
         found = figures(values, cases, arguments.lsb, arguments.full_scale)

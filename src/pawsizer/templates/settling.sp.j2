@@ -39,6 +39,11 @@ xdut vinp vinn vcm vrefp vrefm topp topn sample test_hold{% for k in b.bits %} z
 
 *** Control
 .control
+
+* differential input of each case
+{%- for case in b.cases %}
+echo input_{{ case.name }} = {{ '%g' % (case.vip - case.vin) }}
+{%- endfor %}
 {%- for case in b.cases %}
 {%- for run in b.runs %}
 

@@ -1,0 +1,41 @@
+"""Planted fault m1_quarter_width against the engine's settling prediction"""
+
+import json
+import shutil
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PATCH = ROOT / "tests" / "faults" / "m1_quarter_width.patch"
+LIMIT_LSB = 0.5
+
+
+def test_patch_starts_with_its_purpose():
+    head = PATCH.read_text().splitlines()[0]
+    print(f"first line: {head}")
+    assert head.startswith("Deliberate test bug")
+
+
+def test_patch_applies_to_a_copy_and_quarters_m1(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "src", copy / "src")
+    print(f"applying {PATCH.name} to {copy}")
+    result = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    text = (copy / "src" / "pawsizer" / "sizing" / "engine.py").read_text()
+    assert "m1_n=max(1, sizing.counts.m1_n // 4)" in text
+    assert "m1_p=max(1, sizing.counts.m1_p // 4)" in text
+
+
+def test_quartered_m1_fails_settling_at_ss_cold(frontend12):
+    _, _, _, sizing = frontend12
+    counts = sizing.counts
+    quartered = replace(counts, m1_n=max(1, counts.m1_n // 4), m1_p=max(1, counts.m1_p // 4))
+    clean = sizing.models.settling("ss_cold", counts)
+    faulty = sizing.models.settling("ss_cold", quartered)
+    print(f"sized M1 {counts.m1_n} + {counts.m1_p} fingers: {clean.error_lsb:.4g} LSB at "
+          f"ss_cold; quartered {quartered.m1_n} + {quartered.m1_p}: {faulty.error_lsb:.4g} LSB")
+    assert clean.error_lsb <= LIMIT_LSB
+    assert faulty.error_lsb > LIMIT_LSB

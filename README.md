@@ -92,7 +92,7 @@ The corners are never listed there. They come from the limits file, `signoff/fro
 
 ## Sizing
 
-`pawsizer size specs/frontend12.toml` reads the specification, the device data and the MiM data, and sizes the design. It chooses the split point m and the unit MiM of least array area that meets the noise row at its hot corners with the noise margin, the MiM's smallest side and the matching target. It then solves the bridge with the parasitic of the LSB node, computes the weights with a capacitor-network solver, sizes the switches from the dynamics and a tapered driver for every switch gate, and predicts the area from the layout generator's pitch functions. The switches are sized in this order: M2/M3 from the THD of the tracking model with the input gate's on-resistance curve, M4 from the larger of the hold settling and the return of the MSB step, M5 and M6 from a time-domain model of the MSB step through the reference pin's package, and M1 with the reset length from the acquisition, integrated with the drain-current tables from the worst previous state to the full scale and to the gate's peak level, with the top-plate peak and the hold leak as constraints. It then predicts the figure of every row at every corner. The document "Sizing engine" in `doc/` describes the models, the targets and what the models leave out. It prints its progress and writes `build/sizing/frontend12.json` and `doc/sizing/frontend12.md`, which list every result with its binding constraint and margin. A specification that cannot be met stops with the constraint that failed and its numbers, for example `arrays area: 1.05e+04 um2 against at most 9500 um2`.
+`pawsizer size specs/frontend12.toml` reads the specification, the device data and the MiM data, and sizes the design. It chooses the split point m and the unit MiM of least array area that meets the noise row at its hot corners with the noise margin, the MiM's smallest side and the matching target. It then solves the bridge with the parasitic of the LSB node, computes the weights with a capacitor-network solver, sizes the switches from the dynamics and a tapered driver for every switch gate, and predicts the area from the layout generator's pitch functions. The switches are sized in this order: M2/M3 from the THD of the tracking model with the input gate's on-resistance curve, M4 from the larger of the hold settling and the return of the MSB step, M5 and M6 from a time-domain model of the MSB step through the reference pin's package, and M1 with the reset length from the acquisition, integrated with the drain-current tables from the worst previous state to the full scale and to the gate's peak level, with the top-plate peak and the hold leak as constraints. It then predicts the figure of every row at every corner. The document "Sizing engine" in `doc/` describes the models, the targets and what the models leave out. It prints its progress and writes `build/sizing/frontend12.json` and `doc/sizing/frontend12.md`, which list every result with its binding constraint and margin. A specification that cannot be met stops with the constraint that failed and its numbers, for example `arrays area: 1.05e+04 um2 against at most 9500 um2`. With `--unmet` the sizing goes on past an unmet row, keeps the M1 that comes closest where none meets its rows, prints every unmet row, and writes the sizing all the same. The planted faults build with it (`make views SIZE_FLAGS=--unmet`), so that a faulted design reaches the benches instead of stopping the build.
 
 `make` runs the sizing of both designs after the device data and before the netlists and layouts, which take every size from `build/sizing/frontend12.json`. It writes its reports under `build/sizing/`, and `make docs` rewrites the committed ones in `doc/sizing/`. The sizing of one design takes about a minute on 8 cores, because the searches integrate the acquisition and the DAC steps many times. Add `--jobs N` to set the worker count.
 
