@@ -16,10 +16,10 @@ FORM ?= full
 # Flags of the sizing, such as --unmet, which writes a sizing that misses a row
 SIZE_FLAGS ?=
 
-.PHONY: all venv netlists benches layouts devices sizing docs plots views test pytest signoff \
-	signoff-full area pending clean
+.PHONY: all venv netlists benches layouts devices sizing design study docs plots views test \
+	pytest signoff signoff-full area pending clean
 
-all: netlists benches layouts
+all: netlists benches layouts study
 
 # Install the package and its test tools into the project's own environment
 venv: $(STAMP)
@@ -29,13 +29,13 @@ $(STAMP): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
-netlists: sizing
+netlists: design
 	$(PYTHON) -m pawsizer netlist $(DESIGN) --out build/netlist --fingers build/netlist_fingers
 
-benches: sizing
+benches: design
 	$(PYTHON) -m pawsizer benches $(DESIGN) --out build/benches
 
-layouts: sizing
+layouts: design
 	$(PYTHON) -m pawsizer layout $(DESIGN) --build build
 
 # Characterise the switches at every corner, from the cache when it is current
@@ -43,8 +43,12 @@ devices: $(STAMP)
 	$(PYTHON) -m pawsizer devices $(DESIGN)
 
 # Size both designs, keeping the committed reports as they are
-sizing: devices
+sizing: design study
+
+design: devices
 	$(PYTHON) -m pawsizer size $(DESIGN) --doc build/sizing $(SIZE_FLAGS)
+
+study: devices
 	$(PYTHON) -m pawsizer size $(STUDY) --doc build/sizing $(SIZE_FLAGS)
 
 # Rewrite the committed sizing reports

@@ -3,7 +3,7 @@ Design review
 
 This is the project's own record of the faults found in "Design review of the architecture", with the test or run that must cover each one and where it stands in this release.
 
-This release contains the skeleton, the first cells, the device data and the sizing engine (capacitor array, switches, reset, drivers, area and the predicted figure of every row), so the bench-side tests belong to a later part of the work. The status column names the rows of ``signoff/pending`` under which each fault stays open.
+This release contains the skeleton, the first cells, the device data, the sizing engine (capacitor array, switches, reset, drivers, area and the predicted figure of every row), the schematic of the top cell with its phase generator, and the ``settling`` and ``hold`` benches, which ``signoff`` runs on that schematic at the seven corners. The other benches and the layout of the top cell belong to a later part of the work. The status column names the rows of ``signoff/pending`` under which each fault stays open.
 
 First review
 ------------
@@ -24,8 +24,8 @@ First review
      - high
      - At ss_cold with about 2.35 pF a side, a full-scale step from 0.1 V to 1.7 V kicks the top plate to about 2.4 V, where an NMOS M1 on vcm carries only 1 to 4 uA/um. The 6.9 um M1 of the linear RC budget leaves 320 mV (about 410 LSB) at 200 ns, while 15 um is needed.
      - M1 and M1L become transmission gates on vcm. The engine sizes M1 by integrating the kick and the discharge with drain-current tables from the worst previous state, and the top-plate peak must stay inside -0.3 V to VDD + 0.3 V at every corner.
-     - Engine side in this release: ``pawsizer.sizing.settling`` integrates the reset kick, the input kick and the discharge through M2/M3 and M1 with the drain-current tables from the worst previous state, then the small-signal tail, and the sizing chooses M1 and the reset length from it with the top-plate peak as a constraint. ``tests/test_settling.py::test_r1_m1_width`` reproduces the review's case at ss_cold (an NMOS-only M1, 2.35 pF, a 1.5 V kick and no reset: 6.9 um leaves 115 mV at 200 ns, 15 um leaves 0.0097 mV), and ``tests/test_switches.py::test_every_row_is_predicted_at_its_corners`` requires the sized design, with its reset, to meet the settling and ``top_peak`` rows at every corner. Bench side not built yet: the settling bench at ss_cold against the engine's prediction comes with the benches.
-     - engine side in this release, bench side open (benches:templates)
+     - Engine side in this release: ``pawsizer.sizing.settling`` integrates the reset kick, the input kick and the discharge through M2/M3 and M1 with the drain-current tables from the worst previous state, then the small-signal tail, and the sizing chooses M1 and the reset length from it with the top-plate peak as a constraint. ``tests/test_settling.py::test_r1_m1_width`` reproduces the review's case at ss_cold (an NMOS-only M1, 2.35 pF, a 1.5 V kick and no reset: 6.9 um leaves 115 mV at 200 ns, 15 um leaves 0.0097 mV), and ``tests/test_switches.py::test_every_row_is_predicted_at_its_corners`` requires the sized design, with its reset, to meet the settling and ``top_peak`` rows at every corner. Bench side in this release: the ``settling`` bench steps ``frontend12`` from the opposite full scale through the whole package model and prints ``top_peak_v`` and ``error_lsb``, which ``signoff`` judges on the schematic at the seven corners. ``tests/test_schematic_benches.py::test_settling_against_engine_as_times`` compares the bench's time to reach 0.5 LSB at ss_cold with the engine's. The ``top_peak`` row is missed on the schematic at ss_cold (2.319 V) and tt_cold (2.145 V) against 2.1 V, while the engine predicts 1.856 V at ss_cold, and stays pending.
+     - engine and bench side in this release; ``top_peak`` missed on the schematic (pending ``frontend12:spec:top_peak/schematic``)
    * - R2
      - On-resistance per um taken from a 1 um device is 2.6 to 4.7 times off
      - high
@@ -38,8 +38,8 @@ First review
      - high
      - THD sets the transmission gate at about 100/300 um at ss_cold. Swapping its worst on-resistance (0.97 kohm) for its best (7 ohm) frees under 10 percent of the 11 kohm budget, so with a 20 percent margin the faulted copy still settles to 0.0013 LSB and the fault entry fails on a healthy design. The cache key also had no code hash, so a patch in the device code never ran.
      - Every sizing path reads on-resistance through one accessor, and the fault patches it to return the minimum as a flat curve. The cache key holds the source hash of the device code, every included model file, the ngspice version and the finger width.
-     - Cache part in this release: the key of every cache file holds the corner, the device, the finger width and length, the sweep, the source hash of the device code, the hash of every model file that the kit's library section includes (followed through nested includes) and the ngspice version. ``tests/test_device_cache.py`` shows that editing an included model file, editing the device code or a new ngspice version rebuilds the tables, that a current cache runs no deck, and that a garbled cache file stops the run with its name. Every sizing path reads on-resistance through ``pawsizer.devices.on_resistance``, whose tests are in ``tests/test_device_tables.py``: the THD model takes its curve over the tone's swing, and the input gate's settling bound its worst value over the input range, while the large-signal integrations read the drain-current tables. ``tests/test_fault_best_case_ron.py`` applies ``tests/faults/best_case_ron.patch`` to a copy of the source, shows that the copy rebuilds its device tables (77 of them), sizes the input gate in it (1 + 1 fingers against 70 + 35 in a clean copy) and predicts 41.6 LSB at ss_cold for the step to the gate's peak, against 0.10 LSB in the clean copy. The ``[[fault]]`` run comes with the settling bench.
-     - cache, accessor and engine test in this release, fault run open (fault:best_case_ron)
+     - Cache part in this release: the key of every cache file holds the corner, the device, the finger width and length, the sweep, the source hash of the device code, the hash of every model file that the kit's library section includes (followed through nested includes) and the ngspice version. ``tests/test_device_cache.py`` shows that editing an included model file, editing the device code or a new ngspice version rebuilds the tables, that a current cache runs no deck, and that a garbled cache file stops the run with its name. Every sizing path reads on-resistance through ``pawsizer.devices.on_resistance``, whose tests are in ``tests/test_device_tables.py``: the THD model takes its curve over the tone's swing, and the input gate's settling bound its worst value over the input range, while the large-signal integrations read the drain-current tables. ``tests/test_fault_best_case_ron.py`` applies ``tests/faults/best_case_ron.patch`` to a copy of the source, shows that the copy rebuilds its device tables (77 of them), sizes the input gate in it (1 + 1 fingers against 70 + 35 in a clean copy) and predicts 41.6 LSB at ss_cold for the step to the gate's peak, against 0.10 LSB in the clean copy. The ``[[fault]]`` entry ``best_case_ron`` of ``signoff/frontend12.toml`` plants the patch in a copy of the project, rebuilds it with ``make views SIZE_FLAGS=--unmet`` (the patched sizing misses its own rows, so it writes its closest design instead of stopping) and must fail ``spec:settling/schematic``.
+     - in this release
    * - R4
      - The noise bench reads one group's voltage, not the sampled charge
      - high
@@ -52,8 +52,8 @@ First review
      - high
      - signoff can probe only nets labelled in the top cell. The benches read internal bottom plates and gate nets, so under ``m1_quarter_width``, ``best_case_ron`` and ``bottom_plate_order`` ngspice prints "no such vector" and exits 0, signoff voids the run, and a void run catches nothing.
      - The settling figure is read at the ports and referred to the input by the attenuation measured in the same bench. Every group's bottom-plate net and the phase nets ``phi_top`` and ``phi_bottom`` are labelled in the top cell.
-     - Not built yet. Each fault run with ``-v`` must show a failed item and not a void run, which comes with the top cell, the benches and the planted faults.
-     - open (layout:array, benches:templates, fault:m1_quarter_width, fault:best_case_ron, fault:bottom_plate_order)
+     - Bench side in this release: the ``settling`` and ``hold`` benches read only the ports ``topp`` and ``topn``, and set the labelled nets ``lsbp`` and ``lsbn`` only in their initial conditions. The settling figure is referred to the input by the attenuation of the bench's own long tracks. The top cell keeps every bottom-plate net, the LSB nodes and the phase nets as nets of its own, for the labels of the layout. The runs of ``m1_quarter_width`` and ``best_case_ron`` with ``-v`` show the settling item failing, not a void run. The labels themselves come with the layout.
+     - bench side in this release, labels open (layout:array, fault:bottom_plate_order)
    * - R6
      - The pedestal bench cannot reconnect the bottom plates, and its levels miss the gate's peak
      - high
@@ -125,22 +125,22 @@ The second review's case 1 became R13 in "Design review of the architecture", an
      - high
      - At ff_hot, after sampling vinp = 1.7 V and vinn = 0.1 V, topn sits near 1.7 V and the PMOS half of M1 has 0.1 V of gate-source voltage the wrong way. One 1.5 um finger at L = 0.15 um leaks 6.5 nA, and 0.5 LSB of a 1.7 pF side is 0.66 fC, so one finger over 80 ns spends the budget.
      - M1 and M1L are an NMOS at L = 0.15 um with a PMOS half at L = 0.5 um. Off-current tables join the device data and the engine integrates the charge lost through the bit cycles. Track begins with a reset, and the rows ``hold_leak`` and ``top_peak`` are judged at every corner.
-     - Device data in this release: the cell ``m1gate`` draws the two halves and passes drc, lvs and pex in ``signoff run``. The off-current tables of M1's classes are swept at every corner, and ``tests/test_devices_hand.py`` requires that at ff_hot the 1.5 um PMOS finger at L = 0.15 um leaks 2 to 20 nA with 1.7 V on one side and vcm on the other, that the L = 0.5 um finger leaks at least 100 times less, and that one point of the table agrees with a direct operating point. Engine side in this release: ``pawsizer.sizing.leak`` follows the top plate and the LSB node of both sides through the hold and the bit cycles of a full-scale conversion and integrates the off-current tables of M1 and M1L along it, and the sizing bounds M1 by the ``hold_leak`` row. ``tests/test_leak.py::test_flat_current_by_hand`` checks the integral for one constant table point against current times time over capacitance, and ``tests/test_switches.py::test_r13_ten_short_pmos_fingers_lose_the_charge`` predicts more than 0.5 LSB at ff_hot for ten 1.5 um PMOS fingers at L = 0.15 um and less for the sized M1. The settling model also carries the reset and predicts the ``top_peak`` row at every corner. Bench side not built yet: the ``hold`` bench and the ``top_peak`` row of the settling bench.
-     - device data and engine side in this release, bench side open (benches:templates)
+     - Device data in this release: the cell ``m1gate`` draws the two halves and passes drc, lvs and pex in ``signoff run``. The off-current tables of M1's classes are swept at every corner, and ``tests/test_devices_hand.py`` requires that at ff_hot the 1.5 um PMOS finger at L = 0.15 um leaks 2 to 20 nA with 1.7 V on one side and vcm on the other, that the L = 0.5 um finger leaks at least 100 times less, and that one point of the table agrees with a direct operating point. Engine side in this release: ``pawsizer.sizing.leak`` follows the top plate and the LSB node of both sides through the hold and the bit cycles of a full-scale conversion and integrates the off-current tables of M1 and M1L along it, and the sizing bounds M1 by the ``hold_leak`` row. ``tests/test_leak.py::test_flat_current_by_hand`` checks the integral for one constant table point against current times time over capacitance, and ``tests/test_switches.py::test_r13_ten_short_pmos_fingers_lose_the_charge`` predicts more than 0.5 LSB at ff_hot for ten 1.5 um PMOS fingers at L = 0.15 um and less for the sized M1. The settling model also carries the reset and predicts the ``top_peak`` row at every corner. Bench side in this release: the phase generator resets the MSB bottom plates to vcm with ``phi_reset`` before M2/M3 close, the ``hold`` bench judges ``hold_leak`` and the ``settling`` bench ``top_peak`` at the seven corners on the schematic, and ``tests/test_schematic_benches.py::test_hold_leak_against_engine`` compares the hold bench at ff_hot with the engine's leak.
+     - in this release, with ``top_peak`` missed on the schematic (pending ``frontend12:spec:top_peak/schematic``)
    * - R14
      - The hold bench's reference run contained the hold phase
      - high
      - At ff_hot the 40 ns hold holds the largest excursion (vcm +/- 0.75 V). A reference run that recloses after the hold cancels the hold phase's loss, and the bench reads about 0.0002 LSB for a design that fails.
      - The reference run recloses right after the sampling edge, before the hold phase. Both runs keep the reset.
-     - Engine side in this release: the leak integral starts at the sampling edge and counts the hold phase, and the ten-finger case of R13 predicts more than 0.5 LSB at ff_hot (``tests/test_switches.py::test_r13_ten_short_pmos_fingers_lose_the_charge``). Bench side not built yet: the ``hold`` bench with that M1 must read above 0.5 LSB at ff_hot.
-     - engine side in this release, bench side open (benches:templates)
+     - Engine side in this release: the leak integral starts at the sampling edge and counts the hold phase, and the ten-finger case of R13 predicts more than 0.5 LSB at ff_hot (``tests/test_switches.py::test_r13_ten_short_pmos_fingers_lose_the_charge``). Bench side in this release: the reference run of the ``hold`` bench recloses M2/M3 15 ns after the sampling edge, before the first bit cycle moves any bottom plate, and both runs read the top plates 150 ns after their own reclosing edge. ``tests/test_schematic_benches.py::test_hold_leak_of_r13_m1_is_caught`` runs the bench at ff_hot with M1 and M1L given ten 1.5 um PMOS fingers at L = 0.15 um and requires more than 0.5 LSB.
+     - in this release
    * - R15
      - best_case_ron no longer reliably fails settling once track starts from a reset
      - high
      - At ss_cold every settling step starts at vcm and ends at 0.1 V or 1.7 V, where the gate is strongest, so a gate at the width floor settles there by 190 ns and leaves 67 mV only at 1.0 V.
      - The settling bench and the engine's settling model add the step to the level of the input gate's peak on-resistance (about 1.0 V a side at ss_cold).
-     - Engine side in this release: the settling model steps each side to the full scale and to the level given by ``[settling] peak`` of the specification (+0.2 V differential, 1.0 V and 0.8 V a side), with M2/M3 of every group in the model. ``tests/test_fault_best_case_ron.py::test_best_case_ron_fails_settling_at_the_gate_peak`` shows that the patched copy predicts 41.6 LSB at ss_cold for that step. The ``best_case_ron`` fault run on the settling row comes with the settling bench.
-     - engine side in this release, fault run open (fault:best_case_ron)
+     - Engine side in this release: the settling model steps each side to the full scale and to the level given by ``[settling] peak`` of the specification (+0.2 V differential, 1.0 V and 0.8 V a side), with M2/M3 of every group in the model. ``tests/test_fault_best_case_ron.py::test_best_case_ron_fails_settling_at_the_gate_peak`` shows that the patched copy predicts 41.6 LSB at ss_cold for that step. Bench side in this release: the ``settling`` bench steps to +0.2 V differential (1.0 V and 0.8 V a side) from -full scale, besides the two full-scale steps, and the ``best_case_ron`` fault run must fail ``spec:settling/schematic``.
+     - in this release
    * - R16
      - M1's tail resistance was read where both terminals move
      - medium

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .netlist import environment
-from .sizing.bridge import nominal_bridge, split_array
+from .sizing.bridge import split_array
 from .sizing.leak import conversion_path
 
 NS = 1e-9
@@ -173,5 +173,3 @@ def write_all(spec, top, sizing, source, folder, netlist="../../netlist/frontend
             written.append(path)
     return written
 
-
-__all__ = ["render", "write_all", "BenchError", "nominal_bridge"]

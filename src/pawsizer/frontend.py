@@ -4,7 +4,6 @@ import math
 from dataclasses import dataclass, field
 
 from .cells import GRID_NM, WIDTH_FLOOR_NM, Mim, Mos, ParameterError
-from .sizing.array import SizingError
 from .sizing.saved import load_sizing, sized_cells
 
 # Widest finger of a driver stage, NMOS and PMOS, so that a stage of scale 4 is one finger
@@ -377,5 +376,3 @@ def build(spec, sizing_path):
                     lsb=[g["group"] for g in groups if g["node"] == "lsb"], bank=bank,
                     phases=phases, inverter=inverter, reset_s=reset, source=str(sizing_path))
 
-
-__all__ = ["build", "Frontend", "FrontendError", "SizingError"]

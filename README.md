@@ -53,9 +53,11 @@ Every switch uses L = 0.15 um, except the PMOS half of M1 at L = 0.5 um, and is 
 | phase | high | drives |
 |---|---|---|
 | `phi_top` | while `sample` is high and `test_hold` is low | M1 and M1L |
-| `phi_reset` | from the rise of `sample` until a starved delay stage switches, about 18 ns at ff_cold to 28 ns at ss_hot | M4 of every MSB group |
+| `phi_reset` | from the rise of `sample` until a starved delay stage switches, 21.4 ns at ss_cold and 20.5 ns at ff_hot | M4 of every MSB group |
 | `phi_bottom` | from a gap of about 1 ns after `phi_reset` falls until a gap after `sample` falls | M2/M3 of every MSB group |
 | `phi_track` | from the rise of `sample` until a gap after `phi_bottom` falls | holds M4 of the MSB groups off |
+
+At the switch gates of the schematic, M2/M3 close 0.9 ns (ss_cold) and 0.7 ns (ff_hot) after M4 of the last MSB group opens, and open 425 ps and 390 ps after M1 (`tests/test_schematic_benches.py::test_phase_order`, at commit 829e969).
 
 The N side's bank takes `dk` on its `up` inputs and `uk` on its `dn` inputs, so that `uk` moves the P side to `vrefp` and the N side to `vrefm`. The bottom-plate nets (`botp_k`, `botn_k`), the LSB nodes (`lsbp`, `lsbn`) and the phases are nets of the top cell, so that a bench can probe them under a layout fault. `make netlists` also writes `build/netlist_fingers/frontend12.spice`, the same schematic with every finger and every unit a device of its own, as the extraction will give it, to time the benches.
 

@@ -17,3 +17,8 @@ A miss is a case that the project has written and that fails, or a weakness that
 | The thesis prints eq. 5.11 with the channel term +(V_H - V_T) W L Cox / C_s, which is -2 times what eq. 5.6 gives at V_IN = 0, and eq. 5.9 with a gain of (1 - eps) where the sign of eq. 5.5 gives (1 + eps). `pawsizer.sizing.pedestal.offset` follows eq. 5.6 and 5.7. | `tests/test_pedestal.py::test_printed_offset_is_both_steps_at_zero_input`, which fails against the printed form | Open. The case stays as the record of the printed form. |
 | In the split array a full-scale input (each input at its reference) does not give all ones. The MSB groups' weights sum exactly to the attenuation, so after the MSB cycles both top plates are equal and the tie is decided as 0, which gives 1...1 0 1...1 (code 4063 for 12 bits with m = 6). The array's code range is slightly larger than the input range. | `tests/test_leak.py`, which pins the code of a 4-bit, m = 2 case at 1101 | Open. The `hold` bench sets these codes (111111101111 for +full scale and 000000001111 for -full scale), from `pawsizer.benches.codes`. |
 | The block-area prediction keeps the switches, drivers and phase generator at their 2500 um2 budget line. Drawn as one `group_slice` a group, as the cells draw them today, the switches and drivers of both sides of `frontend12` take about 6550 um2 (the line "switches and drivers ... drawn as one group_slice a group" of the report "frontend12 sizing"), which would put the block near 16000 um2, over the 15000 um2 area row. Most of it is the seven drivers, the gaps and the routing of each slice, since the small groups are at the width floor. | the switch-bank estimate of `pawsizer.sizing.engine.slice_bank` | Open. The switch bank of the top cell must be packed more densely than the slices (shared drivers, groups side by side in one row), and the area row judges the drawn block. |
+| The `top_peak` row is missed on the schematic: the settling bench reads 2.319 V at ss_cold and 2.145 V at tt_cold against at most 2.1 V, and at most 2.003 V at the other corners (`signoff run signoff/frontend12.toml -D form=short` at aa4b9e5). The engine predicts 1.856 V at ss_cold for the same M1 and reset. The bench drives the input through its 2 nH bond wire, whose ringing the engine's acquisition model does not follow, and the phase generator's reset at ss_cold is about 22 ns, not the engine's 20 ns. | the `settling` bench in `signoff run` | Open, on `signoff/pending` as `frontend12:spec:top_peak/schematic`. The acquisition model and M1, M1L and the reset are to be sized again from a model that the bench confirms. |
+| The engine sizes one reset length, 20 ns, at every corner, while the starved delay stage of the phase generator gives 21.4 ns at ss_cold and 20.5 ns at ff_hot on the schematic (`tests/test_schematic_benches.py::test_phase_order` at commit 829e969). The delay stage is drawn from fixed values, not from the sized reset. | reading `pawsizer.frontend` against `pawsizer.sizing.switches` | Open. The engine must take the generator's reset of each corner, or the generator must be sized from the reset. |
+| At the sized M1 the hold bench reads 0.0017 LSB at ff_hot for a +full-scale sample against the engine's 0.0030 LSB, 42 percent under it and outside the 30 percent target. The difference between the two runs is about 1.3 uV on the top plates, near what the transient resolves over a microsecond. With R13's ten L = 0.15 um PMOS fingers the two agree (bench 0.899 LSB, engine 0.837 LSB). | `tests/test_schematic_benches.py::test_hold_leak_against_engine`, which fails | Open. The row has a margin of more than 99 percent at every corner on the schematic. |
+| With `--unmet`, the sizing of `frontend10` under the `best_case_ron` patch keeps an M1 of 400 + 200 fingers, the closest on its grid, whose junctions leave no bridge that solves the LSB array, so that sizing stops. The fault's build therefore sizes `frontend12` alone (`make views`). | the build log of the `best_case_ron` fault in `signoff run` at aa4b9e5 | Open. An unmet search should keep the closest count that the rest of the sizing can use. |
+| The bench runs cost more than the budget lines of the architecture: the short settling and hold forms at seven corners and the settling row in each of the two fault copies come to about 150 core-minutes of ngspice on the schematic (see the document "CI time"), against 25 + 18 core-minutes for all the short benches and faults. CI fits its 60 minutes on 8 cores, not on 2. | the document "CI time" | Open. The transient spends most of its time points on the ringing of the pins' bond wires after each edge, which the settling bench must keep; the driver and logic devices, two thirds of the 606 instances, are the other lever. |
