@@ -17,7 +17,7 @@ FORM ?= full
 SIZE_FLAGS ?=
 
 .PHONY: all venv netlists benches layouts devices sizing design study docs plots views test \
-	pytest signoff signoff-full area pending clean
+	pytest signoff signoff-full judge area pending clean
 
 all: netlists benches layouts study
 
@@ -66,14 +66,19 @@ views: netlists benches
 	$(foreach form,$(FORMS),mkdir -p benches/$(form) && \
 		cp $(addprefix build/benches/$(form)/,$(addsuffix .sp,$(BENCHES))) benches/$(form)/ &&) true
 
-# CI judges the short bench forms
-test: FORM = short
-test: all pytest signoff area pending
+# CI judges the short bench forms, with pytest and signoff side by side
+test: all
+	$(MAKE) --no-print-directory --output-sync=target -j2 pytest judge FORM=short
+	$(MAKE) --no-print-directory area pending FORM=short
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest
 
 signoff: all
+	$(MAKE) --no-print-directory judge
+
+# Signoff on what is built
+judge:
 	signoff run $(CONFIG) -D form=$(FORM)
 
 # The release forms of every bench

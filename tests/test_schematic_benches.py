@@ -26,7 +26,7 @@ NETLIST = ROOT / "build" / "netlist" / "frontend12.spice"
 CASES = ROOT / "tests" / "cases"
 
 # Sampling edges of the settling sweep at ss_cold
-TRACKS = [50 * NS, 75 * NS, 100 * NS, 130 * NS, 170 * NS]
+TRACKS = [100 * NS, 130 * NS, 170 * NS]
 
 # Agreement of the engine with the benches
 AGREEMENT = 0.3

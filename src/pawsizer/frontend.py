@@ -10,8 +10,8 @@ from .sizing.saved import load_sizing, sized_cells
 DRIVER_FINGER_NM = {"n": 1680, "p": 3360}
 
 # Delay stages of the phase generator: the starved device's gate length and the MOS
-# capacitor it charges, in um. The reset stage gives about 22 ns at ss and -40 C and 18 ns
-# at ff and -40 C, the gap stage about 1 ns.
+# capacitor it charges, in um. On the schematic the reset stage gives 21.4 ns at ss and
+# -40 C and 20.5 ns at ff and 125 C, and the gap stage about 1 ns.
 RESET_DELAY = {"length": 9.0, "cap_w": 2.0, "cap_l": 2.0}
 GAP_DELAY = {"length": 1.0, "cap_w": 1.0, "cap_l": 1.0}
 
@@ -234,7 +234,7 @@ def _bank(spec, data, devices, groups, inverter, ratios):
     msb = [g for g in groups if g["node"] == "top"]
     lsb = [g for g in groups if g["node"] == "lsb"]
 
-    # M1 and M1L, sharing one chain of each polarity
+    # Drive M1 and M1L from one chain
     m1_n, m1_p = devices["m1_n"], devices["m1_p"]
     for name, node in (("M1", "top"), ("M1L", "lsb")):
         bank.switches.append(Switch(f"{name}N", node, "m1_on", "vcm", "vss", m1_n))
@@ -244,7 +244,7 @@ def _bank(spec, data, devices, groups, inverter, ratios):
                             (2 * m1_n.fingers * ratios["m1_n"], 2 * m1_p.fingers * ratios["m1_p"]),
                             inverter, fanout))
 
-    # M2/M3 of every MSB group, sharing one chain of each polarity
+    # Drive M2/M3 of every MSB group from one chain
     load_n = sum(g["devices"]["m2"].fingers for g in msb) * ratios["m2"]
     load_p = sum(g["devices"]["m3"].fingers for g in msb) * ratios["m3"]
     bank.chains.append(pair("drv_m23", "phi_bottom", ("trk_on", "trk_off"), (load_n, load_p),
@@ -259,7 +259,7 @@ def _bank(spec, data, devices, groups, inverter, ratios):
             bank.switches.append(Switch(f"M2_{k}", bottom, "trk_on", "vin", "vss", parts["m2"]))
             bank.switches.append(Switch(f"M3_{k}", bottom, "trk_off", "vin", "vdd", parts["m3"]))
 
-            # Hold gate of an MSB group: on in the reset, or on z once track has ended
+            # Turn M4 of an MSB group on in the reset, or on z once track has ended
             bank.gates.append(Gate("aoi21", f"aoi_z{k}", (f"z{k}", "track_b", "phi_reset"),
                                    f"hold{k}_b"))
             hold, inverted = f"hold{k}_b", True
@@ -272,7 +272,7 @@ def _bank(spec, data, devices, groups, inverter, ratios):
         bank.chains.append(pair(f"drv_m4_{k}", hold, nets, loads[::-1] if inverted else loads,
                                 inverter, fanout))
 
-        # DAC switches M5 to vrefp and M6 to vrefm
+        # Switch the bottom plates to vrefp with M5 and to vrefm with M6
         bank.switches.append(Switch(f"M5_{k}", bottom, f"m5off{k}", "vrefp", "vdd", parts["m5"]))
         bank.switches.append(Switch(f"M6_{k}", bottom, f"m6on{k}", "vrefm", "vss", parts["m6"]))
         bank.chains.append(chain(f"drv_m5_{k}", f"u{k}", f"m5off{k}",

@@ -15,7 +15,7 @@ The engine sizes the capacitor array first, from the noise row, the MiM rules an
 
 Every other group takes the MSB group's devices scaled by its capacitance, in whole fingers, down to one finger at the 0.42 um floor. The LSB groups stay on `vcm` during track and have no input gate. M1L is drawn like M1.
 
-Each search runs at the corner where the trial design is worst, finds the least finger count that meets its target there, then checks every corner and searches again at one that fails. The searches use the forked workers that `--jobs` sets. A specification that cannot be met stops with the row, the corner and the numbers.
+Each search runs at the corner where the trial design is worst, finds the least finger count that meets its target there, then checks every corner and searches again at one that fails. The searches use the forked workers that `--jobs` sets. A specification that cannot be met stops with the row, the corner and the numbers. With `--unmet` it prints each unmet row instead and writes the sizing, and an M1 search that nothing meets keeps the count of least score on a doubling grid from 1 to 400 fingers. The planted faults build that way, so that a faulted design reaches the benches.
 
 ## Targets
 
@@ -32,3 +32,5 @@ The tracking THD integrates each MSB group as an RC low-pass with the gate's on-
 ## Limits of the models
 
 The models integrate one side at a time and hold `vcm` as an ideal source. The pedestal model holds M1's channel charge and feedthrough at the top plate's voltage at the sampling edge, which is `vcm` at every DC level, so it does not see a signal-dependent split of that charge. The block area keeps the switch bank at its budget line, and the report prints an estimate of the bank drawn as one group slice a group beside it. These are listed in the document "Listed misses" until the benches measure them.
+
+The settling and hold benches now measure two of them on the schematic of the top cell. The settling model's time to 0.5 LSB at ss_cold is 172.7 ns against the bench's 147.2 ns, within the 30 percent target, but the model misses the top-plate peak of the bench by about 0.46 V at ss_cold (1.856 V against 2.319 V), because it does not follow the ringing of the input's bond wire after M2/M3 close. The hold leak model agrees with the bench where the leak is large (0.837 against 0.899 LSB for R13's M1 at ff_hot), and reads about twice the bench at the sized M1, where both are under 0.01 LSB.
