@@ -2,27 +2,45 @@
 
 The wall and CPU time of every CI stage are recorded here. Time is recorded and never gated, so a slow stage does not fail CI. The budget is counted in core-minutes for a 2-core machine. `.ci/run` prints the times of its own stages at the end of every run and writes them to `build/ci/stages.txt`.
 
-The figures below come from commit 6a3fc4e on an 8-core machine. The whole runs are `bash .ci/run` in a fresh clone beside the shared folder with an empty HOME, once as it is and once under `taskset -c 0,1`. The parts of `make test` were then timed one by one with `/usr/bin/time` in the second clone, each part as a make target under `taskset -c 0-7` and under `taskset -c 0,1`, except `signoff run signoff/frontend12.toml`, which was run on its own because the make target `signoff` rebuilds the cells first. CPU is user plus system time.
+## Whole runs
 
-| stage | command | wall s | CPU s | wall s, 2 cores | CPU s, 2 cores |
-|---|---|---|---|---|---|
-| install | `.ci/run` stage install (Debian check, venv, pip) | 21 | 20 | 19 | 19 |
-| device sweeps, cold cache | `make devices` after `rm -rf build/devices build/sizing` (77 tables, 14 ngspice runs) | 5.9 | 27.2 | 13.2 | 24.5 |
-| device sweeps, warm cache | `make devices` again (77 tables read back) | 1.3 | 1.3 | 1.3 | 1.3 |
-| sizing | `make sizing` (the MiM data of 7 corners built once, `frontend12` and `frontend10` sized) | 87.5 | 186.5 | 110.5 | 156.4 |
-| build sizing, netlists and layouts | `make all` with warm device and MiM caches, which sizes both designs again | 107.0 | 225.3 | 116.5 | 161.6 |
-| pytest | `make pytest` (983 tests, 4 of them listed misses) | 219.0 | 344.4 | 240.3 | 299.0 |
-| signoff run | `signoff run signoff/frontend12.toml` (DRC, LVS, extraction and rebuilt views of seven cells) | 4.1 | 8.8 | 5.0 | 7.7 |
-| area comparison | `make area` (predicted cell areas against signoff's) | 0.7 | 0.7 | 0.7 | 0.7 |
-| make test | `.ci/run` stage make test (cold device cache) | 317 | 567 | 393 | 516 |
-| whole run | `bash .ci/run` | 338 | 587 | 412 | 535 |
+The figures below come from `bash .ci/run` in a fresh clone beside the shared folder with an empty HOME on an 8-core machine, at commits 007f5d8 and f3509f5. The parts of `make test` are read from the file times of the run, pytest's own time and the check times in signoff's report. CPU is user plus system time.
 
-The device sweeps, sizing, netlists and layout have 8 core-minutes in the budget of the architecture, and this release spends about 3.1 of them on two cores (cold sweeps, then sizing, netlists and layouts together). The pytest line has 10 and spends about 5.0 on two cores. The sizing became the largest stage with this release. Each design takes a few hundred transients of one side of the block in the searches of the switches, which fork one worker a core, and pytest sizes `frontend12` once more for its tests, sizes `frontend10`, and sizes the input gate in two copies of the source for the `best_case_ron` test. On 8 cores the searches spend more CPU than on two for the same work. Each parallel step forks up to seven workers there instead of two, and the likely cost is the start of every forked worker, which copies the memory pages that it touches. This was not measured apart.
+| stage | command | wall s, 007f5d8 | wall s, f3509f5 |
+|---|---|---|---|
+| install | `.ci/run` stage install (Debian check, venv, pip) | 52 | 43 |
+| build | `make all`: device sweeps (cold cache), sizing of both designs, netlists, benches, layouts | about 270 | about 250 |
+| pytest | `make pytest` (1236 tests, 5 of them listed misses) | 965 | 1359, beside signoff |
+| signoff | `signoff run signoff/frontend12.toml -D form=short` | about 1580 | about 2200, beside pytest |
+| signoff: spec | the short `settling` and `hold` benches at seven corners on the schematic | 634 | 986 |
+| signoff: faults | `m1_quarter_width` and `best_case_ron`, each rebuilt in a copy and judged on the settling row at seven corners | 942 | 1212 |
+| signoff: drc, lvs, pex, rebuilt | seven library cells, the committed netlists and benches | 15 | 19 |
+| make test | `.ci/run` stage make test | 2819 (13579 CPU s) | 2451 (15081 CPU s) |
+| whole run | `bash .ci/run` | 2871 (13631 CPU s) | 2494 (15123 CPU s) |
 
-A last `bash .ci/run` in a fresh clone at commit 8093297, which added only this record to 6a3fc4e, was green in 365 s of wall time and 628 s of CPU on 8 cores (install 20 s, make test 345 s).
+At 007f5d8 `make test` ran pytest and then signoff. From f3509f5 it runs them side by side, since pytest is mostly one process long and signoff spreads its benches over the cores, and pytest's settling sweep has three sampling edges instead of five. The whole run went from 48 to 42 minutes on 8 cores, while each part took longer for sharing the cores.
 
-Before BLAS was held to one thread (commit 0003301), the sizing spent 307 s of CPU on 8 cores and 188 s on two, and a whole run took 415 s of wall time and 1005 s of CPU on 8 cores (at commit ce945ad) and 511 s and 699 s on two. The earlier record, from commit 42872bb before the switches were sized, had a whole run of 99 s (8 cores) and 113 s (2 cores).
+The whole run takes 227 to 252 CPU-minutes, against the 120 core-minutes of the architecture's budget for two cores. Most of it is ngspice: the spec check and the faults kept the 8 cores busy for 26 of the 48 minutes at 007f5d8, about 200 core-minutes. On two cores the run would take about two hours, which is a listed miss.
 
-## Does signoff spread its runs over the cores
+## Benches
 
-Partly. The seven cells' checks took 10.7 s of CPU in 4.9 s of wall time on 8 cores and 9.0 s in 5.8 s on two, so signoff runs some of its tools side by side. This release has no bench, so the measurement with the first bench, which the budget needs, has not been made yet.
+The `settling` and `hold` benches run on the schematic of `frontend12`, whose 606 instances are written with `m` for the fingers (252 in each bank, 14 in each array, 74 in the phase generator). ngspice takes about 20 ms a time point on it at one thread. Most of the time points follow the ringing of the bond wires after each edge: a 250 ns settling run at tt takes about 5500 points, 57 a nanosecond for 50 ns after the start of track and 45 a nanosecond for 30 ns after the sampling edge, and about one a nanosecond in between (`pawsizer.schematic` at commit 829e969, `tran` with a 1 ns step). A 0.1 ns print step, which ngspice also takes as its longest step, cost 60 percent more on the whole bench and moved no figure by more than 4 mV of top-plate peak.
+
+| bench, form | runs a corner | CPU s a corner, schematic | source |
+|---|---|---|---|
+| `settling`, six runs (both full scales and the gate's peak) | 6 of 250 to 450 ns | about 540 | `signoff run signoff/frontend12.toml -D form=short -v` at aa4b9e5, 8 runs side by side |
+| `hold`, both signs | 4 of 370 to 1165 ns | about 600 | the same run |
+| `settling`, short form of this release (+full scale and the gate's peak) | 4 | about 360 | two thirds of the six runs |
+| `hold`, short form of this release (+full scale) | 2 | about 300 | half of both signs |
+
+Before the layout exists, each bench was timed at tt on the schematic with every finger and every unit a device of its own (`build/netlist_fingers/frontend12.spice`, 1318 transistors and 320 MiM units), as the extraction will give it, under `taskset -c 0,1` with the two runs side by side and `signoff run` on the other cores: the six-run settling bench took 1554 s and the four-run hold bench 1664 s (a deck of each bench rendered by `pawsizer.schematic` on that netlist, at commit 829e969). The same figures came out of both netlists to the printed digit. The netlist of one device a finger cost 2.9 times the schematic at tt, so the short settling form will take about 17 core-minutes a corner on it.
+
+The whole `signoff run -D form=short -v` at aa4b9e5, with the six-run settling and four-run hold benches at seven corners and both faults, took 44.4 minutes of wall time and 213 CPU-minutes on 8 cores. The spec check took 21 minutes, and each fault rebuilt its copy (device tables where the patch touches the device code, then the sizing, the netlists and the benches) and ran the settling row at seven corners on four cores.
+
+### The short forms
+
+The short forms leave out the mirror image of a case. The block is symmetric, so -full scale is +full scale with the two sides exchanged. At aa4b9e5 the settling errors of the two full-scale steps differed by at most 0.0039 LSB over the seven corners (tt), with equal top-plate peaks to the printed digit, and the hold leaks of the two signs by at most 0.0057 LSB (tt_cold). A tenth of each row's margin is about 0.048 LSB. The long track of the short settling form is 400 ns against 1 us, and the sweep at ss_cold already reads 0.06 LSB at 170 ns. The short hold form takes its attenuation from the +full-scale sample alone, which adds the held offset, under 0.1 percent of full scale.
+
+## Earlier records
+
+The record of commit 6a3fc4e, before the top cell and its benches: a whole run of 338 s on 8 cores and 412 s under `taskset -c 0,1`, with the sizing (87.5 s on 8 cores) as the largest stage and pytest at 219 s. Before BLAS was held to one thread (commit 0003301), the sizing spent 307 s of CPU on 8 cores and 188 s on two. The earlier record, from commit 42872bb before the switches were sized, had a whole run of 99 s (8 cores) and 113 s (2 cores).

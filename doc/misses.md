@@ -21,4 +21,4 @@ A miss is a case that the project has written and that fails, or a weakness that
 | The engine sizes one reset length, 20 ns, at every corner, while the starved delay stage of the phase generator gives 21.4 ns at ss_cold and 20.5 ns at ff_hot on the schematic (`tests/test_schematic_benches.py::test_phase_order` at commit 829e969). The delay stage is drawn from fixed values, not from the sized reset. | reading `pawsizer.frontend` against `pawsizer.sizing.switches` | Open. The engine must take the generator's reset of each corner, or the generator must be sized from the reset. |
 | At the sized M1 the hold bench reads 0.0017 LSB at ff_hot for a +full-scale sample against the engine's 0.0030 LSB, 42 percent under it and outside the 30 percent target. The difference between the two runs is about 1.3 uV on the top plates, near what the transient resolves over a microsecond. With R13's ten L = 0.15 um PMOS fingers the two agree (bench 0.899 LSB, engine 0.837 LSB). | `tests/test_schematic_benches.py::test_hold_leak_against_engine`, which fails | Open. The row has a margin of more than 99 percent at every corner on the schematic. |
 | With `--unmet`, the sizing of `frontend10` under the `best_case_ron` patch keeps an M1 of 400 + 200 fingers, the closest on its grid, whose junctions leave no bridge that solves the LSB array, so that sizing stops. The fault's build therefore sizes `frontend12` alone (`make views`). | the build log of the `best_case_ron` fault in `signoff run` at aa4b9e5 | Open. An unmet search should keep the closest count that the rest of the sizing can use. |
-| The bench runs cost more than the budget lines of the architecture: the short settling and hold forms at seven corners and the settling row in each of the two fault copies come to about 150 core-minutes of ngspice on the schematic (see the document "CI time"), against 25 + 18 core-minutes for all the short benches and faults. CI fits its 60 minutes on 8 cores, not on 2. | the document "CI time" | Open. The transient spends most of its time points on the ringing of the pins' bond wires after each edge, which the settling bench must keep; the driver and logic devices, two thirds of the 606 instances, are the other lever. |
+| The bench runs cost more than the budget lines of the architecture: the short settling and hold forms at seven corners and the settling row in each of the two fault copies kept 8 cores busy for 26 minutes of the CI run at 007f5d8, about 200 core-minutes of ngspice on the schematic, against 25 + 18 core-minutes for all the short benches and faults. CI fits its 60 minutes on 8 cores (48 minutes at 007f5d8, 42 at f3509f5), not on 2. | the document "CI time" | Open. The transient spends most of its time points on the ringing of the pins' bond wires after each edge, which the settling bench must keep; the driver and logic devices, two thirds of the 606 instances, are the other lever. |
