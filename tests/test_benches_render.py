@@ -186,7 +186,7 @@ def test_settling_measures(decks, form):
     cases = CASES if form == "full" else benches.SHORT_CASES
     measured = re.findall(r"^meas tran (\w+)", deck, re.M)
     expected = [f"held_{case}_{run}" for case in cases for run in ("short", "long")]
-    expected += [f"top_{side}_{case}" for case in cases for side in ("max", "min")]
+    expected += [f"top_{side}_{case}" for case in cases for side in ("max", "min", "reset")]
     assert sorted(measured) == sorted(expected)
 
     # Print the input of every case for the measurement

@@ -86,7 +86,7 @@ def device_dict():
         "ron": curve("ohms"), "off": curve("amps", level=0.9),
         "gate_on": curve("farads"), "gate_off": curve("farads"),
         "drain_off": curve("farads"), "junction": curve("farads"),
-        "charge": curve("coulombs", (-1.0, -2.0)),
+        "charge": curve("coulombs", (-1.0, -2.0)), "drive": curve("amps", (1e-4, 2e-4)),
         "drain": {level: curve("amps", level=value)
                   for level, value in (("vcm", 0.9), ("vrefp", 1.7), ("vrefm", 0.1))},
     }

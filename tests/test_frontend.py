@@ -593,3 +593,30 @@ def test_missing_device_field_refused(spec, sizing, tmp_path):
     del data["groups"][0]["devices"]["m3"]["finger_um"]
     with pytest.raises((FrontendError, SizingError)):
         build(spec, write_sizing(tmp_path, data))
+
+
+@pytest.mark.parametrize("net, name, value", [("on", "kind", "n"), ("off", "fingers", 0),
+                                              ("on", "finger_um", "wide"), ("off", None, None)])
+def test_garbled_soft_device_refused(spec, sizing, tmp_path, net, name, value):
+    print(f"a sizing with soft.{net}.{name} = {value!r} must not build")
+    data = copy.deepcopy(sizing)
+    if name is None:
+        del data["soft"][net]
+    else:
+        data["soft"][net][name] = value
+    with pytest.raises((FrontendError, SizingError)):
+        build(spec, write_sizing(tmp_path, data))
+
+
+def test_soft_devices_turn_the_input_gate_on(top, cell, sizing):
+    print("the last stage of each input-gate chain turns its half on through the soft devices")
+    bank = cell["bank"]
+    soft = sizing["soft"]
+    for net, model, rail, entry in (("trk_on", PFET, "vdd", soft["on"]),
+                                    ("trk_off", NFET, "vss", soft["off"])):
+        pulls = [item for item in bank.transistors()
+                 if item.drain == net and item.model == model and item.source == rail]
+        print(f"  {net}: {[(item.name, item.params) for item in pulls]}")
+        assert len(pulls) == 1
+        assert pulls[0].count == entry["fingers"]
+        assert float(pulls[0].params["W"]) == pytest.approx(entry["finger_um"])

@@ -5,7 +5,7 @@ import math
 import pytest
 
 from pawsizer.cells import Mos
-from pawsizer.frontend import FrontendError, Stage, pair, scales
+from pawsizer.frontend import FrontendError, Stage, chain, pair, scales, soft_chain
 
 INVERTER = Stage(Mos("n", 1, 420), Mos("p", 1, 840))
 
@@ -65,3 +65,17 @@ def test_pair_puts_the_heavier_net_last_where_it_can():
     print(f"heavy on: {heavy_on.nets()}; heavy off: {heavy_off.nets()}")
     assert heavy_on.nets()[-1] == "on"
     assert heavy_off.nets()[-1] == "off"
+
+
+@pytest.mark.parametrize("inverting, device", [(False, Mos("p", 2, 840)), (True, Mos("n", 1, 420))])
+def test_soft_chain_swaps_only_the_turn_on_device(inverting, device):
+    plain = chain("drv", "phi", "out", 300.0, inverting, INVERTER, 4)
+    soft = soft_chain("drv", "phi", "out", 300.0, inverting, INVERTER, 4, device)
+    print(f"inverting {inverting}: last stage {plain.stages[-1]} becomes {soft.stages[-1]}")
+    assert soft.nets() == plain.nets()
+    assert soft.stages[:-1] == plain.stages[:-1]
+    last, before = soft.stages[-1], plain.stages[-1]
+    if device.kind == "p":
+        assert (last.p, last.n) == (device, before.n)
+    else:
+        assert (last.n, last.p) == (device, before.p)

@@ -45,7 +45,19 @@ def ns(seconds):
 # Phase order
 
 GATES = ["phi_top", "phi_bottom", "phi_reset", "phi_track", "xbankp.m1_on", "xbankp.m1_off",
-         "xbankp.trk_on", "xbankp.trk_off"]
+         "xbankp.trk_on", "xbankp.trk_off", "xbankn.trk_on"]
+
+# Corners of the phase order: the generator's longest and shortest reset and the two
+# extremes of the settling
+PHASE_CORNERS = ("ss_cold", "ff_hot", "ss_hot", "ff_cold")
+
+# Agreement of the generator's reset with the sizing's, and of the soft edges
+RESET_AGREEMENT = 0.05
+EDGE_AGREEMENT = 0.5
+
+# Corners of the top-plate peak against the engine, and the agreement asked at the first two
+PEAK_CORNERS = ("ss_cold", "tt", "ff_cold", "ff_hot")
+PEAK_AGREEMENT = 0.05
 
 
 def phase_deck(design, corner, folder, track=80 * NS):
@@ -66,7 +78,7 @@ def phase_deck(design, corner, folder, track=80 * NS):
 
 
 def phase_decks(design, folder):
-    return {corner: phase_deck(design, corner, folder) for corner in ("ss_cold", "ff_hot")}
+    return {corner: phase_deck(design, corner, folder) for corner in PHASE_CORNERS}
 
 
 @pytest.fixture(scope="module")
@@ -75,6 +87,7 @@ def results(design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("schematic")
     decks = [deck for deck, _ in phase_decks(design, folder).values()]
     decks += settling_decks(design, folder) + hold_decks(design, folder)
+    decks += list(peak_decks(design, folder).values())
     print(f"running {len(decks)} decks on the schematic, longest first")
     decks.sort(key=lambda deck: "hold" not in deck.name)
     return {result.deck.name: result for result in run(decks)}
@@ -94,7 +107,7 @@ def edge(times, wave, direction, after, vdd):
     return crossing(times, wave, vdd / 2, direction, after)
 
 
-@pytest.mark.parametrize("corner", ["ss_cold", "ff_hot"])
+@pytest.mark.parametrize("corner", PHASE_CORNERS)
 def test_phase_order(design, phase_runs, corner):
     spec, top = design.spec, design.top
     vdd = spec.vdd
@@ -105,9 +118,11 @@ def test_phase_order(design, phase_runs, corner):
     reset_on = edge(times, waves["phi_reset"], "rise", rise, vdd)
     reset_off = edge(times, waves["phi_reset"], "fall", reset_on, vdd)
     reset = reset_off - reset_on
-    print(f"{corner}: reset {reset / NS:.2f} ns (sizing {design.sizing['reset_s'] / NS:g} ns, "
+    sized = design.sizing["reset_stage"]["seconds"][corner]
+    print(f"{corner}: reset {reset / NS:.2f} ns (sizing {sized / NS:.2f} ns at this corner, "
           f"limits {spec.phases.reset_min / NS:g} to {spec.phases.reset_max / NS:g} ns)")
     assert spec.phases.reset_min <= reset <= spec.phases.reset_max
+    assert abs(reset / sized - 1) <= RESET_AGREEMENT
 
     # Open M4 of every MSB group before M2/M3 close
     m4_off = max([edge(times, waves[f"xbankp.m4on{k}"], "fall", rise, vdd) for k in top.msb]
@@ -258,3 +273,70 @@ def test_hold_leak_against_engine(hold_runs, frontend12):
     print(f"sized M1 at ff_hot, +full scale: bench {bench:.4g} LSB, engine {predicted:.4g} LSB")
     assert bench <= 0.5
     assert abs(predicted / bench - 1) <= AGREEMENT
+
+
+# Soft turn-on edges of the input gate against the sizing
+
+def edge_time(times, wave, direction, after, vdd):
+    """10-90 % time of the first edge of a direction after a time."""
+    levels = (0.1 * vdd, 0.9 * vdd) if direction == "rise" else (0.9 * vdd, 0.1 * vdd)
+    first = crossing(times, wave, levels[0], direction, after)
+    return crossing(times, wave, levels[1], direction, first) - first
+
+
+@pytest.mark.parametrize("corner", PHASE_CORNERS)
+def test_soft_edges_against_sizing(design, phase_runs, corner):
+    # The NMOS halves of the negative side and the PMOS halves of the positive side conduct
+    # at the phase deck's inputs, so their gates carry the load that the sizing takes
+    vdd = design.spec.vdd
+    times, waves = phase_runs[corner]
+    after = edge(times, waves["phi_bottom"], "rise", 5 * NS, vdd)
+    sized = design.sizing["soft"]["edges_s"][corner]
+    for role, net, direction in (("m2", "xbankn.trk_on", "rise"),
+                                 ("m3", "xbankp.trk_off", "fall")):
+        found = edge_time(times, waves[net], direction, after, vdd)
+        print(f"{corner}: {role} gate {net} {direction}s in {found / NS:.2f} ns, sizing "
+              f"{sized[role] / NS:.2f} ns, sizing/bench {sized[role] / found:.3f}")
+        assert abs(sized[role] / found - 1) <= EDGE_AGREEMENT
+
+
+# Top-plate peak against the engine
+
+def peak_decks(design, folder):
+    track = design.spec.phases.track
+    return {corner: design.deck("settling", "short", corner, folder, "fsp_peak", only=["fsp"],
+                                tracks=[track], long=False) for corner in PEAK_CORNERS}
+
+
+def test_top_peak_against_engine(design, frontend12, results, tmp_path):
+    _, _, _, sizing = frontend12
+    name = f"t{design.spec.phases.track / NS:.0f}"
+    wanted = [f"top_max_fsp_{name}", f"top_min_fsp_{name}", f"top_reset_fsp_{name}"]
+    rows = []
+    for corner, deck in peak_decks(design, tmp_path).items():
+        bench = values([results[deck.name]], wanted)[deck.name]
+        settled = sizing.models.settling(corner, sizing.counts, ["full scale"])
+        _, rising, falling = settled.cases["full scale"]
+        rows.append((corner, bench[wanted[0]], rising.high, bench[wanted[2]], rising.reset_top,
+                     bench[wanted[1]], falling.low))
+    print("corner    peak: bench  engine   reset end: bench  engine   low: bench  engine (V)")
+    for corner, *figures in rows:
+        print(f"{corner:8s} " + "  ".join(f"{value:7.4f}" for value in figures))
+    for corner, bench, engine, *_ in rows:
+        if corner in PEAK_CORNERS[:2]:
+            print(f"{corner}: engine - bench {(engine - bench) * 1e3:+.1f} mV against "
+                  f"{PEAK_AGREEMENT * 1e3:g} mV")
+            assert abs(engine - bench) <= PEAK_AGREEMENT
+
+
+@pytest.mark.xfail(reason="listed miss: the engine holds vcm ideal, so at ff_hot it misses the "
+                   "ringing of the vcm pin after the reset kick, which sets the bench's peak")
+def test_reset_kick_peak_against_engine(design, frontend12, results, tmp_path):
+    _, _, _, sizing = frontend12
+    name = f"top_max_fsp_t{design.spec.phases.track / NS:.0f}"
+    deck = peak_decks(design, tmp_path)["ff_hot"]
+    bench = values([results[deck.name]], [name])[deck.name][name]
+    engine = sizing.models.settling("ff_hot", sizing.counts, ["full scale"]).high
+    print(f"ff_hot: peak on the bench {bench:.4f} V, engine {engine:.4f} V, engine - bench "
+          f"{(engine - bench) * 1e3:+.1f} mV against {PEAK_AGREEMENT * 1e3:g} mV")
+    assert abs(engine - bench) <= PEAK_AGREEMENT

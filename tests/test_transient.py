@@ -233,6 +233,42 @@ def test_a_switch_current_outside_its_table_fails():
         item.current(VCM, VCM - SPAN - 1e-6)
 
 
+def test_a_node_just_below_the_first_table_point_fails():
+    # The check lets 1 nV of rounding past either end of a table, and 1.5 nV is beyond it
+    table = linear_table(1e3)
+    below = table.volts[0] - 1.5e-9
+    item = Switch("a", "b", table, 1)
+    print(f"a node 1.5 nV below the first point of a table from {table.volts[0]:g} V")
+    for va, vb in ((below, VCM), (VCM, below)):
+        with pytest.raises(OutsideTables, match="is outside the linear_1000 table"):
+            item.current(va, vb)
+
+    circuit = Circuit()
+    circuit.source("vcm", VCM)
+    circuit.node("top", below)
+    circuit.capacitor("top", "0", 1 * PF)
+    circuit.switch("top", "vcm", table, 1)
+    with pytest.raises(OutsideTables, match="outside the drain-current tables") as caught:
+        circuit.simulate(1e-9)
+    print(caught.value)
+
+
+def test_a_node_within_a_nanovolt_of_the_first_table_point_runs():
+    table = linear_table(1e3)
+    below = table.volts[0] - 0.5e-9
+    current = Switch("a", "b", table, 1).current(below, VCM)
+    circuit = Circuit()
+    circuit.source("vcm", VCM)
+    circuit.node("top", below)
+    circuit.capacitor("top", "0", 1 * PF)
+    circuit.switch("top", "vcm", table, 1)
+    left = circuit.simulate(1e-9).last[0] - VCM
+    print(f"0.5 nV below {table.volts[0]:g} V: {current * 1e3:.6f} mA, {left:.6f} V left "
+          f"after 1 ns, hand {-SPAN * math.exp(-1):.6f} V")
+    assert current == pytest.approx(-SPAN / 1e3, rel=1e-6)
+    assert left == pytest.approx(-SPAN * math.exp(-1), rel=0.005)
+
+
 def test_tables_on_a_shared_length_but_other_points_fail():
     # Same count and ends, one interior point moved
     plain = linear_table(1e3)

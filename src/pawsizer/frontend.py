@@ -4,15 +4,14 @@ import math
 from dataclasses import dataclass, field
 
 from .cells import GRID_NM, WIDTH_FLOOR_NM, Mim, Mos, ParameterError
+from .sizing.delays import RESET_CAP_W_UM, RESET_LENGTH_UM, Delay
 from .sizing.saved import load_sizing, sized_cells
 
 # Widest finger of a driver stage, NMOS and PMOS, so that a stage of scale 4 is one finger
 DRIVER_FINGER_NM = {"n": 1680, "p": 3360}
 
-# Delay stages of the phase generator: the starved device's gate length and the MOS
-# capacitor it charges, in um. On the schematic the reset stage gives 21.4 ns at ss and
-# -40 C and 20.5 ns at ff and 125 C, and the gap stage about 1 ns.
-RESET_DELAY = {"length": 9.0, "cap_w": 2.0, "cap_l": 2.0}
+# Gap stage of the phase generator: the starved device's gate length and the MOS capacitor
+# it charges, in um, about 1 ns
 GAP_DELAY = {"length": 1.0, "cap_w": 1.0, "cap_l": 1.0}
 
 # Gate inputs on the buffered sample: two delays, two gates and an inverter
@@ -59,23 +58,6 @@ class Switch:
     source: str
     bulk: str
     mos: Mos
-
-
-@dataclass(frozen=True)
-class Delay:
-    """A delay of one edge: inverter, starved inverter with its MOS capacitor, two inverters.
-
-    edge "rise" delays the rising edge of the output (starved PMOS), "fall" the falling
-    edge (starved NMOS).
-    """
-
-    name: str
-    source: str
-    drain: str
-    edge: str
-    length_um: float
-    cap_w_um: float
-    cap_l_um: float
 
 
 @dataclass(frozen=True)
@@ -185,6 +167,21 @@ def chain(name, source, drain, load, inverting, inverter, fanout):
     return Chain(name, source, drain, tuple(_stage(scale, inverter) for scale in sizes))
 
 
+def soft_chain(name, source, drain, load, inverting, inverter, fanout, device):
+    """A chain whose last stage pulls its output to the on level through `device` alone.
+
+    The device is the last stage's PMOS when the chain turns NMOS gates on with a rising
+    edge, and its NMOS when it turns PMOS gates on with a falling edge.
+    """
+    built = chain(name, source, drain, load, inverting, inverter, fanout)
+    last = built.stages[-1]
+    if device.kind == "p":
+        last = Stage(last.n, device)
+    else:
+        last = Stage(device, last.p)
+    return Chain(built.name, built.source, built.drain, built.stages[:-1] + (last,))
+
+
 def pair(name, source, nets, loads, inverter, fanout):
     """One chain that drives a complementary pair of gate nets from its last two stages.
 
@@ -226,7 +223,36 @@ def _ratios(data, devices, path):
     return ratios
 
 
-def _bank(spec, data, devices, groups, inverter, ratios):
+def _reset_length(data, path):
+    """Length (um) of the reset stage's capacitor from the sizing."""
+    entry = data.get("reset_stage")
+    length = entry.get("cap_l_um") if isinstance(entry, dict) else None
+    if isinstance(length, bool) or not isinstance(length, (int, float)) or not length > 0:
+        raise FrontendError(f"{path}: lacks a positive reset_stage.cap_l_um")
+    return float(length)
+
+
+def _soft(data, path):
+    """The soft turn-on devices of the input gate from the sizing."""
+    entry = data.get("soft")
+    if not isinstance(entry, dict):
+        raise FrontendError(f"{path}: lacks soft")
+    found = {}
+    for net, kind in (("on", "p"), ("off", "n")):
+        item = entry.get(net)
+        if not isinstance(item, dict) or item.get("kind") != kind:
+            raise FrontendError(f"{path}: soft.{net} is not a {kind}-channel device")
+        try:
+            found[net] = Mos.from_um(kind, item["fingers"], item["finger_um"], f"soft.{net}",
+                                     item["length_um"])
+        except KeyError as missing:
+            raise FrontendError(f"{path}: soft.{net} lacks {missing}") from None
+        except ParameterError as error:
+            raise FrontendError(f"{path}: soft.{net}: {error}") from None
+    return found
+
+
+def _bank(spec, data, devices, groups, inverter, ratios, soft):
     """Switches, drivers and the gate logic of one side."""
     bank = Bank()
     fanout = spec.drivers.fanout
@@ -244,11 +270,14 @@ def _bank(spec, data, devices, groups, inverter, ratios):
                             (2 * m1_n.fingers * ratios["m1_n"], 2 * m1_p.fingers * ratios["m1_p"]),
                             inverter, fanout))
 
-    # Drive M2/M3 of every MSB group from one chain
+    # Drive the NMOS and the PMOS halves of every MSB input gate from a chain each, whose
+    # last stage turns its half on through the soft devices and off at full strength
     load_n = sum(g["devices"]["m2"].fingers for g in msb) * ratios["m2"]
     load_p = sum(g["devices"]["m3"].fingers for g in msb) * ratios["m3"]
-    bank.chains.append(pair("drv_m23", "phi_bottom", ("trk_on", "trk_off"), (load_n, load_p),
-                            inverter, fanout))
+    bank.chains.append(soft_chain("drv_m2", "phi_bottom", "trk_on", load_n, False, inverter,
+                                  fanout, soft["on"]))
+    bank.chains.append(soft_chain("drv_m3", "phi_bottom", "trk_off", load_p, True, inverter,
+                                  fanout, soft["off"]))
     bank.gates.append(Gate("inv", "inv_track", ("phi_track",), "track_b"))
 
     for group in groups:
@@ -284,7 +313,7 @@ def _bank(spec, data, devices, groups, inverter, ratios):
     return bank
 
 
-def _phases(spec, bank, inverter):
+def _phases(spec, bank, inverter, reset_cap_l):
     """The phase generator: phi_top, phi_reset, phi_bottom and phi_track from sample."""
     fanout = spec.drivers.fanout
     phases = Phases()
@@ -295,10 +324,9 @@ def _phases(spec, bank, inverter):
     phases.gates.append(Gate("inv", "inv_hold", ("test_hold",), "hold_b"))
 
     # Delay the rise of sample by the reset, and both phase edges by a gap
-    reset = RESET_DELAY
     gap = GAP_DELAY
-    phases.delays.append(Delay("dly_reset", "s", "s_reset", "rise", reset["length"], reset["cap_w"],
-                               reset["cap_l"]))
+    phases.delays.append(Delay("dly_reset", "s", "s_reset", "rise", RESET_LENGTH_UM,
+                               RESET_CAP_W_UM, reset_cap_l))
     phases.delays.append(Delay("dly_gap", "s_reset", "s_bottom", "rise", gap["length"],
                                gap["cap_w"], gap["cap_l"]))
     phases.delays.append(Delay("dly_late", "s", "s_late", "fall", gap["length"], gap["cap_w"],
@@ -369,8 +397,8 @@ def build(spec, sizing_path):
                for role in ("m1_n", "m1_p")}
     inverter = Stage(cells.inverter.n, cells.inverter.p)
     ratios = _ratios(data, devices, sizing_path)
-    bank = _bank(spec, data, devices, groups, inverter, ratios)
-    phases = _phases(spec, bank, inverter)
+    bank = _bank(spec, data, devices, groups, inverter, ratios, _soft(data, sizing_path))
+    phases = _phases(spec, bank, inverter, _reset_length(data, sizing_path))
     return Frontend(name=spec.name, bits=bits, m=m, unit=cells.unitcap, bridge=bridge,
                     groups=groups, msb=[g["group"] for g in groups if g["node"] == "top"],
                     lsb=[g["group"] for g in groups if g["node"] == "lsb"], bank=bank,

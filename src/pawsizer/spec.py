@@ -101,6 +101,7 @@ class Drivers:
     n_um: float
     p_um: float
     fanout: float
+    turn_on: float
 
 
 @dataclass(frozen=True)
@@ -208,7 +209,7 @@ KEYS = {
     "settling.": {"peak"},
     "fingers.": set(ROLES),
     "capacitor.": {"min_side", "mismatch", "sigma", "bridge_lsb"},
-    "drivers.": {"n", "p", "fanout"},
+    "drivers.": {"n", "p", "fanout", "turn_on"},
     "area.": {"arrays", "switches", "guard_ring", "margin"},
     "options.": {"split"},
     "devices.": {"edge", "hold", "extra"},
@@ -506,7 +507,8 @@ def load_spec(path):
     table = data["drivers"]
     drivers = Drivers(n_um=round(_measure(table, "n", "m", path, "drivers.") * 1e6, 6),
                       p_um=round(_measure(table, "p", "m", path, "drivers.") * 1e6, 6),
-                      fanout=_number(table, "fanout", path, "drivers.", 1.5, 10.0))
+                      fanout=_number(table, "fanout", path, "drivers.", 1.5, 10.0),
+                      turn_on=_measure(table, "turn_on", "s", path, "drivers."))
 
     area = AreaBudget(**{key: _measure(data["area"], key, "um2", path, "area.")
                          for key in KEYS["area."]})

@@ -99,6 +99,9 @@ bridge_lsb = 0.25
 n = "0.42 um"
 p = "0.84 um"
 fanout = 4
+# The input gate turns on slowly, so that the input pin's bond wire does not ring: the
+# drivers give its turn-on a 10-90 % edge at least this long at every corner
+turn_on = "2 ns"
 
 # Area budget of the block
 [area]

@@ -14,7 +14,7 @@ PACKAGE = Path(__file__).resolve().parent.parent
 # Code that makes the tables: a change in any of these files rebuilds them
 CODE_FILES = [
     *sorted(path for path in (PACKAGE / "devices").glob("*.py")
-            if path.name not in ("plots.py", "mim.py")),
+            if path.name not in ("plots.py", "mim.py", "modelsets.py")),
     PACKAGE / "ngspice.py",
     PACKAGE / "spec.py",
     PACKAGE / "cells.py",

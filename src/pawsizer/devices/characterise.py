@@ -16,6 +16,7 @@ class Devices:
     def __init__(self, spec, classes, tables, roles, built=0):
         self.spec, self.classes, self.tables, self.roles = spec, classes, tables, roles
         self.built = built
+        self.build = None
 
     def get(self, corner, item):
         name = item if isinstance(item, str) else item.name
@@ -107,4 +108,6 @@ def characterise(spec, build="build", jobs=None, progress=print, library=None,
 
     built = sum(len(entries) for entries in missing.values())
     progress(f"devices: {len(tables)} tables, {built} built, in {time.monotonic() - start:.1f} s")
-    return Devices(spec, classes, tables, drawn_devices(spec), built)
+    found = Devices(spec, classes, tables, drawn_devices(spec), built)
+    found.build = Path(build)
+    return found

@@ -57,7 +57,7 @@ def render(template, corner, cards, classes, sweep, vdd, levels):
 
 
 def static_outputs(sweep, vdd):
-    names = ["ron.dat", "off.dat"]
+    names = ["ron.dat", "off.dat", "drive.dat"]
     for level in LEVELS:
         names += [f"drain_{level}.dat", f"drain_{level}_fine.dat"]
     names += [f"cap_{index:02d}.dat" for index in range(len(sweep.channel_points(vdd)))]
@@ -127,6 +127,14 @@ def parse_static(folder, classes, sweep, vdd, levels):
             found[item.name]["drain"][level] = Curve(
                 merged[:, 0], merged[:, 1 + k], "amps", f"drain.{level}", level=volts)
 
+    # Take the current that pulls the output towards the device's rail as positive
+    names = [f"i(vdrv{k})" for k in range(count)]
+    table = read_columns(folder / "drive.dat", names)
+    _check_span(folder / "drive.dat", table[:, 0], 0.0, vdd, sweep.ron_step)
+    for k, item in enumerate(classes):
+        sign = 1.0 if item.kind == "n" else -1.0
+        found[item.name]["drive"] = Curve(table[:, 0], sign * table[:, 1 + k], "amps", "drive")
+
     names = [f"i(voff{k})" for k in range(count)]
     table = read_columns(folder / "off.dat", names)
     _check_span(folder / "off.dat", table[:, 0], -sweep.off_margin, vdd + sweep.off_margin,
@@ -177,6 +185,6 @@ def parse_charge(folder, classes, sweep, vdd):
 
 def device_data(corner, item, static, charge):
     curves = {name: static[name] for name in
-              ("ron", "off", "gate_on", "gate_off", "drain_off", "junction")}
+              ("ron", "off", "gate_on", "gate_off", "drain_off", "junction", "drive")}
     curves["charge"] = charge["charge"]
     return DeviceData(corner.name, item.name, curves, static["drain"])

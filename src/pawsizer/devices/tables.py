@@ -12,7 +12,7 @@ class DeviceDataError(ValueError):
 LEVELS = ("vcm", "vrefp", "vrefm")
 CURVES = {
     "ron": "ohms", "off": "amps", "gate_on": "farads", "gate_off": "farads",
-    "drain_off": "farads", "junction": "farads", "charge": "coulombs",
+    "drain_off": "farads", "junction": "farads", "charge": "coulombs", "drive": "amps",
 }
 POSITIVE = ("ron", "gate_on", "gate_off", "drain_off", "junction")
 

@@ -203,3 +203,12 @@ def smallest_side(bits, m, loads, nominal, corners, target, floor_nm):
         else:
             low = middle
     return high
+
+
+def nominal_corner(spec):
+    """The typical corner nearest 27 C, where the bridge is solved."""
+    typical = [c for c in spec.corners if c.process == "tt" and c.res == "typ" and c.cap == "typ"]
+    if not typical:
+        raise SizingError(f"{spec.limits}: no typical corner (tt, typical resistors and "
+                          f"capacitors) to solve the bridge at")
+    return min(typical, key=lambda corner: abs(corner.temp - 27)).name

@@ -25,12 +25,17 @@ PHASES = {
 
 @dataclass
 class Switches:
-    """Every switch of one side: M1 and M1L (drawn alike) and the devices of each group."""
+    """Every switch of one side: M1 and M1L (drawn alike) and the devices of each group.
+
+    edges holds the time (s) over which M2 and M3 turn on at the start of track, by role,
+    which the conductance of each follows linearly from none; an absent role closes at once.
+    """
 
     m1_n: object
     m1_p: object
     groups: dict = field(default_factory=dict)
     reset: float = 0.0
+    edges: dict = field(default_factory=dict)
 
     def group(self, k):
         return self.groups[k]
@@ -144,7 +149,7 @@ def side(corner, switches, phase, state, pin=None):
         if "m23" in on:
             for role in ("m2", "m3"):
                 circuit.switch(f"b{k}", "pin", corner.drain(group[role], pin[1]),
-                               group[role].fingers)
+                               group[role].fingers, switches.edges.get(role, 0.0))
         if k == msb[0] and ("m5" in on or "m6" in on):
             role = "m5" if "m5" in on else "m6"
             circuit.switch(f"b{k}", "pin", corner.drain(group[role], pin[1]),

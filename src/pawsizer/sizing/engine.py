@@ -6,8 +6,8 @@ from ..cells import WIDTH_FLOOR_NM, GroupSlice, Inverter, Mos, Tgate
 from ..layout.floorplan import group_slice_extent
 from ..layout.mim import footprint_nm
 from . import area as areas
-from .array import (MAX_UNIT_NM, SizingError, CornerLoad, build, side_floor_nm,
-                    smallest_side, worst_noise, UV)
+from .array import (MAX_UNIT_NM, SizingError, CornerLoad, build, nominal_corner,
+                    side_floor_nm, smallest_side, worst_noise, UV)
 from .drivers import taper
 from .pick import largest
 from .switches import Counts, Models, Search, parallel
@@ -59,15 +59,6 @@ class Sizing:
     predicted: dict = field(default_factory=dict)
     rows: list = field(default_factory=list)
     bank: float = 0.0
-
-
-def nominal_corner(spec):
-    """The typical corner nearest 27 C, where the bridge is solved."""
-    typical = [c for c in spec.corners if c.process == "tt" and c.res == "typ" and c.cap == "typ"]
-    if not typical:
-        raise SizingError(f"{spec.limits}: no typical corner (tt, typical resistors and "
-                          f"capacitors) to solve the bridge at")
-    return min(typical, key=lambda corner: abs(corner.temp - 27)).name
 
 
 def corner_loads(spec, devices, mim, counts=START):
@@ -167,19 +158,32 @@ def size_array(spec, loads, progress=print):
     return sizing
 
 
+def size_group_switches(search, start):
+    """Finger counts of the input gate, the hold gate and the DAC switches.
+
+    The drains of M4, M5 and M6 load the bottom plates that the input gate drives, and the
+    input gate's drains load the hold and DAC steps, so the three are sized in turn until
+    no count moves. The counts reached must not depend on the first guess.
+    """
+    counts = start
+    for _ in range(ROUNDS):
+        gated = search.gate(counts)
+        search.progress(f"sizing: M2/M3 {gated.m2} + {gated.m3} fingers")
+        stepped = search.dac(search.hold_gate(gated))
+        search.progress(f"sizing: M4 {stepped.m4} + {stepped.m4}, M5 {stepped.m5}, "
+                        f"M6 {stepped.m6} fingers")
+        if stepped == counts:
+            return counts
+        counts = stepped
+    raise SizingError(f"the input gate, hold gate and DAC switches do not settle in {ROUNDS} "
+                      f"rounds (last M2/M3 {counts.m2} + {counts.m3}, M4 {counts.m4}, "
+                      f"M5 {counts.m5}, M6 {counts.m6} fingers)")
+
+
 def size_switches(models, start, progress=print, jobs=1, unmet=False):
     """Finger counts of every switch and the reset length."""
     search = Search(models, progress, jobs, unmet)
-    counts = search.gate(start)
-    progress(f"sizing: M2/M3 {counts.m2} + {counts.m3} fingers")
-    for _ in range(ROUNDS):
-        held = search.hold_gate(counts)
-        stepped = search.dac(held)
-        progress(f"sizing: M4 {stepped.m4} + {stepped.m4}, M5 {stepped.m5}, M6 {stepped.m6} "
-                 f"fingers")
-        if stepped == counts:
-            break
-        counts = stepped
+    counts = size_group_switches(search, start)
     counts = search.top_switch(counts)
     return counts, search.bounds
 

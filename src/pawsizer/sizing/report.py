@@ -91,6 +91,18 @@ def row_binding(sizing, row):
     return ", ".join(names)
 
 
+def soft_entry(sizing):
+    """The devices that turn the input gate on, and the edges they give at every corner."""
+    spec = sizing.spec
+    found = sizing.models.soft(sizing.counts)
+    return {"turn_on_s": spec.drivers.turn_on,
+            "on": {"kind": "p", "fingers": found.on, "finger_um": spec.drivers.p_um,
+                   "length_um": 0.15},
+            "off": {"kind": "n", "fingers": found.off, "finger_um": spec.drivers.n_um,
+                    "length_um": 0.15},
+            "edges_s": found.edges}
+
+
 def to_dict(sizing, command, revision):
     spec, array = sizing.spec, sizing.array
     noise_row = spec.row("noise.noise_uvrms")
@@ -137,6 +149,9 @@ def to_dict(sizing, command, revision):
         "fanout": spec.drivers.fanout,
         "devices": devices(sizing),
         "reset_s": sizing.counts.reset,
+        "reset_stage": {"cap_l_um": round(sizing.models.reset_length(sizing.counts.reset), 2),
+                        "seconds": sizing.models.resets(sizing.counts.reset)},
+        "soft": soft_entry(sizing),
         "bounds": [{"device": b.device, "constraint": b.constraint, "corner": b.corner,
                     "fingers": b.fingers} for b in sizing.bounds.values()],
         "predicted": sizing.predicted,
@@ -358,8 +373,20 @@ def switch_section(data):
         device = sized[role]
         lines.append(f"| {label} | {_fingers(device)} | "
                      f"{device['fingers'] * device['finger_um']:g} um |")
-    lines += ["", f"The reset is {data['reset_s'] * 1e9:g} ns long.", "",
-              "| group | units | M2 | M3 | M4 NMOS | M4 PMOS | M5 | M6 |",
+    soft, stage = data["soft"], data["reset_stage"]
+    lines += ["", f"The reset is {data['reset_s'] * 1e9:g} ns long at {data['nominal']}. The "
+              f"phase generator's reset stage charges a MOS capacitor of "
+              f"{stage['cap_l_um']:g} um length, and the other corners take its reset there. "
+              f"The last stage of each input-gate driver turns its half on through "
+              f"{_fingers(soft['on'])} (PMOS, for the NMOS halves) and "
+              f"{_fingers(soft['off'])} (NMOS, for the PMOS halves), aiming at a 10-90 % edge "
+              f"of at least {soft['turn_on_s'] * 1e9:g} ns.", "",
+              "| corner | reset | M2 gate edge | M3 gate edge |", "|---|---|---|---|"]
+    for corner, seconds in stage["seconds"].items():
+        edges = soft["edges_s"][corner]
+        lines.append(f"| {corner} | {seconds * 1e9:.1f} ns | {edges['m2'] * 1e9:.2f} ns | "
+                     f"{edges['m3'] * 1e9:.2f} ns |")
+    lines += ["", "| group | units | M2 | M3 | M4 NMOS | M4 PMOS | M5 | M6 |",
               "|---|---|---|---|---|---|---|---|"]
     for group in data["groups"]:
         cells = " | ".join(_fingers(group["devices"][role]) if role in group["devices"]

@@ -22,6 +22,7 @@ class Acquisition:
     low: float
     tail_from: float
     top: float
+    reset_top: float = 0.0
 
 
 def chord(switches, final, window=WINDOW):
@@ -64,17 +65,20 @@ def acquisition(corner, switches, start, level, track, pin="vinp"):
 
     # Reset: bottom plates to vcm with M1 on
     circuit = side(corner, switches, "reset", state)
-    trace = circuit.simulate(switches.reset)
-    high, low = trace["top"].max(), trace["top"].min()
+    trace = circuit.simulate(switches.reset, watch="top")
+    high, low = trace.extremes("top")
     state = dict(zip(trace.names, trace.last))
+    reset_top = state["top"]
 
     # Track through the input pin until every node is near its final voltage
     circuit = side(corner, switches, "track", state, pin=(pin, level))
     names = circuit.names()
     finals = _finals(circuit, corner, level)
     length = track - switches.reset
-    trace = circuit.simulate(length, near=([finals[name] for name in names], WINDOW / 2))
-    high, low = max(high, trace["top"].max()), min(low, trace["top"].min())
+    trace = circuit.simulate(length, near=([finals[name] for name in names], WINDOW / 2),
+                             watch="top")
+    peak, trough = trace.extremes("top")
+    high, low = max(high, peak), min(low, trough)
     tail_from = float(trace.times[-1])
 
     # Finish with the small-signal tail
@@ -95,7 +99,7 @@ def acquisition(corner, switches, start, level, track, pin="vinp"):
     ideal = {name: finals[name] for name in names}
     error = held_error(corner, switches, ended, ideal)
     return Acquisition(start, level, float(error), float(high), float(low), float(tail_from),
-                       float(ended["top"]))
+                       float(ended["top"]), float(reset_top))
 
 
 def discharge(table, fingers, farads, level, start, duration):

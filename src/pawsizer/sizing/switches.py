@@ -8,14 +8,16 @@ from ..cells import Mos
 from ..devices.tables import on_resistance
 from ..layout.parasitics import plate_parasitics
 from . import bridge as bridges
-from .array import SizingError
+from .array import SizingError, nominal_corner
 from .block import GROUP_ROLES, LSB_ROLES, Corner, Switches, attenuation
+from .delays import reset_delay
 from .distortion import tracking_thd
 from .leak import conversion_path, lost_lsb
 from .msb import dac_step, hold_error, msb_error
 from .pedestal import side_step
 from .scaling import scale
 from .settling import acquisition
+from .soft import gate_load, soft
 from .transient import OutsideTables
 
 MAX_FINGERS = 400
@@ -58,6 +60,12 @@ class Models:
     def __init__(self, spec, devices, array):
         self.spec, self.devices, self.array = spec, devices, array
         _, bottom = plate_parasitics(array.unit)
+        self._soft = {}
+        if devices.build is None:
+            raise SizingError("the device data name no build folder, where the reset stage of "
+                              "the phase generator is characterised")
+        self.delays = reset_delay(spec, devices.build, progress=lambda line: None)
+        self.nominal = nominal_corner(spec)
         self.corners = {}
         for corner in spec.corners:
             state = array.corners[corner.name]
@@ -95,6 +103,37 @@ class Models:
             roles = GROUP_ROLES if array.group_node(k) == "top" else LSB_ROLES
             groups[k] = {role: scale(devices[role], ratio) for role in roles}
         return Switches(devices["m1_n"], devices["m1_p"], groups, counts.reset)
+
+    def soft(self, counts):
+        """The soft turn-on devices of the input gate, and their edges at every corner."""
+        key = (counts.m2, counts.m3)
+        if key not in self._soft:
+            switches = self.switches(counts)
+            loads = {}
+            for name, corner in self.corners.items():
+                loads[name] = {role: sum(gate_load(self.tables(name, switches.group(k)[role]),
+                                                   switches.group(k)[role].fingers)
+                                         for k in corner.msb_groups())
+                               for role in ("m2", "m3")}
+            names = list(self.corners)
+            pull_up = {name: self.devices.role(name, "inverter_p").drive for name in names}
+            pull_down = {name: self.devices.role(name, "inverter_n").drive for name in names}
+            self._soft[key] = soft(self.spec, names, loads, pull_up, pull_down)
+        return self._soft[key]
+
+    def resets(self, reset):
+        """The phase generator's reset at every corner when it lasts `reset` at the nominal one."""
+        length = self.delays.length_for(self.nominal, reset)
+        return {name: self.delays.at(name, length) for name in self.corners}
+
+    def reset_length(self, reset):
+        """Capacitor length (um) of the reset stage for a nominal reset."""
+        return self.delays.length_for(self.nominal, reset)
+
+    def tracking(self, name, counts):
+        """The switches of one corner, with that corner's reset and input-gate edges."""
+        return replace(self.switches(counts), reset=self.resets(counts.reset)[name],
+                       edges=self.soft(counts).edges[name])
 
     # Figures of one corner
 
@@ -140,7 +179,7 @@ class Models:
 
     def settling(self, name, counts, only=None, track=None):
         spec, corner = self.spec, self.corners[name]
-        switches = self.switches(counts)
+        switches = self.tracking(name, counts)
         cases = self.settling_cases()
         track = spec.phases.track if track is None else track
         found, high, low, worst = {}, -math.inf, math.inf, 0.0
@@ -164,7 +203,7 @@ class Models:
         def error(track):
             return self.settling(name, counts, only=(case,), track=track).error_lsb
 
-        low, high = counts.reset + resolution, self.spec.phases.track
+        low, high = self.resets(counts.reset)[name] + resolution, self.spec.phases.track
         while error(high) > limit:
             low, high = high, 2 * high
             if high > 100 * self.spec.phases.track:
@@ -443,8 +482,14 @@ class Search:
         resets = []
         reset = spec.phases.reset_min
         while reset <= spec.phases.reset_max * (1 + 1e-9):
-            resets.append(reset)
+            if self._reset_fits(reset):
+                resets.append(reset)
             reset += RESET_STEP
+        if not resets:
+            raise SizingError(f"reset: no nominal reset in {RESET_STEP * 1e9:g} ns steps keeps "
+                              f"the phase generator's reset within "
+                              f"{spec.phases.reset_min * 1e9:g} to "
+                              f"{spec.phases.reset_max * 1e9:g} ns at every corner")
         middle = resets[len(resets) // 2]
 
         def joint(name, n):
@@ -492,6 +537,16 @@ class Search:
         self.bounds["m1"] = Bound("m1, m1l, reset", self._m1_binding(corner, current), corner,
                                   current.m1_n)
         return current
+
+    def _reset_fits(self, reset):
+        """True when the generator's reset stays within the phase limits at every corner."""
+        phases = self.spec.phases
+        try:
+            found = self.models.resets(reset)
+        except SizingError:
+            return False
+        return all(phases.reset_min * (1 - 1e-9) <= value <= phases.reset_max * (1 + 1e-9)
+                   for value in found.values())
 
     def _m1_binding(self, name, counts):
         """Name the target that the sized M1 comes closest to at its corner."""

@@ -37,6 +37,7 @@ class Switch:
     b: str
     table: object
     fingers: int
+    ramp: float = 0.0
 
     def current(self, va, vb):
         volts, amps = self.table.volts, self.table.values
@@ -90,13 +91,22 @@ class Circuit:
             raise TransientError(f"capacitor {a}-{b}: {farads!r} F is not positive")
         self.capacitors.append((a, b, float(farads)))
 
-    def switch(self, a, b, table, fingers):
+    def switch(self, a, b, table, fingers, ramp=0.0):
+        """Fingers of a device class between a and b.
+
+        ramp is the time (s) over which the switch turns on from the start of the
+        integration, its fingers growing linearly from none, as its gate edge crosses
+        from the threshold to the rail; zero closes it at once.
+        """
         self._known(a, b)
         if isinstance(fingers, bool) or not isinstance(fingers, (int, float)) \
                 or not math.isfinite(fingers) or fingers < 0:
             raise TransientError(f"switch {a}-{b}: finger count {fingers!r}")
+        if isinstance(ramp, bool) or not isinstance(ramp, (int, float)) \
+                or not math.isfinite(ramp) or ramp < 0:
+            raise TransientError(f"switch {a}-{b}: ramp {ramp!r} s")
         if fingers:
-            self.switches.append(Switch(a, b, table, fingers))
+            self.switches.append(Switch(a, b, table, fingers, float(ramp)))
 
     def package(self, source, node, henries, ohms):
         self._known(source, node)
@@ -144,11 +154,13 @@ class Circuit:
                 charge[index[b]] += farads * (level[b] - level[a])
         return charge
 
-    def simulate(self, duration, start=None, points=400, near=None):
+    def simulate(self, duration, start=None, points=400, near=None, watch=None):
         """Integrate from the node voltages given (or the initial ones) for `duration` s.
 
         near is (final voltage of every free node, window): the integration then stops
-        once every node is within the window of its final voltage.
+        once every node is within the window of its final voltage. watch names a free node
+        whose highest and lowest voltage the trace keeps exactly: the solver stops on every
+        turn of that node, so a peak between two output points is not lost.
         """
         names = list(self.free)
         count = len(names)
@@ -182,7 +194,8 @@ class Circuit:
                            np.array([rows[id(item.table)][0] for item in items]),
                            np.array([where[item.a] for item in items]),
                            np.array([where[item.b] for item in items]),
-                           np.array([float(item.fingers) for item in items])))
+                           np.array([float(item.fingers) for item in items]),
+                           np.array([item.ramp for item in items])))
         size = len(extended)
 
         def levels(x):
@@ -200,20 +213,28 @@ class Circuit:
                 raise OutsideTables(f"a node at {low:.4g} to {high:.4g} V is outside the "
                                      f"drain-current tables ({grid[0]:g} to {grid[-1]:g} V)")
 
-        def flows(volts):
+        def share(t, fingers, ramps):
+            """Fingers conducting at time t, each growing over its ramp."""
+            ramped = ramps > 0
+            if not ramped.any():
+                return fingers
+            return fingers * np.where(ramped, np.clip(t / np.where(ramped, ramps, 1.0), 0, 1),
+                                      1.0)
+
+        def flows(t, volts):
             current = np.zeros(size)
-            for grid, values, _, row, a, b, fingers in stacks:
+            for grid, values, _, row, a, b, fingers, ramps in stacks:
                 ends = np.concatenate([volts[a], volts[b]])
                 check(grid, ends)
                 amps = lookup(grid, values, np.r_[row, row], ends)
-                flow = fingers * (amps[:len(a)] - amps[len(a):])
+                flow = share(t, fingers, ramps) * (amps[:len(a)] - amps[len(a):])
                 current -= np.bincount(a, flow, size)
                 current += np.bincount(b, flow, size)
             return current
 
-        def slope(_, x):
+        def slope(t, x):
             volts = levels(x)
-            current = flows(volts)[:count]
+            current = flows(t, volts)[:count]
             change = np.zeros_like(x)
             for j, item in enumerate(self.inductors):
                 amps = x[count + j]
@@ -224,12 +245,13 @@ class Circuit:
             change[:count] = inverse @ current
             return change
 
-        def jacobian(_, x):
+        def jacobian(t, x):
             volts = levels(x)
             conductance = np.zeros((size, size))
-            for grid, _, slopes, row, a, b, fingers in stacks:
+            for grid, _, slopes, row, a, b, fingers, ramps in stacks:
                 ends = np.concatenate([volts[a], volts[b]])
-                gains = fingers * lookup(grid, slopes, np.r_[row, row], ends).reshape(2, -1)
+                gains = share(t, fingers, ramps) * lookup(grid, slopes, np.r_[row, row],
+                                                          ends).reshape(2, -1)
                 np.add.at(conductance, (a, a), -gains[0])
                 np.add.at(conductance, (a, b), gains[1])
                 np.add.at(conductance, (b, a), gains[0])
@@ -245,7 +267,7 @@ class Circuit:
 
         tolerance = np.r_[np.full(count, VOLTS), np.full(len(self.inductors), AMPS)]
         times = np.linspace(0.0, duration, points)
-        events = None
+        events = []
         if near is not None:
             finals, window = np.asarray(near[0], dtype=float), near[1]
 
@@ -253,27 +275,72 @@ class Circuit:
                 return np.max(np.abs(x[:count] - finals)) - window
             inside.terminal = True
             inside.direction = -1
-            events = inside
+            events.append(inside)
             if inside(0.0, state) <= 0:
-                return Trace(names, np.array([0.0]), state[:, None].copy())
-        result = solve_ivp(slope, (0.0, duration), state, method="LSODA", t_eval=times,
-                           rtol=RELATIVE, atol=tolerance, jac=jacobian, events=events)
-        if not result.success:
-            raise TransientError(f"integration failed: {result.message}")
-        if events is not None and len(result.t_events[0]):
-            return Trace(names, np.r_[result.t, result.t_events[0][:1]],
-                         np.hstack([result.y, result.y_events[0][:1].T]))
-        return Trace(names, result.t, result.y)
+                trace = Trace(names, np.array([0.0]), state[:, None].copy())
+                trace.turns = state[:count, None].copy()
+                return trace
+        if watch is not None:
+            if watch not in names:
+                raise TransientError(f"watch: {watch!r} is not a free node")
+            watched = names.index(watch)
+
+            def turn(t, x):
+                return slope(t, x)[watched]
+            events.append(turn)
+        # Integrate the ramps of the switches in short steps, then the rest freely
+        ramps = [item.ramp for item in self.switches if item.ramp > 0]
+        pieces = [(0.0, duration, np.inf)]
+        if ramps and max(ramps) < duration:
+            pieces = [(0.0, max(ramps), min(ramps) / 20), (max(ramps), duration, np.inf)]
+        elif ramps:
+            pieces = [(0.0, duration, min(ramps) / 20)]
+        found_t, found_y, turns, stopped = [], [], [], None
+        for begin, end, longest in pieces:
+            # Each piece ends on its last point, where the next one starts
+            wanted = times[((times > begin) | (begin == 0.0)) & (times < end)]
+            wanted = np.r_[wanted, end]
+            result = solve_ivp(slope, (begin, end), state, method="LSODA", t_eval=wanted,
+                               rtol=RELATIVE, atol=tolerance, jac=jacobian,
+                               events=events or None, max_step=longest)
+            if not result.success:
+                raise TransientError(f"integration failed: {result.message}")
+            found_t.append(np.asarray(result.t, dtype=float).ravel())
+            found_y.append(np.asarray(result.y, dtype=float).reshape(len(state), -1))
+            caught = [np.asarray(item) for item in (result.y_events or [])]
+            if watch is not None and len(caught[-1]):
+                turns.append(caught[-1][:, :count].T)
+            if near is not None and len(caught[0]):
+                stopped = (result.t_events[0][0], caught[0][0])
+                break
+            state = result.y[:, -1].copy()
+        times_out, values = np.concatenate(found_t), np.hstack(found_y)
+        if stopped is not None:
+            times_out = np.r_[times_out, stopped[0]]
+            values = np.hstack([values, stopped[1][:, None]])
+        trace = Trace(names, times_out, values)
+        trace.turns = np.hstack(turns) if turns else np.zeros((count, 0))
+        return trace
 
 
 @dataclass
 class Trace:
+    """Node voltages at the output points, and at every turn of the watched node."""
+
     names: list
     times: np.ndarray
     values: np.ndarray
+    turns: np.ndarray = None
 
     def __getitem__(self, name):
         return self.values[self.names.index(name)]
+
+    def extremes(self, name):
+        """Highest and lowest voltage of a node over the output points and the turns."""
+        values = self[name]
+        if self.turns is not None and self.turns.shape[1]:
+            values = np.r_[values, self.turns[self.names.index(name)]]
+        return float(values.max()), float(values.min())
 
     @property
     def last(self):

@@ -1,4 +1,4 @@
-{% from "macros.j2" import header %}{{ header(top.name, source) }}
+{% from "macros.j2" import header, nmos, pmos, delay with context %}{{ header(top.name, source) }}
 {%- macro device(name, d, g, s, b, dev) -%}
 {%- if expand and dev.fingers > 1 -%}
 {%- for index in range(dev.fingers) %}
@@ -7,12 +7,6 @@ X{{ name }}_f{{ index }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} L={{ '%
 {%- else %}
 X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} L={{ '%g' % dev.length_um }} W={{ '%g' % dev.finger_um }} m={{ dev.fingers }}
 {%- endif -%}
-{%- endmacro -%}
-{%- macro nmos(name, d, g, s, w, l) %}
-X{{ name }} {{ d }} {{ g }} {{ s }} vss sky130_fd_pr__nfet_01v8 L={{ '%g' % l }} W={{ '%g' % w }} m=1
-{%- endmacro -%}
-{%- macro pmos(name, d, g, s, w, l) %}
-X{{ name }} {{ d }} {{ g }} {{ s }} vdd sky130_fd_pr__pfet_01v8 L={{ '%g' % l }} W={{ '%g' % w }} m=1
 {%- endmacro -%}
 {%- macro chain(item) -%}
 {%- set nets = item.nets() -%}
@@ -48,26 +42,6 @@ X{{ name }} {{ d }} {{ g }} {{ s }} vdd sky130_fd_pr__pfet_01v8 L={{ '%g' % l }}
 {{- pmos(item.name ~ "_pb", item.name ~ "_p", i[1], "vdd", p, 0.15) }}
 {{- pmos(item.name ~ "_pc", o, i[2], item.name ~ "_p", p, 0.15) }}
 {%- endif -%}
-{%- endmacro -%}
-{%- macro delay(item) -%}
-{%- set n = inverter.n.finger_um -%}
-{%- set p = inverter.p.finger_um -%}
-{%- set x = item.name -%}
-{{ nmos(x ~ "_n1", x ~ "_a", item.source, "vss", n, 0.15) }}
-{{- pmos(x ~ "_p1", x ~ "_a", item.source, "vdd", p, 0.15) }}
-{#- the starved device is the narrowest finger at the delay's long gate -#}
-{%- if item.edge == "rise" %}
-{{- nmos(x ~ "_n2", x ~ "_b", x ~ "_a", "vss", n, 0.15) }}
-{{- pmos(x ~ "_p2", x ~ "_b", x ~ "_a", "vdd", n, item.length_um) }}
-{%- else %}
-{{- nmos(x ~ "_n2", x ~ "_b", x ~ "_a", "vss", n, item.length_um) }}
-{{- pmos(x ~ "_p2", x ~ "_b", x ~ "_a", "vdd", p, 0.15) }}
-{%- endif %}
-{{- nmos(x ~ "_c", "vss", x ~ "_b", "vss", item.cap_w_um, item.cap_l_um) }}
-{{- nmos(x ~ "_n3", x ~ "_c", x ~ "_b", "vss", n, 0.15) }}
-{{- pmos(x ~ "_p3", x ~ "_c", x ~ "_b", "vdd", p, 0.15) }}
-{{- nmos(x ~ "_n4", item.drain, x ~ "_c", "vss", n, 0.15) }}
-{{- pmos(x ~ "_p4", item.drain, x ~ "_c", "vdd", p, 0.15) }}
 {%- endmacro %}
 
 * phase generator: phi_top (M1, M1L), phi_reset (M4 of the MSB groups), phi_bottom (M2/M3)

@@ -63,6 +63,7 @@ let top_high = v(topp) * (v(topp) ge v(topn)) + v(topn) * (v(topp) lt v(topn))
 let top_low = v(topp) * (v(topp) le v(topn)) + v(topn) * (v(topp) gt v(topn))
 meas tran top_max_{{ case.name }}{{ '' if run.name == 'short' else '_' ~ run.name }} max top_high from={{ b.start | ns }} to={{ (b.start + run.track) | ns }}
 meas tran top_min_{{ case.name }}{{ '' if run.name == 'short' else '_' ~ run.name }} min top_low from={{ b.start | ns }} to={{ (b.start + run.track) | ns }}
+meas tran top_reset_{{ case.name }}{{ '' if run.name == 'short' else '_' ~ run.name }} find top_high when v(xdut.phi_reset)={{ b.vdd / 2 }} fall=1
 {%- endif %}
 {%- endfor %}
 {%- endfor %}

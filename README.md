@@ -48,12 +48,12 @@ Every switch uses L = 0.15 um, except the PMOS half of M1 at L = 0.5 um, and is 
 | `group_slice` | one DAC group on one side (thesis Figure 5.17): the M2/M3 input gate, M4 to `vcm`, M5 to `vrefp`, M6 to `vrefm`, their drivers and two unit capacitors | `vin vcm vrefp vrefm top bot trk z up dn vdd vss` |
 | `frontend12` | the block: two `cdac`, two `bank` and `phases`, as a schematic (its layout comes later) | `vinp vinn vcm vrefp vrefm topp topn sample test_hold z0..z11 u0..u11 d0..d11 vdd vss` |
 
-`frontend12` holds three subcircuits of its own, each a cell that the layout will draw. `cdac` is one side's capacitor array: the MSB groups on the top plate, the LSB groups and the termination unit on the LSB node, and the bridge. `bank` is one side's switches: M1 and M1L, and M2/M3, M4, M5 and M6 of every group, with their drivers. One tapered chain drives the input gates of all the MSB groups and one drives M1 and M1L, each with its complementary gate net taken from the stage before the last, and each group has its own chains for M4, M5 and M6. M4 of an MSB group is on during `phi_reset`, or when `zk` is high and `phi_track` is low. `phases` makes the phases from `sample` and `test_hold`:
+`frontend12` holds three subcircuits of its own, each a cell that the layout will draw. `cdac` is one side's capacitor array: the MSB groups on the top plate, the LSB groups and the termination unit on the LSB node, and the bridge. `bank` is one side's switches: M1 and M1L, and M2/M3, M4, M5 and M6 of every group, with their drivers. One tapered chain drives M1 and M1L, with its complementary gate net taken from the stage before the last, and each group has its own chains for M4, M5 and M6. The NMOS and the PMOS halves of the MSB input gates have a chain each, whose last stage turns its half off at full strength and on through a few fingers of the minimum inverter's device alone. The input gate therefore turns on over a few nanoseconds, so that the input pin's bond wire does not ring the bottom plates past the input and kick the top plate above the `top_peak` bound (`[drivers] turn_on`, the shortest 10-90 % edge at any corner), while the sampling edge stays fast. M4 of an MSB group is on during `phi_reset`, or when `zk` is high and `phi_track` is low. `phases` makes the phases from `sample` and `test_hold`:
 
 | phase | high | drives |
 |---|---|---|
 | `phi_top` | while `sample` is high and `test_hold` is low | M1 and M1L |
-| `phi_reset` | from the rise of `sample` until a starved delay stage switches, 21.4 ns at ss_cold and 20.5 ns at ff_hot | M4 of every MSB group |
+| `phi_reset` | from the rise of `sample` until a starved delay stage switches, whose capacitor the sizing sets for the reset at tt (the sizing report lists the reset at every corner) | M4 of every MSB group |
 | `phi_bottom` | from a gap of about 1 ns after `phi_reset` falls until a gap after `sample` falls | M2/M3 of every MSB group |
 | `phi_track` | from the rise of `sample` until a gap after `phi_bottom` falls | holds M4 of the MSB groups off |
 
@@ -81,7 +81,7 @@ The device names M1 to M6 follow the reference thesis, *Applying the "Split-ADC"
 | `[settling]` | `peak`, the differential input at which the input gate's on-resistance peaks (ss at -40 C), the second step of the settling model |
 | `[fingers]` | the finger of every drawn device class (M1 and its PMOS half, M2, M3, M4, M5, M6), which the device data sweep and the sizing counts |
 | `[capacitor]` | the smallest MiM side, the kit's MiM mismatch coefficient, the sigma target of one unit and the largest bridge error in LSB |
-| `[drivers]` | the minimum inverter and the fan-out of the tapered drivers |
+| `[drivers]` | the minimum inverter, the fan-out of the tapered drivers and the shortest turn-on edge of the input gate |
 | `[area]` | the area budget: arrays with dummies, switch bank, guard ring and margin |
 | `[options]` | `split`, the split front end of the study |
 | `[devices]` | the edge rate and hold capacitor of the charge-injection sweep, and extra device classes |
@@ -94,7 +94,7 @@ The corners are never listed there. They come from the limits file, `signoff/fro
 
 ## Sizing
 
-`pawsizer size specs/frontend12.toml` reads the specification, the device data and the MiM data, and sizes the design. It chooses the split point m and the unit MiM of least array area that meets the noise row at its hot corners with the noise margin, the MiM's smallest side and the matching target. It then solves the bridge with the parasitic of the LSB node, computes the weights with a capacitor-network solver, sizes the switches from the dynamics and a tapered driver for every switch gate, and predicts the area from the layout generator's pitch functions. The switches are sized in this order: M2/M3 from the THD of the tracking model with the input gate's on-resistance curve, M4 from the larger of the hold settling and the return of the MSB step, M5 and M6 from a time-domain model of the MSB step through the reference pin's package, and M1 with the reset length from the acquisition, integrated with the drain-current tables from the worst previous state to the full scale and to the gate's peak level, with the top-plate peak and the hold leak as constraints. It then predicts the figure of every row at every corner. The document "Sizing engine" in `doc/` describes the models, the targets and what the models leave out. It prints its progress and writes `build/sizing/frontend12.json` and `doc/sizing/frontend12.md`, which list every result with its binding constraint and margin. A specification that cannot be met stops with the constraint that failed and its numbers, for example `arrays area: 1.05e+04 um2 against at most 9500 um2`. With `--unmet` the sizing goes on past an unmet row, keeps the M1 that comes closest where none meets its rows, prints every unmet row, and writes the sizing all the same. The planted faults build with it (`make views SIZE_FLAGS=--unmet`), so that a faulted design reaches the benches instead of stopping the build.
+`pawsizer size specs/frontend12.toml` reads the specification, the device data and the MiM data, and sizes the design. It chooses the split point m and the unit MiM of least array area that meets the noise row at its hot corners with the noise margin, the MiM's smallest side and the matching target. It then solves the bridge with the parasitic of the LSB node, computes the weights with a capacitor-network solver, sizes the switches from the dynamics and a tapered driver for every switch gate, and predicts the area from the layout generator's pitch functions. The switches are sized in this order: M2/M3 from the THD of the tracking model with the input gate's on-resistance curve, M4 from the larger of the hold settling and the return of the MSB step, M5 and M6 from a time-domain model of the MSB step through the reference pin's package, and M1 with the reset length from the acquisition, integrated with the drain-current tables from the worst previous state to the full scale and to the gate's peak level, with the top-plate peak and the hold leak as constraints. The reset of each corner comes from a simulation of the phase generator's reset stage at that corner, and the input gate closes over the edge that its soft drivers give at that corner. It then predicts the figure of every row at every corner. The document "Sizing engine" in `doc/` describes the models, the targets and what the models leave out. It prints its progress and writes `build/sizing/frontend12.json` and `doc/sizing/frontend12.md`, which list every result with its binding constraint and margin. A specification that cannot be met stops with the constraint that failed and its numbers, for example `arrays area: 1.05e+04 um2 against at most 9500 um2`. With `--unmet` the sizing goes on past an unmet row, keeps the M1 that comes closest where none meets its rows, prints every unmet row, and writes the sizing all the same. The planted faults build with it (`make views SIZE_FLAGS=--unmet`), so that a faulted design reaches the benches instead of stopping the build.
 
 `make` runs the sizing of both designs after the device data and before the netlists and layouts, which take every size from `build/sizing/frontend12.json`. It writes its reports under `build/sizing/`, and `make docs` rewrites the committed ones in `doc/sizing/`. The sizing of one design takes about a minute on 8 cores, because the searches integrate the acquisition and the DAC steps many times. Add `--jobs N` to set the worker count.
 

@@ -1,6 +1,6 @@
 # Device data
 
-The sizing engine never takes a switch's on-resistance, leakage or capacitance from a formula. It reads tables that ngspice made from one finger of `sky130_fd_pr__nfet_01v8` or `sky130_fd_pr__pfet_01v8`, and it scales them by finger count only. The kit's width bins move the threshold, so a value per um taken at one width is wrong at another by up to five times near threshold (design review R2). Every finger is therefore swept at the width and length that the layout draws.
+The sizing engine never takes a switch's on-resistance, leakage or capacitance from a formula. It reads tables that ngspice made from one finger of `sky130_fd_pr__nfet_01v8` or `sky130_fd_pr__pfet_01v8` in the kit's continuous models, and it scales them by finger count only. The kit's width bins move the threshold, so a value per um taken at one width is wrong at another by up to five times near threshold (design review R2). Every finger is therefore swept at the width and length that the layout draws.
 
 You build the tables with
 
@@ -44,6 +44,7 @@ Each corner's classes are swept in two decks, which run side by side on the mach
 |---|---|---|
 | `ron` | channel voltage 0 to VDD in 10 mV steps, gate fully on, 1 mV across | on-resistance (ohm) |
 | `drain` | one terminal on vcm, vrefp or vrefm, the other swept 1.6 V either side in 10 mV steps and in 1 mV steps within 50 mV of the level, gate fully on | current into the swept terminal (A) |
+| `drive` | source on its rail (NMOS on ground, PMOS on VDD), gate fully on, drain swept 0 to VDD in 10 mV steps | current that the finger pulls its drain towards its rail with, as an inverter's output device (A) |
 | `off` | one terminal on vcm, the other swept from -0.3 V to VDD + 0.3 V in 10 mV steps, gate at its off rail | current into the swept terminal (A) |
 | `gate_on`, `gate_off` | source and drain together at 0 to VDD in 0.1 V steps, gate on or off, 1 MHz small signal | gate capacitance (F) |
 | `drain_off` | drain and source at 0 to VDD in 0.1 V steps, gate off, small signal on the drain | drain capacitance, junction and overlap (F) |
@@ -99,6 +100,42 @@ The transmission gate is weakest near 1.0 V at ss_cold, where one 2 um NMOS fing
 
 At ff_hot with one terminal on vcm and the held terminal at 1.7 V, the PMOS finger at L = 0.15 um leaks 6.4 nA, while the drawn PMOS half at L = 0.5 um passes about 2 pA, which is its junction leakage to the well. Above VDD the held terminal drives the source of either PMOS finger above its gate, so both begin to conduct.
 
+## Model sets
+
+The kit ships its transistors in two model sets. The continuous set is the combined library, `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, whose parameters vary smoothly with width and length. The binned set is the ngspice library, `$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice`, which selects one model card for each range of width and length. Every figure of this project is taken with the continuous set:
+
+| figures | model set |
+|---|---|
+| device tables and MiM capacitance (`pawsizer devices`, `build/devices/`) | continuous |
+| sizing and its predicted figures (`pawsizer size`, `doc/sizing/`) | continuous |
+| benches on the schematic (`pawsizer.schematic`) and under `signoff` | continuous |
+| the comparison plot of this section | continuous and binned |
+
+The only binned figures are those of the comparison below. The binned set reads a higher on-resistance near threshold at ss and -40 C, where the input gate is weakest. You compare them at the sized finger counts with
+
+    .venv/bin/python -m pawsizer.devices.modelsets specs/frontend12.toml --sizing build/sizing/frontend12.json --out doc/devices
+
+It reads the finger counts of M2 and M3 of the MSB group (`groups[0]`) and of both halves of M1 from the sizing file, so you run it again after every sizing. It writes one deck a set into `build/modelsets/ss_cold/continuous/` and `build/modelsets/ss_cold/binned/`, sweeps the on-resistance as the `ron` table does, prints the values at 1.0 V and the peak of each pair, and redraws `doc/devices/model_sets_ss_cold.png`. Every finger carries the diffusion of its device class. Both decks take the corner's resistor and capacitor files (high at ss_cold), which do not touch the transistors.
+
+![On-resistance of the input gate and of M1 at ss_cold in both model sets](devices/model_sets_ss_cold.png)
+
+The figure is redrawn by that command. The values below were read by it with the sizing of commit 78cfb31 (M2 70 x 2 um, M3 35 x 4 um, M1 10 x 1.5 um NMOS and 6 x 1.5 um PMOS at L = 0.5 um).
+
+| device at 1.0 V, ss_cold | continuous (kohm) | binned (kohm) | binned / continuous |
+|---|---|---|---|
+| M2, 70 NMOS fingers | 3.79 | 4.92 | 1.30 |
+| M3, 35 PMOS fingers | 2.66 | 7.64 | 2.87 |
+| input gate, M2 and M3 in parallel | 1.56 | 2.99 | 1.91 |
+| M1, NMOS half | 40.7 | 75.7 | 1.86 |
+| M1, PMOS half | 2461 | 5187 | 2.11 |
+| M1, both halves in parallel | 40.0 | 74.6 | 1.87 |
+
+One 4 um PMOS finger reads 93 kohm in the continuous set and 267 kohm in the binned set. The input gate peaks at 1.56 kohm at 1.00 V in the continuous set and at 3.19 kohm at 1.01 V in the binned set, and M1 peaks at 1.07 V with 234 and 408 kohm.
+
+An outside bench of commit 189202d ran the same sizing with the binned set and read a THD of -67.6 dBc and a settling error of 1.94 LSB at ss_cold. These are figures of that bench, not of this project, and no table, sizing or bench of the project uses the binned set.
+
+Note that ngspice warns, as it loads the binned set, that an `m=` on a `.subckt` line overrides the multiplier. The warning comes from the subcircuits of the 20 V devices and leaves the `m=` of the 1.8 V devices in effect.
+
 ## Checks
 
 The tables are compared with direct simulations and hand calculations in `tests/test_devices_hand.py`. The runner, the accessor, the cache and the specification reader have their own tests. Two cases fail and are listed misses: the on-resistance of the NMOS of `m1gate` at 1.5 V, where the switch is off and the table stops at 1 Tohm a finger, and the NMOS injected charge, which is 1.56 times the channel-charge hand value.
@@ -112,3 +149,4 @@ The tables are compared with direct simulations and hand calculations in `tests/
 | junction and drain capacitance of an NMOS and a PMOS finger at tt, 0.9 V | the current of a 10 mV/ns drain ramp in a transient, over the slope | 3 percent |
 | R13 at ff_hot | 2 to 20 nA for the L = 0.15 um PMOS finger, 100 times less at L = 0.5 um | |
 | R16 at ss_cold | 10.0, 27.0 and 91.7 kohm from the review | 5 percent |
+| on-resistance of M2, M3 and both halves of M1 at the sized finger counts, continuous set, ss_cold, 1.0 V (`tests/test_modelsets.py`) | the `ron` table over the finger count | 5 percent |

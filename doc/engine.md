@@ -13,6 +13,8 @@ The engine sizes the capacitor array first, from the noise row, the MiM rules an
 | 5 | M1 and M1L, reset length | `settling`, `top_peak` and `hold_leak` rows | acquisition from the worst previous state, leak along a full-scale conversion |
 | 6 | array again | the junctions of the sized M1 | step 1, then steps 2 to 5 again only if a row fails on the new array |
 
+Steps 2 to 4 repeat in turn until no count moves, because the drains of M4, M5 and M6 load the bottom plates that the input gate drives and the input gate's drains load the hold and the MSB step. The sizing therefore does not depend on the first guess of these counts. A sizing whose counts still move after three rounds stops with the last counts.
+
 Every other group takes the MSB group's devices scaled by its capacitance, in whole fingers, down to one finger at the 0.42 um floor. The LSB groups stay on `vcm` during track and have no input gate. M1L is drawn like M1.
 
 Each search runs at the corner where the trial design is worst, finds the least finger count that meets its target there, then checks every corner and searches again at one that fails. The searches use the forked workers that `--jobs` sets. A specification that cannot be met stops with the row, the corner and the numbers. With `--unmet` it prints each unmet row instead and writes the sizing, and an M1 search that nothing meets keeps the count of least score on a doubling grid from 1 to 400 fingers. The planted faults build that way, so that a faulted design reaches the benches.
@@ -25,12 +27,16 @@ The targets keep the part of each limit that the specification's `[margins]` giv
 
 The acquisition starts with every bottom plate of one side on the opposite reference and the top and LSB nodes on `vcm`. The reset turns on M4 of every group with M1 and M1L, then M2/M3 of the MSB groups track the input through its pin's package until the end of track. Two steps are integrated, to the full scale and to the level of the input gate's peak on-resistance (`[settling] peak`, +0.2 V differential). The large motion uses the drain-current tables, where the current between two nodes is the difference of the table at their voltages, which is exact when one node is on the table's level. Once every node is within 25 mV of its final voltage, the rest of the track is a linear decay with the least chord conductance of each switch over a 50 mV window (design review R16). The held charge of the top and LSB nodes is referred to the input by the attenuation, and the figure is the difference of the two sides.
 
+The reset of each corner is the phase generator's own. Its reset stage, a PMOS of L = 9 um starving an inverter that charges a MOS capacitor, is simulated at every corner with capacitors from 0.5 to 12 um long, and the sizing chooses the reset at tt. The capacitor length that gives that reset sets the reset at the other corners, from 27.4 ns at ff_cold to 46.5 ns at ss_hot for a 35 ns reset at tt. A reset is only taken when it stays within 10 to 50 ns at every corner.
+
+M2/M3 do not close at once. The last stage of each input-gate driver turns its half of the gate on through a few fingers of the minimum inverter's device, as many as keep the gate's 10-90 % edge at least `[drivers] turn_on` long at every corner. The edge is the gate capacitance of all the MSB input gates (the larger of on and off from the device tables) over the `drive` table of those fingers, and each half's conductance grows linearly from none over its edge. The top-plate extremes are taken at every turn of the top node in the integration, not only at its output points, because the peak lasts a fraction of a nanosecond.
+
 The hold and the MSB step start from the held state. In the hold every M4 returns its bottom plates to `vcm` while the top plate floats. In the MSB step the MSB group switches to a reference through its pin's package while every other group returns through its M4. The error is read 40 ns after the edge against the charge-conserving final value.
 
 The tracking THD integrates each MSB group as an RC low-pass with the gate's on-resistance curve over the tone's swing, for both sides in antiphase, and takes harmonics 2 to 9 of the charge-weighted differential signal (thesis section 5.2.4). The hold leak follows both sides' top and LSB nodes through the hold and the bit cycles of a full-scale conversion, with the codes that the SAR logic would set, and integrates the off-current tables of M1 and M1L along that path.
 
 ## Limits of the models
 
-The models integrate one side at a time and hold `vcm` as an ideal source. The pedestal model holds M1's channel charge and feedthrough at the top plate's voltage at the sampling edge, which is `vcm` at every DC level, so it does not see a signal-dependent split of that charge. The block area keeps the switch bank at its budget line, and the report prints an estimate of the bank drawn as one group slice a group beside it. These are listed in the document "Listed misses" until the benches measure them.
+The models integrate one side at a time and hold `vcm` as an ideal source, so the ringing of the `vcm` pin after the reset kick is left out. The pedestal model holds M1's channel charge and feedthrough at the top plate's voltage at the sampling edge, which is `vcm` at every DC level, so it does not see a signal-dependent split of that charge. The block area keeps the switch bank at its budget line, and the report prints an estimate of the bank drawn as one group slice a group beside it. These are listed in the document "Listed misses" until the benches measure them.
 
-The settling and hold benches now measure two of them on the schematic of the top cell. The settling model's time to 0.5 LSB at ss_cold is 172.7 ns against the bench's 147.2 ns, within the 30 percent target, but the model misses the top-plate peak of the bench by about 0.46 V at ss_cold (1.856 V against 2.319 V), because it does not follow the ringing of the input's bond wire after M2/M3 close. The hold leak model agrees with the bench where the leak is large (0.837 against 0.899 LSB for R13's M1 at ff_hot), and reads about twice the bench at the sized M1, where both are under 0.01 LSB.
+The settling and hold benches measure two of them on the schematic of the top cell. The top-plate peak of the +full-scale step agrees with the settling bench within 50 mV at ss_cold and tt, the corners of `tests/test_schematic_benches.py::test_top_peak_against_engine`. Before the acquisition model took the reset of each corner, the soft turn-on and the peaks between output points, it predicted 1.856 V at ss_cold for an M1 and a reset at which the bench read 2.319 V. The engine's integration held a peak of 2.40 V a fraction of a nanosecond after M2/M3 closed, between two output points, and the bench's input gate closed within about 0.1 ns, so the bond wire rang the bottom plates about 0.5 V past the input. The hold leak model agrees with the bench where the leak is large (0.837 against 0.899 LSB for R13's M1 at ff_hot), and reads about twice the bench at the sized M1, where both are under 0.01 LSB. The settling times to 0.5 LSB are compared in `tests/test_schematic_benches.py::test_settling_against_engine_as_times`.
