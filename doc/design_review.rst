@@ -24,8 +24,8 @@ First review
      - high
      - At ss_cold with about 2.35 pF a side, a full-scale step from 0.1 V to 1.7 V kicks the top plate to about 2.4 V, where an NMOS M1 on vcm carries only 1 to 4 uA/um. The 6.9 um M1 of the linear RC budget leaves 320 mV (about 410 LSB) at 200 ns, while 15 um is needed.
      - M1 and M1L become transmission gates on vcm. The engine sizes M1 by integrating the kick and the discharge with drain-current tables from the worst previous state, and the top-plate peak must stay inside -0.3 V to VDD + 0.3 V at every corner.
-     - Engine side in this release: ``pawsizer.sizing.settling`` integrates the reset kick, the input kick and the discharge through M2/M3 and M1 with the drain-current tables from the worst previous state, then the small-signal tail, and the sizing chooses M1 and the reset length from it with the top-plate peak as a constraint. ``tests/test_settling.py::test_r1_m1_width`` reproduces the review's case at ss_cold (an NMOS-only M1, 2.35 pF, a 1.5 V kick and no reset: 6.9 um leaves 115 mV at 200 ns, 15 um leaves 0.0097 mV), and ``tests/test_switches.py::test_every_row_is_predicted_at_its_corners`` requires the sized design, with its reset, to meet the settling and ``top_peak`` rows at every corner. Bench side in this release: the ``settling`` bench steps ``frontend12`` from the opposite full scale through the whole package model and prints ``top_peak_v`` and ``error_lsb``, which ``signoff`` judges on the schematic at the seven corners. ``tests/test_schematic_benches.py::test_settling_against_engine_as_times`` compares the bench's time to reach 0.5 LSB at ss_cold with the engine's, from sampling edges at 50 to 170 ns: 147.2 ns on the bench against 172.7 ns from the engine for the worse case, the step to the gate's peak, within the 30 percent target. The bench reads at most 0.022 LSB at 200 ns over the seven corners. The ``top_peak`` row is missed on the schematic at ss_cold (2.319 V) and tt_cold (2.145 V) against 2.1 V, while the engine predicts 1.856 V at ss_cold, and stays pending.
-     - engine and bench side in this release; ``top_peak`` missed on the schematic (pending ``frontend12:spec:top_peak/schematic``)
+     - Engine side in this release: ``pawsizer.sizing.settling`` integrates the reset kick, the input kick and the discharge through M2/M3 and M1 with the drain-current tables from the worst previous state, then the small-signal tail, and the sizing chooses M1 and the reset length from it with the top-plate peak as a constraint. ``tests/test_settling.py::test_r1_m1_width`` reproduces the review's case at ss_cold (an NMOS-only M1, 2.35 pF, a 1.5 V kick and no reset: 6.9 um leaves 115 mV at 200 ns, 15 um leaves 0.0097 mV), and ``tests/test_switches.py::test_every_row_is_predicted_at_its_corners`` requires the sized design, with its reset, to meet the settling and ``top_peak`` rows at every corner. Bench side in this release: the ``settling`` bench steps ``frontend12`` from the opposite full scale through the whole package model and prints ``top_peak_v`` and ``error_lsb``, which ``signoff`` judges on the schematic at the seven corners. ``tests/test_schematic_benches.py::test_settling_against_engine_as_times`` compares the bench's time to reach 0.5 LSB at ss_cold with the engine's, from sampling edges at 100 to 140 ns: 130.9 ns on the bench against 148.7 ns from the engine for the worse case, the +full-scale step, within the 30 percent target (at efcda8e). The bench reads at most 0.061 LSB at 200 ns over the seven corners (tt_cold). The top-plate peak: the acquisition model takes the top node's extremes at every turn of its integration, closes M2/M3 over the edge that their soft drivers give (``[drivers] turn_on``) and takes the phase generator's reset of each corner from a simulation of its reset stage. ``tests/test_schematic_benches.py::test_top_peak_against_engine`` now covers R1's peak: it runs the ``settling`` bench's +full-scale step at ss_cold, tt and ff_cold and holds the engine's peak within 50 mV of the bench's at ss_cold and tt (1.852 V against 1.858 V at ss_cold, 1.595 V against 1.595 V at tt, at efcda8e). With M1 and M1L at 14 + 4 fingers and a 35 ns reset at tt, ``signoff run signoff/frontend12.toml -D form=short`` at efcda8e reads at most 1.858 V at ss_cold and at least 0.436 V at ss_hot on the schematic, inside -0.3 V to 2.1 V at the seven corners.
+     - engine and bench side in this release; ``top_peak`` met on the schematic at the seven corners
    * - R2
      - On-resistance per um taken from a 1 um device is 2.6 to 4.7 times off
      - high
@@ -125,14 +125,14 @@ The second review's case 1 became R13 in "Design review of the architecture", an
      - high
      - At ff_hot, after sampling vinp = 1.7 V and vinn = 0.1 V, topn sits near 1.7 V and the PMOS half of M1 has 0.1 V of gate-source voltage the wrong way. One 1.5 um finger at L = 0.15 um leaks 6.5 nA, and 0.5 LSB of a 1.7 pF side is 0.66 fC, so one finger over 80 ns spends the budget.
      - M1 and M1L are an NMOS at L = 0.15 um with a PMOS half at L = 0.5 um. Off-current tables join the device data and the engine integrates the charge lost through the bit cycles. Track begins with a reset, and the rows ``hold_leak`` and ``top_peak`` are judged at every corner.
-     - Device data in this release: the cell ``m1gate`` draws the two halves and passes drc, lvs and pex in ``signoff run``. The off-current tables of M1's classes are swept at every corner, and ``tests/test_devices_hand.py`` requires that at ff_hot the 1.5 um PMOS finger at L = 0.15 um leaks 2 to 20 nA with 1.7 V on one side and vcm on the other, that the L = 0.5 um finger leaks at least 100 times less, and that one point of the table agrees with a direct operating point. Engine side in this release: ``pawsizer.sizing.leak`` follows the top plate and the LSB node of both sides through the hold and the bit cycles of a full-scale conversion and integrates the off-current tables of M1 and M1L along it, and the sizing bounds M1 by the ``hold_leak`` row. ``tests/test_leak.py::test_flat_current_by_hand`` checks the integral for one constant table point against current times time over capacitance, and ``tests/test_switches.py::test_r13_ten_short_pmos_fingers_lose_the_charge`` predicts more than 0.5 LSB at ff_hot for ten 1.5 um PMOS fingers at L = 0.15 um and less for the sized M1. The settling model also carries the reset and predicts the ``top_peak`` row at every corner. Bench side in this release: the phase generator resets the MSB bottom plates to vcm with ``phi_reset`` before M2/M3 close, the ``hold`` bench judges ``hold_leak`` and the ``settling`` bench ``top_peak`` at the seven corners on the schematic, and ``tests/test_schematic_benches.py::test_hold_leak_against_engine`` compares the hold bench at ff_hot with the engine's leak. That comparison is a listed miss: at the sized M1 the bench reads 0.0017 LSB against the engine's 0.0030 LSB, about 1.3 uV on the top plates. The bench reads at most 0.0085 LSB over the seven corners.
+     - Device data in this release: the cell ``m1gate`` draws the two halves and passes drc, lvs and pex in ``signoff run``. The off-current tables of M1's classes are swept at every corner, and ``tests/test_devices_hand.py`` requires that at ff_hot the 1.5 um PMOS finger at L = 0.15 um leaks 2 to 20 nA with 1.7 V on one side and vcm on the other, that the L = 0.5 um finger leaks at least 100 times less, and that one point of the table agrees with a direct operating point. Engine side in this release: ``pawsizer.sizing.leak`` follows the top plate and the LSB node of both sides through the hold and the bit cycles of a full-scale conversion and integrates the off-current tables of M1 and M1L along it, and the sizing bounds M1 by the ``hold_leak`` row. ``tests/test_leak.py::test_flat_current_by_hand`` checks the integral for one constant table point against current times time over capacitance, and ``tests/test_switches.py::test_r13_ten_short_pmos_fingers_lose_the_charge`` predicts more than 0.5 LSB at ff_hot for ten 1.5 um PMOS fingers at L = 0.15 um and less for the sized M1. The settling model also carries the reset and predicts the ``top_peak`` row at every corner. Bench side in this release: the phase generator resets the MSB bottom plates to vcm with ``phi_reset`` before M2/M3 close, the ``hold`` bench judges ``hold_leak`` and the ``settling`` bench ``top_peak`` at the seven corners on the schematic, and ``tests/test_schematic_benches.py::test_hold_leak_against_engine`` compares the hold bench at ff_hot with the engine's leak. That comparison is a listed miss: at the sized M1 the bench reads 0.0026 LSB against the engine's 0.0037 LSB, about 1 uV on the top plates. The bench reads at most 0.0093 LSB over the seven corners (ss_hot, ``signoff run`` at efcda8e).
      - in this release, with ``top_peak`` missed on the schematic (pending ``frontend12:spec:top_peak/schematic``)
    * - R14
      - The hold bench's reference run contained the hold phase
      - high
      - At ff_hot the 40 ns hold holds the largest excursion (vcm +/- 0.75 V). A reference run that recloses after the hold cancels the hold phase's loss, and the bench reads about 0.0002 LSB for a design that fails.
      - The reference run recloses right after the sampling edge, before the hold phase. Both runs keep the reset.
-     - Engine side in this release: the leak integral starts at the sampling edge and counts the hold phase, and the ten-finger case of R13 predicts more than 0.5 LSB at ff_hot (``tests/test_switches.py::test_r13_ten_short_pmos_fingers_lose_the_charge``). Bench side in this release: the reference run of the ``hold`` bench recloses M2/M3 15 ns after the sampling edge, before the first bit cycle moves any bottom plate, and both runs read the top plates 150 ns after their own reclosing edge. ``tests/test_schematic_benches.py::test_hold_leak_of_r13_m1_is_caught`` runs the bench at ff_hot with M1 and M1L given ten 1.5 um PMOS fingers at L = 0.15 um and requires more than 0.5 LSB. It reads 0.899 LSB, and the engine predicts 0.837 LSB for the same M1.
+     - Engine side in this release: the leak integral starts at the sampling edge and counts the hold phase, and the ten-finger case of R13 predicts more than 0.5 LSB at ff_hot (``tests/test_switches.py::test_r13_ten_short_pmos_fingers_lose_the_charge``). Bench side in this release: the reference run of the ``hold`` bench recloses M2/M3 15 ns after the sampling edge, before the first bit cycle moves any bottom plate, and both runs read the top plates 150 ns after their own reclosing edge. ``tests/test_schematic_benches.py::test_hold_leak_of_r13_m1_is_caught`` runs the bench at ff_hot with M1 and M1L given ten 1.5 um PMOS fingers at L = 0.15 um and requires more than 0.5 LSB. It reads 0.876 LSB, and the engine predicts 0.832 LSB for the same M1 (at efcda8e).
      - in this release
    * - R15
      - best_case_ron no longer reliably fails settling once track starts from a reset

@@ -26,7 +26,7 @@ NETLIST = ROOT / "build" / "netlist" / "frontend12.spice"
 CASES = ROOT / "tests" / "cases"
 
 # Sampling edges of the settling sweep at ss_cold
-TRACKS = [100 * NS, 130 * NS, 170 * NS]
+TRACKS = [100 * NS, 120 * NS, 140 * NS]
 
 # Agreement of the engine with the benches
 AGREEMENT = 0.3
@@ -263,8 +263,8 @@ def test_hold_leak_of_r13_m1_is_caught(hold_runs, frontend12):
     assert abs(predicted / bench - 1) <= AGREEMENT
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at the sized M1 the bench reads 0.0017 LSB "
-                   "at ff_hot against the engine's 0.0030, a difference of about 1 uV on the "
+@pytest.mark.xfail(strict=True, reason="listed miss: at the sized M1 the bench reads 0.0026 LSB "
+                   "at ff_hot against the engine's 0.0037, a difference of about 1 uV on the "
                    "top plates, near the resolution of the transient")
 def test_hold_leak_against_engine(hold_runs, frontend12):
     _, _, _, sizing = frontend12

@@ -104,7 +104,7 @@ The benches are plain ngspice decks rendered from Jinja2 templates into `benches
 
 | bench | what it runs | figures |
 |---|---|---|
-| `settling` | from the opposite full scale (every bottom plate on the opposite reference), a track of 200 ns and a long one, to +full scale, to -full scale and to +0.2 V differential, where the input gate's on-resistance peaks | `error_lsb`: the held differential top-plate voltage after 200 ns against the same after the long track, referred to the input by the attenuation of the long runs, the largest of the three cases; `top_peak_v`: the highest and the lowest top plate during track, printed under one name |
+| `settling` | from the opposite full scale (every bottom plate on the opposite reference), a track of 200 ns and a long one, to +full scale, to -full scale and to +0.2 V differential, where the input gate's on-resistance peaks | `error_lsb`: the held differential top-plate voltage after 200 ns against the same after the long track, referred to the input by the attenuation of the long runs, the largest of the three cases; `top_peak_v`: the highest and the lowest top plate during track, printed under one name; it also prints the higher top plate as `phi_reset` falls (`top_reset_<case>`) |
 | `hold` | a full-scale sample of each sign, its hold phase and the bit cycles with the codes that the SAR logic sets, then `test_hold` recloses M2/M3 with M1 open; a second run recloses right after the sampling edge | `lost_lsb`: the difference of the two runs' differential top-plate voltages, referred to the input, the larger of the two signs |
 
 The long track of `settling` is 1 us in the full form and 400 ns in the short one, which CI runs. The hold bench has one form, since its figure needs the whole conversion of both signs.

@@ -119,18 +119,18 @@ It reads the finger counts of M2 and M3 of the MSB group (`groups[0]`) and of bo
 
 ![On-resistance of the input gate and of M1 at ss_cold in both model sets](devices/model_sets_ss_cold.png)
 
-The figure is redrawn by that command. The values below were read by it with the sizing of commit 78cfb31 (M2 70 x 2 um, M3 35 x 4 um, M1 10 x 1.5 um NMOS and 6 x 1.5 um PMOS at L = 0.5 um).
+The figure is redrawn by that command. The values below were read by it with the sizing of commit efcda8e (M2 70 x 2 um, M3 35 x 4 um, M1 14 x 1.5 um NMOS and 4 x 1.5 um PMOS at L = 0.5 um).
 
 | device at 1.0 V, ss_cold | continuous (kohm) | binned (kohm) | binned / continuous |
 |---|---|---|---|
 | M2, 70 NMOS fingers | 3.79 | 4.92 | 1.30 |
 | M3, 35 PMOS fingers | 2.66 | 7.64 | 2.87 |
 | input gate, M2 and M3 in parallel | 1.56 | 2.99 | 1.91 |
-| M1, NMOS half | 40.7 | 75.7 | 1.86 |
-| M1, PMOS half | 2461 | 5187 | 2.11 |
-| M1, both halves in parallel | 40.0 | 74.6 | 1.87 |
+| M1, NMOS half | 29.0 | 54.1 | 1.86 |
+| M1, PMOS half | 3692 | 7781 | 2.11 |
+| M1, both halves in parallel | 28.8 | 53.7 | 1.86 |
 
-One 4 um PMOS finger reads 93 kohm in the continuous set and 267 kohm in the binned set. The input gate peaks at 1.56 kohm at 1.00 V in the continuous set and at 3.19 kohm at 1.01 V in the binned set, and M1 peaks at 1.07 V with 234 and 408 kohm.
+One 4 um PMOS finger reads 93 kohm in the continuous set and 267 kohm in the binned set. The input gate peaks at 1.56 kohm at 1.00 V in the continuous set and at 3.19 kohm at 1.01 V in the binned set, and M1 peaks at 1.09 V and 1.08 V with 266 and 457 kohm.
 
 An outside bench of commit 189202d ran the same sizing with the binned set and read a THD of -67.6 dBc and a settling error of 1.94 LSB at ss_cold. These are figures of that bench, not of this project, and no table, sizing or bench of the project uses the binned set.
 

@@ -39,4 +39,4 @@ The tracking THD integrates each MSB group as an RC low-pass with the gate's on-
 
 The models integrate one side at a time and hold `vcm` as an ideal source, so the ringing of the `vcm` pin after the reset kick is left out. The pedestal model holds M1's channel charge and feedthrough at the top plate's voltage at the sampling edge, which is `vcm` at every DC level, so it does not see a signal-dependent split of that charge. The block area keeps the switch bank at its budget line, and the report prints an estimate of the bank drawn as one group slice a group beside it. These are listed in the document "Listed misses" until the benches measure them.
 
-The settling and hold benches measure two of them on the schematic of the top cell. The top-plate peak of the +full-scale step agrees with the settling bench within 50 mV at ss_cold and tt, the corners of `tests/test_schematic_benches.py::test_top_peak_against_engine`. Before the acquisition model took the reset of each corner, the soft turn-on and the peaks between output points, it predicted 1.856 V at ss_cold for an M1 and a reset at which the bench read 2.319 V. The engine's integration held a peak of 2.40 V a fraction of a nanosecond after M2/M3 closed, between two output points, and the bench's input gate closed within about 0.1 ns, so the bond wire rang the bottom plates about 0.5 V past the input. The hold leak model agrees with the bench where the leak is large (0.837 against 0.899 LSB for R13's M1 at ff_hot), and reads about twice the bench at the sized M1, where both are under 0.01 LSB. The settling times to 0.5 LSB are compared in `tests/test_schematic_benches.py::test_settling_against_engine_as_times`.
+The settling and hold benches measure two of them on the schematic of the top cell. The top-plate peak of the +full-scale step agrees with the settling bench within 50 mV at ss_cold and tt, the corners of `tests/test_schematic_benches.py::test_top_peak_against_engine` (1.852 V against 1.858 V at ss_cold and 1.595 V against 1.595 V at tt, at efcda8e). Before the acquisition model took the reset of each corner, the soft turn-on and the peaks between output points, it predicted 1.856 V at ss_cold for an M1 and a reset at which the bench read 2.319 V (`signoff run` at aa4b9e5). The engine's integration of that design held a peak of 2.40 V a fraction of a nanosecond after M2/M3 closed, between two output points (a probe of 78cfb31), and the bench's input gate closed within about 0.1 ns, so the bond wire rang the bottom plates about 0.5 V past the input. The hold leak model agrees with the bench where the leak is large (0.832 against 0.876 LSB for R13's M1 at ff_hot), and reads 1.44 times the bench at the sized M1, where both are under 0.01 LSB. The settling times to 0.5 LSB at ss_cold, compared in `tests/test_schematic_benches.py::test_settling_against_engine_as_times`, are 148.7 ns from the engine against 130.9 ns on the bench for the worse case, within the 30 percent target.
