@@ -93,7 +93,7 @@ def test_counts_come_from_the_sizing_file(tmp_path):
         del data["devices"]["m1_p"]
     with pytest.raises(modelsets.ModelSetError, match=r"lacks devices\.m1_p"):
         modelsets.sized_devices(write_sizing(tmp_path / "short.json", drop))
-    with pytest.raises(modelsets.ModelSetError, match="no such sizing file"):
+    with pytest.raises(modelsets.ModelSetError, match="no such file"):
         modelsets.sized_devices(tmp_path / "none.json")
 
 

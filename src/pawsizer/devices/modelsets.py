@@ -1,7 +1,6 @@
 """Continuous and binned model sets of the kit"""
 
 import argparse
-import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -17,6 +16,8 @@ import numpy as np  # noqa: E402
 from .. import ngspice  # noqa: E402
 from ..cells import Mos, ParameterError  # noqa: E402
 from ..netlist import environment  # noqa: E402
+from ..sizing.array import SizingError  # noqa: E402
+from ..sizing.saved import load_sizing  # noqa: E402
 from ..spec import SpecError, load_spec  # noqa: E402
 from . import kit, sweeps  # noqa: E402
 from .classes import DeviceClass  # noqa: E402
@@ -116,11 +117,9 @@ def sized_devices(path):
     """Input gate of the MSB group and M1, at the finger counts of a sizing file."""
     path = Path(path)
     try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise ModelSetError(f"{path}: no such sizing file") from None
-    except json.JSONDecodeError as error:
-        raise ModelSetError(f"{path}: not JSON ({error})") from None
+        data = load_sizing(path)
+    except SizingError as error:
+        raise ModelSetError(str(error)) from None
 
     # Take the gate from the first group, which is the MSB group
     entries = [(role, ("groups", 0, "devices", role)) for role in GATE_ROLES]
