@@ -405,3 +405,72 @@ def test_maxwell_refuses_a_node_without_capacitance():
     print(caught.value)
     with pytest.raises(TransientError, match="'bare' has no capacitance"):
         circuit.simulate(1e-9)
+
+
+# Extremes between output points and switches that turn on over a ramp
+
+def ringing_pin(ohms=20.0):
+    circuit = Circuit()
+    circuit.source("vref", 1.0)
+    circuit.node("pin", 0.0)
+    circuit.capacitor("pin", "0", 0.2 * PF)
+    circuit.package("vref", "pin", 2 * NH, ohms)
+    return circuit
+
+
+def test_watched_peak_between_output_points_by_hand():
+    # Underdamped step with zeta = 0.1: the first peak overshoots by exp(-pi zeta / sqrt(1 - zeta^2))
+    zeta = 0.1
+    overshoot = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    coarse = ringing_pin().simulate(300e-12, points=4)
+    watched = ringing_pin().simulate(300e-12, points=4, watch="pin")
+    high, low = watched.extremes("pin")
+    print(f"highest pin: output points only {coarse['pin'].max():.4f} V, watched {high:.4f} V, "
+          f"hand {1 + overshoot:.4f} V; lowest {low:.4f} V")
+    assert high == pytest.approx(1 + overshoot, rel=2e-3)
+    assert coarse["pin"].max() < high - 0.1
+    assert low == pytest.approx(0.0, abs=1e-9)
+
+
+def test_watch_of_an_unknown_node_refused():
+    with pytest.raises(TransientError, match="not a free node"):
+        ringing_pin().simulate(1e-9, watch="vref")
+
+
+def ramped_circuit(ramp, fingers=1):
+    circuit = Circuit()
+    circuit.source("vcm", VCM)
+    circuit.node("top", VCM + 1.0)
+    circuit.capacitor("top", "0", 1 * PF)
+    circuit.switch("top", "vcm", linear_table(1e3), fingers, ramp)
+    return circuit
+
+
+def test_ramped_switch_by_hand():
+    # G(t) = G t / T over the ramp T, so v(T) = exp(-T / 2 tau) and the decay then goes on at tau
+    tau, ramp = 1e-9, 2e-9
+    trace = ramped_circuit(ramp).simulate(3e-9, points=31)
+    at_ramp = trace["top"][20] - VCM
+    at_end = trace["top"][-1] - VCM
+    print(f"left at the end of the ramp {at_ramp:.5f} V (hand {math.exp(-ramp / 2 / tau):.5f} V), "
+          f"1 ns later {at_end:.5f} V (hand {math.exp(-ramp / 2 / tau - 1):.5f} V)")
+    assert trace.times[20] == pytest.approx(ramp)
+    assert at_ramp == pytest.approx(math.exp(-ramp / 2 / tau), rel=0.005)
+    assert at_end == pytest.approx(math.exp(-ramp / 2 / tau - 1), rel=0.005)
+
+
+def test_ramp_longer_than_the_run_by_hand():
+    # Over 1 ns of a 4 ns ramp the conductance reaches a quarter: v = exp(-t^2 / 2 tau T)
+    trace = ramped_circuit(4e-9).simulate(1e-9, points=11)
+    left = trace["top"][-1] - VCM
+    print(f"left after 1 ns of a 4 ns ramp {left:.5f} V, hand {math.exp(-1 / 8):.5f} V")
+    assert left == pytest.approx(math.exp(-1 / 8), rel=0.005)
+
+
+@pytest.mark.parametrize("ramp", [-1e-9, math.nan, math.inf, True, "1 ns"])
+def test_bad_ramp_refused(ramp):
+    circuit = Circuit()
+    circuit.source("vcm", VCM)
+    circuit.node("top", VCM)
+    with pytest.raises(TransientError, match="ramp"):
+        circuit.switch("top", "vcm", linear_table(1e3), 1, ramp)

@@ -4,19 +4,21 @@ The wall and CPU time of every CI stage are recorded here. Time is recorded and 
 
 ## Whole runs
 
-The figures below come from `bash .ci/run` in a fresh clone beside the shared folder with an empty HOME on an 8-core machine, at commits 007f5d8 and f3509f5. The parts of `make test` are read from the file times of the run, pytest's own time and the check times in signoff's report. CPU is user plus system time.
+The figures below come from `bash .ci/run` in a fresh clone beside the shared folder with an empty HOME on an 8-core machine, at commits 007f5d8, f3509f5 and e53a103. The parts of `make test` are read from the file times of the run, pytest's own time and the check times in signoff's report. CPU is user plus system time.
 
-| stage | command | wall s, 007f5d8 | wall s, f3509f5 |
-|---|---|---|---|
-| install | `.ci/run` stage install (Debian check, venv, pip) | 52 | 43 |
-| build | `make all`: device sweeps (cold cache), sizing of both designs, netlists, benches, layouts | about 270 | about 250 |
-| pytest | `make pytest` (1236 tests, 5 of them listed misses) | 965 | 1359, beside signoff |
-| signoff | `signoff run signoff/frontend12.toml -D form=short` | about 1580 | about 2200, beside pytest |
-| signoff: spec | the short `settling` and `hold` benches at seven corners on the schematic | 634 | 986 |
-| signoff: faults | `m1_quarter_width` and `best_case_ron`, each rebuilt in a copy and judged on the settling row at seven corners | 942 | 1212 |
-| signoff: drc, lvs, pex, rebuilt | seven library cells, the committed netlists and benches | 15 | 19 |
-| make test | `.ci/run` stage make test | 2819 (13579 CPU s) | 2451 (15081 CPU s) |
-| whole run | `bash .ci/run` | 2871 (13631 CPU s) | 2494 (15123 CPU s) |
+| stage | command | wall s, 007f5d8 | wall s, f3509f5 | wall s, e53a103 |
+|---|---|---|---|---|
+| install | `.ci/run` stage install (Debian check, venv, pip) | 52 | 43 | 30 |
+| build | `make all`: device sweeps (cold cache), sizing of both designs, netlists, benches, layouts | about 270 | about 250 | about 260 |
+| pytest | `make pytest` (1236 tests at f3509f5, 1293 at e53a103, 5 and 6 of them listed misses) | 965 | 1359, beside signoff | 1260, beside signoff |
+| signoff | `signoff run signoff/frontend12.toml -D form=short` | about 1580 | about 2200, beside pytest | about 1480, beside pytest |
+| signoff: spec | the short `settling` and `hold` benches at seven corners on the schematic | 634 | 986 | 505 |
+| signoff: faults | `m1_quarter_width` and `best_case_ron`, each rebuilt in a copy and judged on the settling row at seven corners | 942 | 1212 | 973 |
+| signoff: drc, lvs, pex, rebuilt | seven library cells, the committed netlists and benches | 15 | 19 | 12 |
+| make test | `.ci/run` stage make test | 2819 (13579 CPU s) | 2451 (15081 CPU s) | 1741 (11309 CPU s) |
+| whole run | `bash .ci/run` | 2871 (13631 CPU s) | 2494 (15123 CPU s) | 1771 (11338 CPU s) |
+
+At e53a103 the sizing also simulates the phase generator's reset stage at every corner (seven small decks of a few seconds), and pytest runs the first-guess test of `frontend10` (about 3 minutes on two cores), the model-set comparison and four more settling decks on the schematic (the top-plate peak at ss_cold, tt, ff_cold and ff_hot). The whole run took 30 minutes on 8 cores and 189 CPU-minutes, still more than the 120 core-minutes of the two-core budget.
 
 At 007f5d8 `make test` ran pytest and then signoff. From f3509f5 it runs them side by side, since pytest is mostly one process long and signoff spreads its benches over the cores, and pytest's settling sweep has three sampling edges instead of five. The whole run went from 48 to 42 minutes on 8 cores, while each part took longer for sharing the cores.
 
@@ -24,7 +26,7 @@ The whole run takes 227 to 252 CPU-minutes, against the 120 core-minutes of the 
 
 ## Benches
 
-The `settling` and `hold` benches run on the schematic of `frontend12`, whose 606 instances are written with `m` for the fingers (252 in each bank, 14 in each array, 74 in the phase generator). ngspice takes about 20 ms a time point on it at one thread. Most of the time points follow the ringing of the bond wires after each edge: a 250 ns settling run at tt takes about 5500 points, 57 a nanosecond for 50 ns after the start of track and 45 a nanosecond for 30 ns after the sampling edge, and about one a nanosecond in between (`pawsizer.schematic` at commit 829e969, `tran` with a 1 ns step). A 0.1 ns print step, which ngspice also takes as its longest step, cost 60 percent more on the whole bench and moved no figure by more than 4 mV of top-plate peak.
+The `settling` and `hold` benches run on the schematic of `frontend12`, whose 622 instances at e53a103 are written with `m` for the fingers (260 in each bank, 14 in each array, 78 in the phase generator, 606 before the input gate got a driver chain a half). ngspice takes about 20 ms a time point on it at one thread. Most of the time points follow the ringing of the bond wires after each edge: a 250 ns settling run at tt takes about 5500 points, 57 a nanosecond for 50 ns after the start of track and 45 a nanosecond for 30 ns after the sampling edge, and about one a nanosecond in between (`pawsizer.schematic` at commit 829e969, `tran` with a 1 ns step). A 0.1 ns print step, which ngspice also takes as its longest step, cost 60 percent more on the whole bench and moved no figure by more than 4 mV of top-plate peak.
 
 | bench, form | runs a corner | CPU s a corner, schematic | source |
 |---|---|---|---|
