@@ -22,6 +22,8 @@ At e53a103 the sizing also simulates the phase generator's reset stage at every 
 
 The run at 86ae551, which adds transient tests and this record to e53a103, took 1839 s (install 29 s, make test 1810 s, 199 CPU-minutes), with pytest at 1320 s (1302 tests), the spec check at 546 s and the faults at 1024 s.
 
+The run at c727a55, which adds only the line above to 86ae551, took 2075 s (install 33 s, make test 2042 s, 224 CPU-minutes), with pytest at 1457 s, the spec check at 567 s and the faults at 1215 s.
+
 At 007f5d8 `make test` ran pytest and then signoff. From f3509f5 it runs them side by side, since pytest is mostly one process long and signoff spreads its benches over the cores, and pytest's settling sweep has three sampling edges instead of five. The whole run went from 48 to 42 minutes on 8 cores, while each part took longer for sharing the cores.
 
 The whole run takes 227 to 252 CPU-minutes, against the 120 core-minutes of the architecture's budget for two cores. Most of it is ngspice: the spec check and the faults kept the 8 cores busy for 26 of the 48 minutes at 007f5d8, about 200 core-minutes. On two cores the run would take about two hours, which is a listed miss.
