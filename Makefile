@@ -7,7 +7,7 @@ DESIGN := specs/frontend12.toml
 STUDY := specs/frontend10.toml
 CONFIG := signoff/frontend12.toml
 CELLS := unitcap tgate m1gate nswitch pswitch inverter group_slice frontend12
-BENCHES := settling hold
+BENCHES := settling hold pedestal thd thd490
 FORMS := full short
 
 # Bench form that signoff judges: full for a release, short in CI
@@ -17,7 +17,7 @@ FORM ?= full
 SIZE_FLAGS ?=
 
 .PHONY: all venv netlists benches layouts devices sizing design study docs plots views test \
-	pytest signoff signoff-full judge area pending clean
+	pytest signoff signoff-full judge area pending mc clean
 
 all: netlists benches layouts study
 
@@ -84,6 +84,14 @@ judge:
 # The release forms of every bench
 signoff-full: all
 	signoff run $(CONFIG) -D form=full
+
+# The pedestal bench over more mismatch samples at tt; signoff exits 1 when a sample
+# misses, so its verdict is kept and the spread is printed first
+SAMPLES ?= 300
+mc: all
+	signoff sim $(CONFIG) pedestal -D form=$(FORM) --corner tt --samples $(SAMPLES) \
+		--out build/mc > build/mc.txt; status=$$?; cat build/mc.txt; \
+		$(PYTHON) -m pawsizer.measure.spread build/mc.txt && exit $$status
 
 # Compare the predicted cell areas with the ones signoff reports
 area:

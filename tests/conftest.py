@@ -21,3 +21,14 @@ def frontend12():
     devices = characterise(spec, ROOT / "build", progress=print)
     mim = characterise_mim(spec, ROOT / "build", progress=print)
     return spec, devices, mim, size(spec, devices, mim, progress=print, jobs=workers())
+
+
+def pytest_collection_finish(session):
+    """Start the long THD form runs as soon as the session holds their test."""
+    if session.config.option.collectonly:
+        return
+    for item in session.items:
+        module = getattr(item, "module", None)
+        if module is not None and module.__name__.endswith("test_thd_forms"):
+            module.start()
+            return

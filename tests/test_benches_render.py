@@ -3,6 +3,7 @@
 import re
 from pathlib import Path
 
+import numpy
 import pytest
 
 from pawsizer import benches
@@ -25,6 +26,9 @@ PORTS = ("vinp vinn vcm vrefp vrefm topp topn sample test_hold".split()
          + [f"d{k}" for k in range(BITS)] + ["vdd", "vss"])
 PINS = ("vinp", "vinn", "vcm", "vrefp", "vrefm")
 CASES = ("fsp", "fsn", "peak")
+
+# Benches whose input pins leave out the bond wire's inductance
+WITHOUT_WIRE = ("pedestal", "thd", "thd490")
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15}
@@ -133,23 +137,31 @@ def test_deck_frame(spec, top, decks, name, form):
 
 
 @pytest.mark.parametrize("name", benches.BENCHES)
-def test_package_model(spec, decks, name):
-    print(f"{name} bench: every analog pin through its package model")
-    deck = decks[(name, "short")]
+@pytest.mark.parametrize("form", benches.FORMS)
+def test_package_model(spec, decks, name, form):
+    print(f"{name} bench, {form} form: every analog pin through its package model")
+    deck = decks[(name, form)]
     resistors = elements(deck, "r")
     inductors = elements(deck, "l")
     capacitors = elements(deck, "c")
     sources = elements(deck, "v")
     for pin in PINS:
         package = spec.package[pin]
+        bare = name in WITHOUT_WIRE and pin in ("vinp", "vinn")
 
         # Walk from the pin back to its ideal source
         (pin_cap,) = [words for words in capacitors if pin in words[1:3]]
         assert sorted(pin_cap[1:3]) == sorted([pin, "0"])
         assert number(pin_cap[3]) == pytest.approx(package.pin)
-        (wire,) = [words for words in inductors if words[2] == pin]
-        assert number(wire[3]) == pytest.approx(package.inductance)
-        (series,) = [words for words in resistors if words[2] == wire[1]]
+        wires = [words for words in inductors if pin in words[1:3]]
+        if bare:
+            assert not wires, f"{pin}: {wires}"
+            (series,) = [words for words in resistors if words[2] == pin]
+        else:
+            (wire,) = wires
+            assert wire[2] == pin
+            assert number(wire[3]) == pytest.approx(package.inductance)
+            (series,) = [words for words in resistors if words[2] == wire[1]]
         assert number(series[3]) == pytest.approx(package.source + package.wire)
         (ideal,) = [words for words in sources if words[1] == series[1]]
         assert ideal[2] == "0"
@@ -157,8 +169,9 @@ def test_package_model(spec, decks, name):
         # Refuse a source or element that bypasses the package
         touching = [words[0] for words in resistors + inductors + capacitors + sources
                     if pin in words[1:3]]
-        assert sorted(touching) == sorted([pin_cap[0], wire[0]]), f"{pin}: {touching}"
-        print(f"  {pin}: {series[3]} ohm, {wire[3]} H, {pin_cap[3]} F")
+        last = series[0] if bare else wire[0]
+        assert sorted(touching) == sorted([pin_cap[0], last]), f"{pin}: {touching}"
+        print(f"  {pin}: {series[3]} ohm, {'no' if bare else wire[3]} H, {pin_cap[3]} F")
 
     # Hold the package values of the specification file
     assert spec.package["vinp"].source + spec.package["vinp"].wire == pytest.approx(0.4)
@@ -231,3 +244,88 @@ def test_unknown_bench_refused(spec, top, sizing):
         render("nonsense", "short", spec, top, sizing, SOURCE, NETLIST)
     with pytest.raises(BenchError):
         render("settling", "medium", spec, top, sizing, SOURCE, NETLIST)
+
+
+@pytest.mark.parametrize("form", benches.FORMS)
+def test_pedestal_levels(spec, decks, form):
+    print(f"pedestal bench, {form} form: levels, reads and phase measures")
+    deck = decks[("pedestal", form)]
+    inputs = {name: float(value) for name, value in
+              re.findall(r"^echo input_(\w+) = (\S+)$", deck, re.M)}
+    levels = sorted(inputs.values())
+    print(f"  levels {levels}")
+
+    # Hold both full scales, zero and the input gate's peak either way
+    for level in (-1.6, -spec.peak_input, 0.0, spec.peak_input, 1.6):
+        assert any(abs(value - level) < 1e-9 for value in levels), level
+    if form == "full":
+        assert len(levels) >= 11
+        assert max(numpy.diff(levels)) <= 0.4 + 1e-9
+    else:
+        assert len(levels) == 5
+
+    # Read every level held at the reclose's reset, and reconnected
+    measured = re.findall(r"^meas tran (\w+)", deck, re.M)
+    expected = ["t_top", "t_bottom"] + [f"{kind}_{name}" for name in inputs
+                                        for kind in ("held", "top", "common")]
+    assert sorted(measured) == sorted(expected)
+    falls = [int(value) for value in re.findall(r"phi_reset\)=\S+ fall=(\d+)$", deck, re.M)]
+    assert falls == [2 * (index + 1) for index in range(len(inputs))]
+
+
+def test_pedestal_read_after_the_longest_reset(spec, top):
+    print("pedestal bench: each level read after the reclose's reset, gap and turn-on")
+    context = benches.pedestal(spec, top, "short")
+    for level in context["levels"]:
+        reclose = level["fall"] + benches.PEDESTAL_RECLOSE
+        after = level["read"] - reclose
+        print(f"  {level['name']}: read {after * 1e9:.0f} ns after the reclose")
+        assert after >= spec.phases.reset_max + 15e-9
+        assert level["read"] < reclose + benches.PEDESTAL_OPEN
+
+
+def test_pedestal_levels_refused(spec, top):
+    print("pedestal levels beyond the full scale, repeated or single must not render")
+    for levels in ([-1.7, 0.0], [0.2, 0.2], [0.0]):
+        with pytest.raises(BenchError):
+            benches.pedestal(spec, top, "short", levels=levels)
+
+
+@pytest.mark.parametrize("name", ["thd", "thd490"])
+@pytest.mark.parametrize("form", benches.FORMS)
+def test_thd_record(spec, top, sizing, decks, name, form):
+    print(f"{name} bench, {form} form: a coherent record at the sample rate")
+    deck = decks[(name, form)]
+    tone = spec.tones.bins[benches.TONES[name]]
+    context = benches.thd(spec, top, sizing, form, benches.TONES[name])
+    assert context["frequency"] == pytest.approx(tone * 1e6 / 32)
+    print(f"  tone {context['frequency']:g} Hz, bin {tone} of 32")
+    assert f"echo thd_bin = {tone}" in deck.splitlines()
+    assert "echo thd_points = 32" in deck.splitlines()
+
+    # Read 32 samples one period apart, after four periods of start-up
+    reads = dict(re.findall(r"^meas tran sample_(\d+) find sampled at=(\S+)$", deck, re.M))
+    assert sorted(int(index) for index in reads) == list(range(32))
+    times = [number(reads[str(index)]) for index in range(32)]
+    assert numpy.diff(times) == pytest.approx([1e-6] * 31)
+    edge = benches.START + spec.phases.track + 4e-6
+    offset = benches.SETTLE + spec.phases.hold if form == "full" else 0.0
+    assert times[0] == pytest.approx(edge + offset)
+    print(f"  first read {times[0] * 1e9:.0f} ns")
+
+    # Switch in the full form only
+    (sample,) = [words for words in elements(deck, "v") if words[1] == "sample"]
+    if form == "full":
+        assert sample[3].startswith("pulse(")
+    else:
+        assert sample[3:] == ["{vdd}"]
+
+
+def test_thd_weights(top, sizing):
+    print("short THD form: charge weights of the top-node quantity")
+    weights = benches.weights(top, sizing)
+    print(f"  {weights}")
+    assert sum(weights["groups"].values()) == pytest.approx(1.0)
+    assert weights["groups"][max(top.msb)] == pytest.approx(2 * weights["groups"][max(top.msb) - 1])
+    assert 0 < weights["bridge"] < weights["groups"][min(top.msb)] * 2
+    assert 0 < weights["parasitic"] < 0.1

@@ -8,7 +8,10 @@ from .sizing.bridge import split_array
 from .sizing.leak import conversion_path
 
 NS = 1e-9
-BENCHES = ("settling", "hold")
+BENCHES = ("settling", "hold", "pedestal", "thd", "thd490")
+
+# The tone bin of each THD bench, as an index into the specification's tone bins
+TONES = {"thd": 0, "thd490": 1}
 FORMS = ("full", "short")
 
 # Start of the first track, and the time from the sampling edge to the hold codes
@@ -26,8 +29,26 @@ SHORT_SIGNS = ("p",)
 # Print step of every transient, which ngspice also takes as its longest time step
 STEP = 1 * NS
 
+# Print step of the THD benches, which ngspice also takes as its longest step. The short
+# forms at ss_cold moved by under 0.002 dB from a 1 ns step to a 10 ns one, while the full
+# form of thd moved by 0.74 dB, so it keeps the 1 ns step.
+THD_STEP = {"full": STEP, "short": 10 * NS}
+
 # Time from the reclosing edge of the hold bench to its reading
 RECLOSE = 150 * NS
+
+# Pedestal bench: from the sampling edge to test_hold and to the reclosing edge, and from
+# the reclosing edge to the reading (after the reclose's reset, its gap and the input
+# gate's turn-on at every corner), to the fall of sample and to the next level
+PEDESTAL_TEST = 5 * NS
+PEDESTAL_RECLOSE = 10 * NS
+PEDESTAL_READ = 70 * NS
+PEDESTAL_OPEN = 72 * NS
+PEDESTAL_NEXT = 80 * NS
+
+# Evenly spaced pedestal levels of the full form, from -full scale to +full scale, to which
+# the input gate's peak (+/- peak_input) is added
+FULL_LEVELS = 9
 
 
 class BenchError(ValueError):
@@ -116,13 +137,17 @@ def render(name, form, spec, top, sizing, source, netlist, cards=None, corner=No
         raise BenchError(f"no form {form!r}; the forms are {', '.join(FORMS)}")
     if name == "settling":
         context = settling(spec, top, form, **options)
-    else:
+    elif name == "hold":
         context = hold(spec, top, sizing, form, **options)
+    elif name == "pedestal":
+        context = pedestal(spec, top, form, **options)
+    else:
+        context = thd(spec, top, sizing, form, TONES[name], **options)
     env = environment()
     env.filters["ns"] = lambda seconds: f"{seconds / NS:.6g}n"
-    template = env.get_template(f"{name}.sp.j2")
-    return template.render(b=context, t=context.get("times"), top=top, form=form, source=source, netlist=netlist,
-                           cards=cards, corner=corner)
+    template = env.get_template(f"{'thd' if name in TONES else name}.sp.j2")
+    return template.render(b=context, t=context.get("times"), top=top, form=form, source=source,
+                           netlist=netlist, cards=cards, corner=corner, bench=name)
 
 
 def hold(spec, top, sizing, form, signs=None):
@@ -160,6 +185,118 @@ def hold(spec, top, sizing, form, signs=None):
     times["late_sample"] = times["late_test"] + SETTLE
     times["read"] = times["late_sample"] + RECLOSE
     return {**_common(spec, top), "track": spec.phases.track, "signs": kept, "times": times}
+
+
+def pedestal_levels(spec, form):
+    """Differential input levels of the pedestal bench, lowest first.
+
+    Both forms hold both full scales, zero and the input gate's peak (+/- peak_input); the
+    full form adds evenly spaced levels, at least eleven in all.
+    """
+    full_scale = spec.vrefp - spec.vrefm
+    levels = {-full_scale, -spec.peak_input, 0.0, spec.peak_input, full_scale}
+    if form == "full":
+        step = 2 * full_scale / (FULL_LEVELS - 1)
+        levels |= {-full_scale + index * step for index in range(FULL_LEVELS)}
+    return sorted({round(level, 9) for level in levels})
+
+
+def pwl(points):
+    """A pwl() source of (time, value) points, the values written as they are given."""
+    words = " ".join(f"{time / NS:.6g}n {value}" for time, value in points)
+    return f"pwl({words})"
+
+
+def pedestal(spec, top, form, levels=None):
+    """Each level tracked, sampled, then reclosed on the same input with M1 and M1L open.
+
+    levels replaces the form's differential input levels in V. Each level takes one track
+    of the conversion, the sampling edge, and a reclose whose reset reads the held value
+    (the attenuation) and whose input gate reconnects the bottom plates (the pedestal).
+    """
+    if levels is None:
+        levels = pedestal_levels(spec, form)
+    levels = list(levels)
+    full_scale = spec.vrefp - spec.vrefm
+    if len(levels) < 2 or len(set(levels)) != len(levels):
+        raise BenchError(f"the pedestal needs two or more distinct levels, not {levels}")
+    if any(abs(level) > full_scale * (1 + 1e-9) for level in levels):
+        raise BenchError(f"a pedestal level of {levels} is beyond the full scale")
+
+    edge = spec.devices.edge
+    track = spec.phases.track
+    length = track + PEDESTAL_RECLOSE + PEDESTAL_NEXT
+    sample, test, vinp, vinn, kept = [(0, 0)], [(0, 0)], [], [], []
+    for index, level in enumerate(levels):
+        start = START + index * length
+        fall = start + track
+        reclose = fall + PEDESTAL_RECLOSE
+        vip, vin = spec.vcm + level / 2, spec.vcm - level / 2
+
+        # sample tracks, falls, and rises again with test_hold high; both fall at the end
+        sample += [(start, 0), (start + edge, "{vdd}"), (fall, "{vdd}"), (fall + edge, 0),
+                   (reclose, 0), (reclose + edge, "{vdd}"), (reclose + PEDESTAL_OPEN, "{vdd}"),
+                   (reclose + PEDESTAL_OPEN + edge, 0)]
+        test += [(fall + PEDESTAL_TEST, 0), (fall + PEDESTAL_TEST + edge, "{vdd}"),
+                 (reclose + PEDESTAL_OPEN + edge, "{vdd}"),
+                 (reclose + PEDESTAL_OPEN + 2 * edge, 0)]
+
+        # the input steps while M2/M3 are open, before the level's track
+        for points, value in ((vinp, vip), (vinn, vin)):
+            if index == 0:
+                points.append((0, f"{value:.6g}"))
+            else:
+                points += [(start - 2 * edge, points[-1][1]), (start - edge, f"{value:.6g}")]
+        kept.append({"name": f"l{index}", "level": level, "vip": vip, "vin": vin,
+                     "fall": fall, "read": reclose + PEDESTAL_READ,
+                     "about": f"{level:+.4g} V differential"})
+    end = START + len(levels) * length
+    return {**_common(spec, top), "track": track, "levels": kept, "end": end,
+            "sample": pwl(sample),
+            "test_hold": pwl(test), "vinp": pwl(vinp), "vinn": pwl(vinn)}
+
+
+def weights(top, sizing):
+    """Charge weights of the top node's quantity referred to the input, at tt.
+
+    Per side the held quantity is sum over MSB groups of (C_k/C_msb)(v_bot_k - v_top), plus
+    (C_bridge/C_msb)(v_lsb - v_top) and -(C_top/C_msb) v_top for the top node's parasitic.
+    """
+    nominal = sizing["nominal"]
+    unit = sizing["unit"]["farads"][nominal]
+    msb_units = sum(top.units(k) for k in top.msb)
+    return {"groups": {k: top.units(k) / msb_units for k in top.msb},
+            "bridge": sizing["bridge"]["farads"][nominal] / (msb_units * unit),
+            "parasitic": sizing["top_parasitic_farads"][nominal] / (msb_units * unit)}
+
+
+def thd(spec, top, sizing, form, tone, step=None):
+    """A differential sine sampled coherently at the sample rate: one of the specification's
+    THD tones (an index into its bins).
+
+    The full form converts at every sample with the bit cycles held and reads the held
+    top plates 40 ns into hold; the short form holds the track phase and reads the
+    charge-weighted top-node quantity at the same instants.
+    """
+    tones = spec.tones
+    if not 0 <= tone < len(tones.bins):
+        raise BenchError(f"no THD tone {tone}; the specification has {len(tones.bins)}")
+    bin_ = tones.bins[tone]
+    period = 1 / spec.rate
+    frequency = bin_ * spec.rate / tones.samples
+    count = tones.startup + tones.samples
+    track = spec.phases.track
+    fall = START + track
+    instants = [fall + (tones.startup + index) * period for index in range(tones.samples)]
+    if form == "full":
+        reads = [instant + SETTLE + spec.phases.hold for instant in instants]
+    else:
+        reads = instants
+    return {**_common(spec, top), "bin": bin_, "points": tones.samples,
+            "startup": tones.startup, "frequency": frequency, "period": period,
+            "amplitude": tones.amplitude / 4, "track": track, "count": count,
+            "end": START + count * period, "reads": reads, "weights": weights(top, sizing),
+            "step": THD_STEP[form] if step is None else step}
 
 
 def write_all(spec, top, sizing, source, folder, netlist="../../netlist/frontend12.spice"):

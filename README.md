@@ -2,7 +2,7 @@
 
 pawsizer sizes the sampling front end of a charge-redistribution SAR ADC from a specification file, writes its netlists and its layout, and hands the block to `signoff` for DRC, LVS, extraction and simulation over corners. The first block is `frontend12`, the 12-bit, 1 MS/s differential front end at 1.8 V on SKY130. It contains two capacitor DACs with their bottom-plate sampling switches, the DAC reference switches, the switch drivers and a sampling-phase generator.
 
-This release contains the skeleton of the tool, the first cells of the block, the device data of the kit's switches at every corner, the sizing engine, which sizes the capacitor array, every switch, the reset, the drivers and the area and predicts the figure of every row at every corner, the schematic of the whole top cell with its phase generator, and the `settling` and `hold` benches, which `signoff` runs on that schematic at every corner. The layout of the top cell, the other benches and the views come in later releases, and every item that is not built yet is listed on `signoff/pending`.
+This release contains the skeleton of the tool, the first cells of the block, the device data of the kit's switches at every corner, the sizing engine, which sizes the capacitor array, every switch, the reset, the drivers and the area and predicts the figure of every row at every corner, the schematic of the whole top cell with its phase generator, and the `settling`, `hold`, `pedestal`, `thd` and `thd490` benches, which `signoff` runs on that schematic at every corner and the pedestal over 40 mismatch samples. The layout of the top cell, the `noise`, `msb` and `bridge` benches and the views come in later releases, and every item that is not built yet is listed on `signoff/pending`.
 
 ## Install
 
@@ -23,7 +23,7 @@ You need two commands, both run from the repository root.
 | `make` | characterises the switches at every corner into `build/devices/`, sizes `frontend12` and the 10-bit study into `build/sizing/`, and builds every netlist, bench and layout from source into `build/` |
 | `make test` | the same build, then pytest and `signoff run signoff/frontend12.toml -D form=short` side by side, each printing its output when it ends, then the comparison of the predicted cell areas with signoff's, and prints `signoff/pending` at the end |
 
-`make signoff` runs signoff on the full forms of the benches, as a release does, and `make signoff FORM=short` on the short forms.
+`make signoff-full` (or `make signoff`) runs signoff on the full forms of the benches, as a release does, and `make signoff FORM=short` on the short forms.
 
 CI runs `bash .ci/run` on a fresh clone. It installs the Debian packages that are missing, runs `make test` with an empty home folder and prints the time of every stage and the open items.
 
@@ -107,7 +107,21 @@ The benches are plain ngspice decks rendered from Jinja2 templates into `benches
 | `settling` | from the opposite full scale (every bottom plate on the opposite reference), a track of 200 ns and a long one, to +full scale, to -full scale and to +0.2 V differential, where the input gate's on-resistance peaks | `error_lsb`: the held differential top-plate voltage after 200 ns against the same after the long track, referred to the input by the attenuation of the long runs, the largest of the three cases; `top_peak_v`: the highest and the lowest top plate during track, printed under one name; it also prints the higher top plate as `phi_reset` falls (`top_reset_<case>`) |
 | `hold` | a full-scale sample of each sign, its hold phase and the bit cycles with the codes that the SAR logic sets, then `test_hold` recloses M2/M3 with M1 open; a second run recloses right after the sampling edge | `lost_lsb`: the difference of the two runs' differential top-plate voltages, referred to the input, the larger of the two signs |
 
-The long track of `settling` is 1 us in the full form and 400 ns in the short one, which CI runs. The hold bench has one form, since its figure needs the whole conversion of both signs.
+| `pedestal` | each level is tracked for 200 ns and sampled; then `test_hold` keeps M1 and M1L open while `sample` rises again, whose reset puts the MSB bottom plates on vcm (the held value) and whose input gate reconnects them to the same input (the pedestal) | `span_mv`: the differential top-plate voltage after the reconnection, referred to the input by the attenuation of the two full-scale levels, max minus min over the levels; `offset_mv`: the common-mode step of the top plates, M1's own injection; `phase_delay_ns`: from the fall of `phi_top` to that of `phi_bottom` at the first sampling edge |
+| `thd`, `thd490` | a 1.4 Vpp differential sine at 3/32 and 15/32 of the 1 MHz sample rate, 32 coherent samples after 4 samples of start-up | `thd_dbc`: harmonics 2 to 9 against the fundamental, from the FFT of the 32 samples (`pawsizer.measure.thd`), with each harmonic as `hK_dbc` |
+
+The short forms are what CI runs:
+
+| bench | full form | short form |
+|---|---|---|
+| `settling` | both full scales and the gate's peak, long track of 1 us | +full scale and the gate's peak, long track of 400 ns |
+| `hold` | both signs | +full scale |
+| `pedestal` | eleven levels: -1.6 V to +1.6 V differential in steps of 0.4 V, and +/-0.2 V | five levels: both full scales, +/-0.2 V and zero |
+| `thd`, `thd490` | 36 conversions, each tracked for 200 ns and held on vcm, the bit cycles held; the held differential top plate is read 45 ns after each sampling edge | the track phase held (M1, M1L and the input gates on, no edge); the charge-weighted top-node quantity of each side, the sum over the MSB groups of (C_k/C_msb)(v_bot_k - v_top) with the bridge and parasitic terms, is read at the 32 sampling instants |
+
+The pedestal and THD benches drive the inputs without the bond wire's inductance, which rings only while the input gates are open and multiplies the time points. Each level of the pedestal bench takes 290 ns: the track, 10 ns to the reclose and 80 ns for the reclose, whose reset is up to 50 ns long at ss_hot.
+
+`make mc SAMPLES=N` runs the pedestal bench with N mismatch samples at tt through `signoff sim` (the form that `FORM` names, full by default) and prints the mean, the sigma, the range of `span_mv` and the worst sample with its seed (`pawsizer.measure.spread`).
 
 `pawsizer.schematic` runs the same decks on the schematic with pawsizer's own ngspice runner, at any corner of the limits file, and the tests use it to compare the benches with the engine.
 
