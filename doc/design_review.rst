@@ -3,7 +3,7 @@ Design review
 
 This is the project's own record of the faults found in "Design review of the architecture", with the test or run that must cover each one and where it stands in this release.
 
-This release contains the skeleton, the first cells, the device data, the sizing engine (capacitor array, switches, reset, drivers, area and the predicted figure of every row), the schematic of the top cell with its phase generator, and the ``settling`` and ``hold`` benches, which ``signoff`` runs on that schematic at the seven corners. The other benches and the layout of the top cell belong to a later part of the work. The status column names the rows of ``signoff/pending`` under which each fault stays open.
+This release contains the skeleton, the first cells, the device data, the sizing engine (capacitor array, switches, reset, drivers, area and the predicted figure of every row), the schematic of the top cell with its phase generator, and the ``settling``, ``hold``, ``pedestal``, ``thd`` and ``thd490`` benches in a short and a full form, which ``signoff`` runs on that schematic at the seven corners, with the pedestal over 40 mismatch samples. The ``noise``, ``msb`` and ``bridge`` benches and the layout belong to a later part of the work. The status column names the rows of ``signoff/pending`` under which each fault stays open.
 
 First review
 ------------
@@ -59,8 +59,8 @@ First review
      - high
      - M1 and M2/M3 both take their gates from ``sample``, so no port state recloses M2/M3 while M1 stays open. The nine levels put each side at 0.9 V or 1.1 V, while the gate's on-resistance peaks near 1.0 V at ss_cold (920 ohm against 190 and 224 ohm).
      - The phase generator gets a ``test_hold`` input that keeps M1 and M1L open while ``sample`` recloses M2/M3, and it is low in use and in every other bench. The bench uses at least eleven levels, including +/-0.2 V differential.
-     - Not built yet. The pedestal bench at tt on the schematic against the hand value of M1's channel charge, and the ``bottom_plate_order`` fault run, come with the phase generator, the benches and the fault.
-     - open (benches:templates, fault:bottom_plate_order)
+     - The phase generator has ``test_hold``, and the ``pedestal`` bench recloses M2/M3 on the same input with M1 and M1L open after each sampling edge: eleven levels in the full form (-1.6 V to +1.6 V differential in steps of 0.4 V, and +/-0.2 V, which is the input gate's peak of ``[settling] peak``), five in the short form. ``tests/test_pedestal_thd_benches.py::test_pedestal_against_hand_value`` runs the short form at tt on the schematic and holds the top plates' common-mode step (-4.00 mV) within 35 percent of the hand value of eq. 5.6 and 5.7 from M1's model parameters (-3.36 mV: -0.12 mV of channel charge and -3.49 mV of feedthrough from the NMOS half, +0.25 mV of feedthrough from the PMOS half), at 6628ad4; the span is 0.0097 mV. ``tests/test_pedestal_thd_benches.py::test_bottom_plate_order_fails_the_pedestal`` applies the fault to a copy and reads a 55.7 mV span at tt, with ``phi_bottom`` 0.35 ns before ``phi_top``. The ``[[fault]]`` entry ``bottom_plate_order`` fails ``spec:pedestal/schematic`` in ``signoff run``.
+     - in this release
    * - R7
      - A damping bound of zeta 0.7 cannot be met, and the DAC switches were sized from a state they never see
      - high
@@ -87,8 +87,8 @@ First review
      - high
      - The plan runs 78 benches on the extracted netlist and 3 faults that each rebuild and re-extract the layout, plus studies that were left out of the table. Its 25 plus 10 minutes on 8 cores is about 280 core-minutes, or about 155 minutes on 2 cores.
      - The budget is counted in core-minutes for a 2-core machine, at most 90 for all simulation and extraction. Extraction uses ``parasitics = "c"``, THD benches take 32 coherent samples after 4 start-up samples, and the studies run at tt and two extremes.
-     - ``doc/ci_time.md``, read at every review. In this release ``.ci/run`` prints the wall and CPU time of every stage and writes them to ``build/ci/stages.txt``, and ``doc/ci_time.md`` has a row for every stage. The simulation budget can only be judged once the benches and studies exist.
-     - stage record in this release, budget open (benches:templates, study:frontend10, study:width_trend, study:split_noise)
+     - ``doc/ci_time.md``, read at every review. ``.ci/run`` prints the wall and CPU time of every stage and writes them to ``build/ci/stages.txt``, and ``doc/ci_time.md`` has a row for every stage. The budget part: ``doc/ci_time.md`` holds the time of every bench in both forms on the schematic of one device a finger at tt, side by side on 8 cores and under ``taskset -c 0,1``, and the budget table cut again from those times, with the device ceiling that it sets. The whole run does not fit 120 core-minutes, which the record states.
+     - stage and bench record in this release; the two-core budget is missed (listed in ``doc/misses.md``), and the studies are open (study:frontend10, study:width_trend, study:split_noise)
    * - R11
      - A corner list in the specification file could size without -40 C
      - medium
@@ -147,4 +147,91 @@ The second review's case 1 became R13 in "Design review of the architecture", an
      - At ss_cold the channel sweep of one 1.5 um NMOS finger reads 10.0, 27.0 and 91.7 kohm at 0.85, 0.9 and 0.95 V, and the worst of vcm +/- 50 mV (91.7 kohm) never occurs in the tail, where the source stays on vcm.
      - The tail conductance comes from the vcm drain-current table with the other terminal within vcm +/- 50 mV.
      - Device data in this release: the drain-current tables step 1 mV within 50 mV of each fixed level, and ``tests/test_devices_hand.py`` reads the three channel-sweep values above within 5 percent and checks that the drain-current table's conductance near vcm is far above the channel sweep's worst. Engine side in this release: the tail of the settling model takes the least chord conductance of the drain-current table with the other terminal within 50 mV of the final voltage, and ``tests/test_settling.py::test_r16_settle_time_against_ngspice`` compares the predicted time for 10 fingers on 2.35 pF from 2.4 V to reach 0.5 LSB (158.2 ns) with one ngspice transient of that M1 and capacitor (139.4 ns), within 30 percent.
+     - in this release
+
+Reviews of the layout plan and of the bench forms
+-------------------------------------------------
+
+The layout plan's review found R17 to R21, and the review of the short and full bench forms found R22 to R26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 24 24 18 10
+
+   * - id
+     - fault
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - R17
+     - The LSB island couples into the top-plate mesh in parallel with the bridge
+     - high
+     - 1.3 to 3.1 fF between the LSB island and the top-plate met4 lies in parallel with the 22 fF bridge, where one fF moves the LSB sub-array by about 1.4 LSB.
+     - A ``vss`` met4 shield around the island, the LSB node out on met2, the bridge solved again from the extraction, and the ``bridge_error`` row.
+     - Not built yet: the array layout and the ``bridge`` bench.
+     - open (layout:array, benches:templates)
+   * - R18
+     - One switch row per half is nearly twice as wide as its array
+     - high
+     - 213 NMOS fingers a half take about 112 um against a half-array width of 52.4 um.
+     - The bank is folded into rows no wider than its array, and the area model predicts the bounding box.
+     - Not built yet: the bank layout.
+     - open (frontend12:spec:area)
+   * - R19
+     - The bridge does not fit a unit slot
+     - medium
+     - A 3.17 um bridge in a 3.065 um unit slot breaks capm.11 on both sides.
+     - The bridge's row and column are widened by the difference.
+     - Not built yet: the array layout.
+     - open (layout:array)
+   * - R20
+     - The bench runs on the extracted block did not fit the CI budget
+     - high
+     - One bank half of 812 single-finger devices costs 21 ms a time point, so the THD and pedestal lines come to 140 to 260 core-minutes against 58.
+     - THD benches hold the bit cycles, pedestal levels are short, wider fingers cut the device count, and the budget is cut again from timed runs.
+     - The full THD forms hold the bit cycles (every group on vcm from 5 ns after the sampling edge to the next track). The time of every bench in both forms on the one-finger-a-device schematic is in ``doc/ci_time.md``. The extracted block comes with the layout.
+     - bench record in this release; extraction open (frontend12:spec:area)
+   * - R21
+     - The ``bank`` cell had no schematic to compare with
+     - medium
+     - LVS of ``bank`` cannot run without a schematic subcircuit.
+     - ``pawsizer.netlist`` renders ``cdac``, ``bank`` and ``phases`` with the pins of their layout cells.
+     - The schematic of ``frontend12`` instantiates ``cdac``, ``bank`` and ``phases`` as subcircuits. LVS comes with their layouts.
+     - schematic in this release; layout open (layout:array)
+   * - R22
+     - The short forms did not fit the budget at the measured cost a device
+     - high
+     - At 128 devices the pedestal's 47 runs of five 350 ns levels take 89 core-minutes against 40.
+     - The THD and pedestal benches drive the inputs without the bond wire's inductance, pedestal levels are short, the device count is a constraint with a ceiling from the measured budget, and every bench is timed on a one-finger-a-device schematic.
+     - The ``pedestal``, ``thd`` and ``thd490`` benches in both forms drive ``vinp`` and ``vinn`` through the package's resistance and pin capacitance alone (``tests/test_benches_render.py::test_package_model``). A pedestal level takes 290 ns, because the reclose runs the generator's reset, up to 50 ns at ss_hot, before M2/M3 close. The times on ``build/netlist_fingers/frontend12.spice`` at tt, on 8 cores and under ``taskset -c 0,1``, the device ceiling and the budget cut from them are in ``doc/ci_time.md``.
+     - in this release; the budget is missed on two cores
+   * - R23
+     - Every full THD run times out at release
+     - high
+     - The full THD form with the input bond wire needs 449782 time points, 41 minutes at 128 devices.
+     - The full THD forms drive the inputs without the bond wire's inductance, and each full-form bench sets ``minutes`` from a timed run.
+     - The full ``thd`` form at ss_cold on the schematic took 1227 s alone on one core (60233 time points, at 6628ad4), and ``thd`` and ``thd490`` set ``minutes = 90``. A coarser 10 ns step cut it to 26663 points but moved the figure by 0.74 dB, so the full form keeps the 1 ns step.
+     - in this release; ``minutes`` is set again from the extracted block
+   * - R24
+     - A short-form pass hides a full-form miss
+     - high
+     - A re-size reads -70.3 dBc in the short form and -69.8 dBc in the full one, so CI drops the row that the release then fails.
+     - The configuration is named ``frontend12-$form``, so a pending row can name the full form alone.
+     - ``signoff/frontend12.toml`` has ``name = "frontend12-$form"`` with ``form = "full"`` by default, and every bench's deck is ``benches/$form/NAME.sp``. A row of the full form alone has not been needed yet, because both THD forms pass at ss_cold; the run that shows CI keeping such a row is open until the full forms run at seven corners (``make signoff-full``).
+     - open until the full forms run at seven corners
+   * - R25
+     - A release run without ``-D`` judges the short forms
+     - medium
+     - With ``short`` as the default, ``signoff run --release`` signs off five pedestal levels and the held track.
+     - ``full`` is the default, and CI passes ``-D form=short``.
+     - ``[vars] form = "full"`` in ``signoff/frontend12.toml``; ``make test`` runs ``make judge FORM=short``, which passes ``-D form=short``, and ``make signoff-full`` passes ``-D form=full`` (read in ``Makefile`` and ``.ci/run``).
+     - in this release
+   * - R26
+     - The short-form stand-in is checked once, with a loose bound
+     - medium
+     - At -73.94 dBc a tenth of the margin is 0.39 dB, not 0.5 dB, and a check run once never sees a later re-size.
+     - A test on every landing compares the two THD forms at ss_cold on the schematic and fails above a tenth of the margin measured in that run.
+     - ``tests/test_thd_forms.py::test_short_form_stands_in_for_the_full_one`` runs both ``thd`` forms at ss_cold on the schematic in every ``make test``, starting at the beginning of the session so that the full form overlaps the other tests. At 6628ad4 the full form read -73.03 dBc and the short form -72.94 dBc, 0.09 dB apart against a bound of 0.30 dB.
      - in this release

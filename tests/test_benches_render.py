@@ -329,3 +329,16 @@ def test_thd_weights(top, sizing):
     assert weights["groups"][max(top.msb)] == pytest.approx(2 * weights["groups"][max(top.msb) - 1])
     assert 0 < weights["bridge"] < weights["groups"][min(top.msb)] * 2
     assert 0 < weights["parasitic"] < 0.1
+
+
+def test_bench_command_refuses_an_unknown_bench(tmp_path, capsys):
+    from pawsizer import cli
+
+    print("pawsizer bench with a bench that does not exist")
+    code = cli.main(["bench", str(SPEC), "nonsense", "--form", "short", "--sizing", str(SIZING),
+                     "--netlist", str(ROOT / "build" / "netlist" / "frontend12.spice"),
+                     "--out", str(tmp_path)])
+    error = capsys.readouterr().err
+    print(error)
+    assert code == 1
+    assert "no bench 'nonsense'" in error

@@ -207,7 +207,7 @@ def pwl(points):
     return f"pwl({words})"
 
 
-def pedestal(spec, top, form, levels=None):
+def pedestal(spec, top, form, levels=None, step=None):
     """Each level tracked, sampled, then reclosed on the same input with M1 and M1L open.
 
     levels replaces the form's differential input levels in V. Each level takes one track
@@ -251,7 +251,10 @@ def pedestal(spec, top, form, levels=None):
                      "fall": fall, "read": reclose + PEDESTAL_READ,
                      "about": f"{level:+.4g} V differential"})
     end = START + len(levels) * length
-    return {**_common(spec, top), "track": track, "levels": kept, "end": end,
+    common = _common(spec, top)
+    if step is not None:
+        common["step"] = step
+    return {**common, "track": track, "levels": kept, "end": end,
             "sample": pwl(sample),
             "test_hold": pwl(test), "vinp": pwl(vinp), "vinn": pwl(vinn)}
 

@@ -73,6 +73,33 @@ def benches(args):
         print(f"benches: wrote {path}")
 
 
+def simulate(args):
+    import time
+
+    from .benches import BENCHES, FORMS
+    from .schematic import Design, run
+
+    spec_name = args.spec.stem
+    sizing = args.sizing or args.build / "sizing" / f"{spec_name}.json"
+    netlist = args.netlist or args.build / "netlist" / f"{spec_name}.spice"
+    design = Design(args.spec, sizing, netlist)
+
+    # Render every asked bench and form at the corner, one folder a run
+    names = args.bench or list(BENCHES)
+    forms = [args.form] if args.form else list(FORMS)
+    decks = [design.deck(name, form, args.corner, args.out) for form in forms for name in names]
+    print(f"bench: {len(decks)} runs on {netlist} at {args.corner}, {args.jobs} side by side")
+
+    start = time.monotonic()
+    results = run(decks, jobs=args.jobs, timeout=args.minutes * 60)
+    wall = time.monotonic() - start
+
+    # Report each run's time and the set's
+    for result in results:
+        print(f"bench: {result.deck.name}: {result.seconds:.1f} s")
+    print(f"bench: all runs in {wall:.1f} s of wall time")
+
+
 def layout(args):
     from .layout.build import build_all
 
@@ -161,6 +188,20 @@ def main(argv=None):
     sub.add_argument("--sizing", type=Path, help="sizing JSON (default: build/sizing/NAME.json)")
     sub.add_argument("--out", type=Path, default=Path("build/benches"))
     sub.set_defaults(run=benches)
+
+    sub = commands.add_parser("bench", help="run bench decks on a schematic at one corner")
+    sub.add_argument("spec", type=Path)
+    sub.add_argument("bench", nargs="*", help="benches to run (default: every bench)")
+    sub.add_argument("--build", type=Path, default=Path("build"))
+    sub.add_argument("--sizing", type=Path, help="sizing JSON (default: build/sizing/NAME.json)")
+    sub.add_argument("--netlist", type=Path,
+                     help="schematic of the top cell (default: build/netlist/NAME.spice)")
+    sub.add_argument("--corner", default="tt")
+    sub.add_argument("--form", choices=["full", "short"], help="one form (default: both)")
+    sub.add_argument("--jobs", type=positive, default=1, help="runs side by side, one thread each")
+    sub.add_argument("--minutes", type=float, default=180, help="time-out of one run")
+    sub.add_argument("--out", type=Path, default=Path("build/bench"))
+    sub.set_defaults(run=simulate)
 
     sub = commands.add_parser("layout", help="draw the cell layouts in batch Magic")
     sub.add_argument("spec", type=Path)

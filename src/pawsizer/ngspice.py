@@ -138,7 +138,7 @@ def run(deck, timeout=TIMEOUT_S):
     return Result(deck, log, done.stdout, seconds, values)
 
 
-def run_all(decks, jobs=None, progress=None):
+def run_all(decks, jobs=None, progress=None, timeout=TIMEOUT_S):
     """Run decks on a pool of workers and return their results in order.
 
     Every deck runs to its end, and then the first failure is raised with the
@@ -149,7 +149,7 @@ def run_all(decks, jobs=None, progress=None):
 
     def one(deck):
         try:
-            result = run(deck)
+            result = run(deck, timeout)
         except SimulationError as error:
             if progress:
                 progress(f"{deck.name}: failed")

@@ -37,6 +37,6 @@ def values(results, names):
     return {result.deck.name: read(result.stdout, names) for result in results}
 
 
-def run(decks, jobs=None, progress=print):
+def run(decks, jobs=None, progress=print, timeout=ngspice.TIMEOUT_S):
     """Run decks side by side, one thread each."""
-    return ngspice.run_all(decks, jobs, progress)
+    return ngspice.run_all(decks, jobs, progress, timeout)

@@ -1,9 +1,10 @@
-{% from "bench.j2" import title, models, package, digital -%}
+{% from "bench.j2" import title, models, package, digital, solver -%}
 {{ title("hold", form, top.name, source, "charge lost through the open M1 and M1L in a full-scale conversion") }}
 
 *** Includes
 {{ models(cards, corner) }}
 .include {{ netlist }}
+{{ solver() }}
 
 *** Parameters
 .param vdd={{ b.vdd }} vcm={{ b.vcm }} vrefp={{ b.vrefp }} vrefm={{ b.vrefm }} edge={{ b.edge | ns }}

@@ -1,9 +1,10 @@
-{% from "bench.j2" import title, models, package, digital -%}
+{% from "bench.j2" import title, models, package, digital, solver -%}
 {{ title("pedestal", form, top.name, source, "signal-dependent pedestal: each level sampled, then reclosed on the same input with M1 and M1L open") }}
 
 *** Includes
 {{ models(cards, corner) }}
 .include {{ netlist }}
+{{ solver() }}
 
 *** Parameters
 .param vdd={{ b.vdd }} vcm={{ b.vcm }} vrefp={{ b.vrefp }} vrefm={{ b.vrefm }}

@@ -1,9 +1,10 @@
-{% from "bench.j2" import title, models, package, digital -%}
+{% from "bench.j2" import title, models, package, digital, solver -%}
 {{ title("settling", form, top.name, source, "acquisition from the opposite full scale, 200 ns track against a long one") }}
 
 *** Includes
 {{ models(cards, corner) }}
 .include {{ netlist }}
+{{ solver() }}
 
 *** Parameters
 .param vdd={{ b.vdd }} vcm={{ b.vcm }} vrefp={{ b.vrefp }} vrefm={{ b.vrefm }} edge={{ b.edge | ns }}

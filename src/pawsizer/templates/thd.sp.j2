@@ -1,4 +1,4 @@
-{% from "bench.j2" import title, models, package, digital -%}
+{% from "bench.j2" import title, models, package, digital, solver -%}
 {%- if form == "full" -%}
 {{ title(bench, form, top.name, source, "THD of the held samples: a differential sine converted at the sample rate, the bit cycles held") }}
 {%- else -%}
@@ -8,6 +8,7 @@
 *** Includes
 {{ models(cards, corner) }}
 .include {{ netlist }}
+{{ solver() }}
 
 *** Parameters
 .param vdd={{ b.vdd }} vcm={{ b.vcm }} vrefp={{ b.vrefp }} vrefm={{ b.vrefm }} edge={{ b.edge | ns }}

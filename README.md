@@ -123,7 +123,7 @@ The pedestal and THD benches drive the inputs without the bond wire's inductance
 
 `make mc SAMPLES=N` runs the pedestal bench with N mismatch samples at tt through `signoff sim` (the form that `FORM` names, full by default) and prints the mean, the sigma, the range of `span_mv` and the worst sample with its seed (`pawsizer.measure.spread`).
 
-`pawsizer.schematic` runs the same decks on the schematic with pawsizer's own ngspice runner, at any corner of the limits file, and the tests use it to compare the benches with the engine.
+`pawsizer.schematic` runs the same decks on the schematic with pawsizer's own ngspice runner, at any corner of the limits file, and the tests use it to compare the benches with the engine. From the command line, `pawsizer bench specs/frontend12.toml pedestal thd --corner ss_cold --form short --jobs 2` runs the named benches (all of them by default, in both forms unless `--form` is given) and prints the time of each run; `--netlist build/netlist_fingers/frontend12.spice` runs them on the schematic of one device a finger.
 
 ## Outputs
 

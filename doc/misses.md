@@ -5,14 +5,14 @@ A miss is a case that the project has written and that fails, or a weakness that
 | miss | found by | where it stands |
 |---|---|---|
 | The on-resistance table stops at 1 Tohm a finger where the switch is off. At ss_cold the NMOS finger of M1 (1.5 um) reaches that value from 1.38 V upward, while an operating point of the netlisted `m1gate` with its NMOS alone on reads 2.0 Tohm a finger at 1.5 V. With 1 mV across, the channel current (5 fA) is far below the junction leakage at each end (about 11.5 pA), and the table clips the channel current at abstol (1 fA). | `tests/test_devices_hand.py::test_ron_of_netlisted_switch[m1gate-1.5]`, which fails (table 1.25e11 ohm, ngspice 1.99e11 ohm for 8 fingers) | Open. No sizing path reads a switch where it is off, and both values mean an open switch. |
-| The injected charge of the 1.5 um NMOS finger at tt and 0 V is -1.53 fC, which is 1.56 times the hand value W L Cox (Vgs - Vt)/2 = -0.98 fC (Vt = 0.749 V from an operating point), just past the 1.5 bound. The hand value leaves out the overlap feedthrough, which is a larger share where Vt is high. The PMOS finger passes at 1.27 times. | `tests/test_devices_hand.py::test_injected_charge[n-nfet_w1p5_l0p15--1]` | Open. The pedestal bench compares M1's channel charge with its own hand value when the benches are built. |
+| The injected charge of the 1.5 um NMOS finger at tt and 0 V is -1.53 fC, which is 1.56 times the hand value W L Cox (Vgs - Vt)/2 = -0.98 fC (Vt = 0.749 V from an operating point), just past the 1.5 bound. The hand value leaves out the overlap feedthrough, which is a larger share where Vt is high. The PMOS finger passes at 1.27 times. | `tests/test_devices_hand.py::test_injected_charge[n-nfet_w1p5_l0p15--1]` | Open for the device test. On the whole block the pedestal bench's common-mode step at tt, -4.00 mV, is within 35 percent of the hand value of eq. 5.6 and 5.7 that counts the overlap feedthrough from the model's `cgdo` (-3.36 mV, `tests/test_pedestal_thd_benches.py::test_pedestal_against_hand_value` at 6628ad4). |
 | M1 leaks charge from the held top plate in a full-scale hold at ff_hot (design review R13) | the probe `ngspice -b doc/review/m1_leak.sp`, which reads 65 nA on `topn` through the PMOS half of an off transmission-gate M1 of 10 x 1.5 um at L = 0.15 um, about eight times the 0.5 LSB budget over 80 ns | Mended. The sizing integrates the off-current tables along a full-scale conversion and bounds M1 by the `hold_leak` row, `tests/test_switches.py::test_r13_ten_short_pmos_fingers_lose_the_charge` shows ten such fingers above 0.5 LSB at ff_hot and the sized M1 below it, and the `hold` bench judges the row at every corner on the schematic. `tests/test_schematic_benches.py::test_hold_leak_of_r13_m1_is_caught` runs the hold bench at ff_hot with those ten fingers in M1 and M1L. |
 | The schematic netlists give no source and drain area or perimeter, so a simulation of a schematic has almost no junction capacitance. The device tables and the extracted netlists have it. | reading the device decks against `netlist/*.spice` | Open. The `settling` and `hold` benches run on the schematic of `frontend12`, which has the same gap, while the engine counts the bottom-plate junctions and those of M1 and M1L. The comparisons of the benches with the engine in `tests/test_schematic_benches.py` carry it. |
 | The switch states of `group_slice` are simulated on the schematic at tt only | reading `tests/test_group_slice_states.py` | Open for `group_slice`. The `settling` and `hold` benches run the switches of the top cell at the seven corners on its schematic, and the extracted netlist comes with the layout of the top cell. |
 | The thesis prints the second coupling capacitor of its five-segment array as 321.4 fF (section 5.4.2), while its own Appendix F equations give 9/28 pF = 321.43 fF. The bridge solver reproduces 321.43 fF, which is 0.029 fF from the printed value, past the 0.01 fF tolerance of the test. Cc1 and Cc3 agree within it. | `tests/test_bridge.py::test_appendix_f[1]`, which fails; a second test puts the solved values into the Appendix F equations and passes | Open. The printed value is rounded to 0.1 fF, so the tolerance of the case is tighter than the fixture. |
 | Magic extracts a capacitance between the top and bottom plates of the unit MiM beside the MiM device itself (1.52 fF at 4 x 4 um, about 4.7 percent of the unit), mostly the met4-over-met3 overlap that the device already holds. The extracted netlists therefore count part of every unit's plate capacitance twice. | the extraction comparison of `tests/test_parasitics.py`, which prints it | Open, no failing case yet. It scales every unit alike, so the weights keep their ratios, but the extracted noise comparison of the noise bench must take it into account. |
 | The top-node parasitic of the sizing holds the MiM plate edges and the junctions of the sized M1 and M1L, but not the met4 straps that will join the top plates over the array. | reading `pawsizer.sizing.array.parasitics` | Open until the array layout exists, whose extraction gives the strap capacitance. |
-| The engine's pedestal model holds only M1's channel charge and feedthrough at the top plate's voltage at the sampling edge, which is vcm at every DC level, so its predicted span is near zero. The share of the channel charge that stays on the top plate depends on how well M2/M3 hold the bottom plates during M1's edge, and at ss_cold the input gate's time constant at 1.0 V (about 1.6 kohm on the 64-unit group, a few ns) is far longer than the 100 ps edge, while at 0.1 V it is shorter. That split is signal dependent and is not modelled. | reasoning on the pedestal model of `pawsizer.sizing.pedestal` and the sized input gate | Open. The pedestal bench measures it, and the engine must gain the split if the bench shows it near the 0.78 mV row. |
+| The engine's pedestal model holds only M1's channel charge and feedthrough at the top plate's voltage at the sampling edge, which is vcm at every DC level, so its predicted span is near zero. The share of the channel charge that stays on the top plate depends on how well M2/M3 hold the bottom plates during M1's edge, and at ss_cold the input gate's time constant at 1.0 V (about 1.6 kohm on the 64-unit group, a few ns) is far longer than the 100 ps edge, while at 0.1 V it is shorter. That split is signal dependent and is not modelled. | reasoning on the pedestal model of `pawsizer.sizing.pedestal` and the sized input gate | Open in the engine. The short pedestal bench reads a span of 0.0097 mV at tt and 0.0025 mV at ss_cold on the schematic (`pawsizer.schematic` runs at 6628ad4), about a hundredth of the 0.78 mV row, so the split does not bind yet. The extraction may move it. |
 | The settling and MSB-step models hold `vcm` as an ideal source and integrate one side at a time. The `vcm` pin's package model is left out, because in the differential steps the two sides draw nearly opposite currents from it, which is exact only for a symmetric pair of kicks. | reading `pawsizer.sizing.block` | Open. The `settling` bench drives `vcm` through its package, and `tests/test_schematic_benches.py::test_settling_against_engine_as_times` shows the difference as a time. The msb bench is not built yet. |
 | The thesis prints eq. 5.11 with the channel term +(V_H - V_T) W L Cox / C_s, which is -2 times what eq. 5.6 gives at V_IN = 0, and eq. 5.9 with a gain of (1 - eps) where the sign of eq. 5.5 gives (1 + eps). `pawsizer.sizing.pedestal.offset` follows eq. 5.6 and 5.7. | `tests/test_pedestal.py::test_printed_offset_is_both_steps_at_zero_input`, which fails against the printed form | Open. The case stays as the record of the printed form. |
 | In the split array a full-scale input (each input at its reference) does not give all ones. The MSB groups' weights sum exactly to the attenuation, so after the MSB cycles both top plates are equal and the tie is decided as 0, which gives 1...1 0 1...1 (code 4063 for 12 bits with m = 6). The array's code range is slightly larger than the input range. | `tests/test_leak.py`, which pins the code of a 4-bit, m = 2 case at 1101 | Open. The `hold` bench sets these codes (111111101111 for +full scale and 000000001111 for -full scale), from `pawsizer.benches.codes`. |
