@@ -263,9 +263,10 @@ def test_hold_leak_of_r13_m1_is_caught(hold_runs, frontend12):
     assert abs(predicted / bench - 1) <= AGREEMENT
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at the sized M1 the bench reads 0.0026 LSB "
-                   "at ff_hot against the engine's 0.0037, a difference of about 1 uV on the "
-                   "top plates, near the resolution of the transient")
+@pytest.mark.xfail(strict=True, reason="listed miss: at the sized M1 the bench reads 0.0013 LSB "
+                   "at ff_hot with KLU (0.0026 with Sparse) against the engine's 0.0037, a "
+                   "difference of about 1 uV on the top plates, near the resolution of the "
+                   "transient")
 def test_hold_leak_against_engine(hold_runs, frontend12):
     _, _, _, sizing = frontend12
     bench = hold_runs["sized"]

@@ -33,6 +33,8 @@ The block is signed off only when the last line that `signoff run` prints is `SI
 
 The limits are locked. `signoff/frontend12.limits.toml` is a copy of the locked limits file and is never edited. `signoff/frontend12.toml` includes it and adds the project's own rows, the cells, the benches and the planted faults. The configuration is named `frontend12-$form`, where `form` (`full` unless `-D form=short` is given) chooses the bench decks, so a pending row can name one form, such as `frontend12-full:spec:settling`.
 
+Three planted faults are listed in the configuration, each a patch under `tests/faults/` that signoff applies to a copy of the project: `m1_quarter_width` and `best_case_ron` must fail the settling row, and `bottom_plate_order`, which opens M2/M3 before M1, must fail the pedestal row. Each is judged on the schematic at the seven corners.
+
 ## Cells
 
 Every switch uses L = 0.15 um, except the PMOS half of M1 at L = 0.5 um, and is drawn as fingers of one fixed width per device class. Every capacitor is a `sky130_fd_pr__cap_mim_m3_1`. Every cell takes its sizes from the sizing: `unitcap` the unit, `tgate` the input gate M2/M3 of the MSB group, `m1gate` M1 (and M1L), `pswitch` and `nswitch` M5 and M6 of the MSB group, `inverter` the minimum inverter, and `group_slice` the group of two units with its scaled switches.

@@ -47,6 +47,59 @@ The whole `signoff run -D form=short -v` at aa4b9e5, with the six-run settling a
 
 The short forms leave out the mirror image of a case. The block is symmetric, so -full scale is +full scale with the two sides exchanged. At aa4b9e5 the settling errors of the two full-scale steps differed by at most 0.0039 LSB over the seven corners (tt), with equal top-plate peaks to the printed digit, and the hold leaks of the two signs by at most 0.0057 LSB (tt_cold). A tenth of each row's margin is about 0.048 LSB. The long track of the short settling form is 400 ns against 1 us, and the sweep at ss_cold already reads 0.06 LSB at 170 ns. The short hold form takes its attenuation from the +full-scale sample alone, which adds the held offset, under 0.1 percent of full scale.
 
+### The pedestal and THD benches
+
+The `pedestal`, `thd` and `thd490` benches joined at 6628ad4. `signoff run signoff/frontend12.toml -D form=short -v` at 6628ad4, on 8 cores with the Sparse solver, took 67.9 minutes of wall time and 367 CPU-minutes (a pytest run of the THD forms took two of the cores for 24 of those minutes): the spec check 2108 s and the faults 1964 s. signoff spreads the bench runs over the cores, eight at a time in the spec check, and runs the three faults side by side on two cores each. The time of each run is the time from its deck to its log in signoff's run folders, with eight runs side by side:
+
+| bench, short form | runs | s a run, schematic, 8 side by side |
+|---|---|---|
+| `settling` | 7 corners | 404 (4 transients) |
+| `hold` | 7 corners | 297 (2 transients) |
+| `pedestal` | 7 corners and 40 samples | 271 at the corners, 207 for the samples |
+| `thd` | 7 corners | 71 |
+| `thd490` | 7 corners | 81 |
+
+Alone on one core, the short pedestal at tt took 123 s (8172 time points), the short thd at ss_cold 59 s with a 10 ns step (3609 points) against 356 s with a 1 ns step (36013 points), which moved its figure by 0.0004 dB, and the full thd at ss_cold 1227 s (60233 points). The full thd form with a 10 ns step took 26663 points and moved its figure by 0.74 dB, so the full forms keep the 1 ns step.
+
+From 540e006 every bench deck asks for the KLU solver (`.options klu`). The short pedestal at tt, run twice side by side on the same machine, took 134 s of CPU with KLU against 214 s with Sparse, and its figures moved by a few uV of top-plate voltage, which is the transient's own resolution.
+
+### One device a finger
+
+Every bench in both forms was timed at tt on `build/netlist_fingers/frontend12.spice` (1308 transistors and 320 MiM units, as the extraction will give it) with `pawsizer bench` at 540e006 (KLU). Two sets ran at once. Set A ran the ten runs six side by side on cores 2 to 7 (`taskset -c 2-7 pawsizer bench specs/frontend12.toml --netlist build/netlist_fingers/frontend12.spice --jobs 6`). Set B ran on cores 0 and 1 (`taskset -c 0,1 ... --jobs 2`), first the five short forms and then the full `settling`, `hold` and `pedestal`.
+
+| bench | form | s, set A (6 cores) | s, set B (`taskset -c 0,1`) |
+|---|---|---|---|
+| `settling` | short | 865 | 781 |
+| `settling` | full | 1255 | 1151 |
+| `hold` | short | 488 | 542 |
+| `hold` | full | 1022 | 992 |
+| `pedestal` | short | 286 | 333 |
+| `pedestal` | full | 663 | 488 |
+| `thd` | short | 101 | 101 |
+| `thd` | full | 2195 | not run |
+| `thd490` | short | 104 | 101 |
+| `thd490` | full | 2185 | not run |
+
+Set A took 2195 s of wall time (36.6 minutes, 147 CPU-minutes), set by the full THD forms. Set B's five short forms took 976 s of wall time on two cores and its three full forms 1481 s. The two full THD forms were not run on two cores, because each takes about as long there as in set A (one thread a run) and the pair would have held both cores for that long; on two cores they run side by side in the time of the longer one. Every run is one ngspice thread, so a run takes about the same time on two cores as on eight, and two cores run the sum of the runs in half of it.
+
+### The budget, cut again
+
+At 1628 devices a run of a short form costs about 6 times the architecture's line for it. The table takes the runs of `signoff run -D form=short` and of the pytest comparisons at tt on the netlist of one device a finger (set B, KLU), as the extracted block will run them.
+
+| CI line | runs | core-minutes at 1628 devices | budget, core-minutes |
+|---|---|---|---|
+| device sweeps, sizing, netlists, layout | | 30 (measured on 8 cores at e53a103) | 8 |
+| pytest with the THD form comparison | | about 100 on the schematic | 15 |
+| DRC, LVS, extraction | | 1 (library cells only) | 6 |
+| THD short forms | 14 | 24 | 8 |
+| pedestal short form | 47 | 261 | 35 |
+| settling and hold short forms | 7 and 7 | 154 | 25 |
+| faults: settling twice at 7 corners, pedestal at 7 corners | 14 and 7 | 221 | 18 |
+| studies | | not built | 5 |
+| total | | about 790 | 120 |
+
+The bench lines (the last four with numbers) hold 660 of those core-minutes against 86, so with the present short forms they fit their lines at about 1628 x 86 / 660 = 210 single-finger devices. That is the device ceiling of the block, about the 200 devices that the architecture's table assumed, and the switches alone take about 130 of it at one finger each. Of the 1308 transistors, 712 are switch fingers and 596 are drivers, gate logic and the phase generator. The sizing and the layout must therefore widen the fingers and cut the drivers by a factor of about 8 before the bench lines fit, or the short forms must be cut where their figures allow. Until then CI runs on the schematic with `m` for the fingers (622 instances), where a run costs about a third of the figures above, and fits 60 minutes on 8 cores only. This is a listed miss.
+
 ## Earlier records
 
 The record of commit 6a3fc4e, before the top cell and its benches: a whole run of 338 s on 8 cores and 412 s under `taskset -c 0,1`, with the sizing (87.5 s on 8 cores) as the largest stage and pytest at 219 s. Before BLAS was held to one thread (commit 0003301), the sizing spent 307 s of CPU on 8 cores and 188 s on two. The earlier record, from commit 42872bb before the switches were sized, had a whole run of 99 s (8 cores) and 113 s (2 cores).
