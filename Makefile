@@ -17,7 +17,7 @@ FORM ?= full
 SIZE_FLAGS ?=
 
 .PHONY: all venv netlists benches layouts devices sizing design study docs plots views test \
-	pytest signoff signoff-full judge area pending mc clean
+	pytest study-pytest signoff signoff-full judge area pending mc clean
 
 all: netlists benches layouts study
 
@@ -66,10 +66,14 @@ views: netlists benches
 	$(foreach form,$(FORMS),mkdir -p benches/$(form) && \
 		cp $(addprefix build/benches/$(form)/,$(addsuffix .sp,$(BENCHES))) benches/$(form)/ &&) true
 
-# CI judges the short bench forms, with pytest and signoff side by side
-test: all
-	$(MAKE) --no-print-directory --output-sync=target -j2 pytest judge FORM=short
+# CI judges the short bench forms. signoff starts as soon as the views and layouts are
+# built, beside the 10-bit study and then pytest, since signoff takes the longest.
+test: netlists benches layouts
+	$(MAKE) --no-print-directory --output-sync=target -j2 study-pytest judge FORM=short
 	$(MAKE) --no-print-directory area pending FORM=short
+
+study-pytest: study
+	$(MAKE) --no-print-directory pytest
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest

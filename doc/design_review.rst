@@ -233,5 +233,5 @@ The layout plan's review found R17 to R21, and the review of the short and full 
      - medium
      - At -73.94 dBc a tenth of the margin is 0.39 dB, not 0.5 dB, and a check run once never sees a later re-size.
      - A test on every landing compares the two THD forms at ss_cold on the schematic and fails above a tenth of the margin measured in that run.
-     - ``tests/test_thd_forms.py::test_short_form_stands_in_for_the_full_one`` runs both ``thd`` forms at ss_cold on the schematic in every ``make test``, starting at the beginning of the session so that the full form overlaps the other tests. At 6628ad4 the full form read -73.03 dBc and the short form -72.94 dBc, 0.09 dB apart against a bound of 0.30 dB.
-     - in this release
+     - ``tests/test_thd_forms.py::test_short_form_stands_in_for_the_full_one`` runs both ``thd`` forms at ss_cold on the schematic in every ``make test``, starting at the beginning of the session so that the full form overlaps the other tests. At 6628ad4, with the Sparse solver, the full form read -73.03 dBc and the short form -72.94 dBc, 0.09 dB apart against a bound of 0.30 dB. With KLU the full form read -72.56 dBc, 0.37 dB from the short form against 0.26 dB, so the full form is not converged at the default tolerances and the test is an expected failure (listed in ``doc/misses.md``).
+     - test in this release; the comparison is a listed miss

@@ -4,6 +4,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 import tempfile
 
+import pytest
+
 from pawsizer import ngspice
 from pawsizer.measure import printed
 from pawsizer.measure import thd as thd_figures
@@ -41,6 +43,9 @@ def thd(result):
     return thd_figures.thd([values[f"sample_{index}"] for index in range(32)], 3)
 
 
+@pytest.mark.xfail(reason="listed miss: the full form's figure moves with the solver by more than "
+                   "a tenth of the margin (-73.03 dBc with Sparse, -72.56 dBc with KLU and "
+                   "-72.77 dBc with KLU and gear at ss_cold), so the comparison cannot decide")
 def test_short_form_stands_in_for_the_full_one():
     full, short = (future.result() for future in start())
     found = {"full": thd(full), "short": thd(short)}

@@ -21,7 +21,7 @@ You need two commands, both run from the repository root.
 | command | what it does |
 |---|---|
 | `make` | characterises the switches at every corner into `build/devices/`, sizes `frontend12` and the 10-bit study into `build/sizing/`, and builds every netlist, bench and layout from source into `build/` |
-| `make test` | the same build, then pytest and `signoff run signoff/frontend12.toml -D form=short` side by side, each printing its output when it ends, then the comparison of the predicted cell areas with signoff's, and prints `signoff/pending` at the end |
+| `make test` | the same build, with `signoff run signoff/frontend12.toml -D form=short` started as soon as the netlists, benches and layouts are built, beside the 10-bit study and then pytest, each printing its output when it ends; then the comparison of the predicted cell areas with signoff's, and `signoff/pending` at the end |
 
 `make signoff-full` (or `make signoff`) runs signoff on the full forms of the benches, as a release does, and `make signoff FORM=short` on the short forms.
 

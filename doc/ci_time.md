@@ -22,6 +22,8 @@ At e53a103 the sizing also simulates the phase generator's reset stage at every 
 
 The run at 86ae551, which adds transient tests and this record to e53a103, took 1839 s (install 29 s, make test 1810 s, 199 CPU-minutes), with pytest at 1320 s (1302 tests), the spec check at 546 s and the faults at 1024 s.
 
+`bash .ci/run` on a clean clone of edb7c9f, with the pedestal and THD benches, failed after 3787 s (install 30 s, `make test` 3757 s and 376 CPU-minutes). One test failed, the comparison of the two THD forms (listed in the document "Listed misses"), and signoff ended `SIGNOFF OPEN` with its spec check at 1964 s and the faults at 1519 s. The build took about 9 minutes, of which the 10-bit study was the last 4, and two to four ngspice runs of other work shared the machine during the last 20 minutes. From the next commit signoff starts as soon as the netlists, benches and layouts are built, beside the 10-bit study and then pytest.
+
 The run at c727a55, which adds only the line above to 86ae551, took 2075 s (install 33 s, make test 2042 s, 224 CPU-minutes), with pytest at 1457 s, the spec check at 567 s and the faults at 1215 s.
 
 At 007f5d8 `make test` ran pytest and then signoff. From f3509f5 it runs them side by side, since pytest is mostly one process long and signoff spreads its benches over the cores, and pytest's settling sweep has three sampling edges instead of five. The whole run went from 48 to 42 minutes on 8 cores, while each part took longer for sharing the cores.
@@ -89,14 +91,14 @@ At 1628 devices a run of a short form costs about 6 times the architecture's lin
 | CI line | runs | core-minutes at 1628 devices | budget, core-minutes |
 |---|---|---|---|
 | device sweeps, sizing, netlists, layout | | 30 (measured on 8 cores at e53a103) | 8 |
-| pytest with the THD form comparison | | about 100 on the schematic | 15 |
+| pytest with the THD form comparison | | not separated; the full `thd` form alone took 23 on the schematic | 15 |
 | DRC, LVS, extraction | | 1 (library cells only) | 6 |
 | THD short forms | 14 | 24 | 8 |
 | pedestal short form | 47 | 261 | 35 |
 | settling and hold short forms | 7 and 7 | 154 | 25 |
 | faults: settling twice at 7 corners, pedestal at 7 corners | 14 and 7 | 221 | 18 |
 | studies | | not built | 5 |
-| total | | about 790 | 120 |
+| total | | over 710 | 120 |
 
 The bench lines (the last four with numbers) hold 660 of those core-minutes against 86, so with the present short forms they fit their lines at about 1628 x 86 / 660 = 210 single-finger devices. That is the device ceiling of the block, about the 200 devices that the architecture's table assumed, and the switches alone take about 130 of it at one finger each. Of the 1308 transistors, 712 are switch fingers and 596 are drivers, gate logic and the phase generator. The sizing and the layout must therefore widen the fingers and cut the drivers by a factor of about 8 before the bench lines fit, or the short forms must be cut where their figures allow. Until then CI runs on the schematic with `m` for the fingers (622 instances), where a run costs about a third of the figures above, and fits 60 minutes on 8 cores only. This is a listed miss.
 

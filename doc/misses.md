@@ -26,3 +26,6 @@ A miss is a case that the project has written and that fails, or a weakness that
 | No test placed a node between 1 nV and 2 nV below the first point of a drain-current table, so a lower tolerance of 2 nV instead of 1 nV in the table check of `Switch.current` and `Circuit.simulate` passed. | a mutant of the same draw, named in the issue | Mended. `tests/test_transient.py::test_a_node_just_below_the_first_table_point_fails` places a node 1.5 nV below the table and expects `OutsideTables` from both, and fails with either half of the mutant. A node 0.5 nV below still runs. |
 | No test checks the device plots, so a changed figure size or line width of the off-current plot in `pawsizer.devices.plots` passes. | a mutant of the same draw, named in the issue | Open and not tested. The plots are drawn by `make plots` for the documents, and no sizing or bench reads them. |
 | The engine holds `vcm` ideal, so it leaves out the ringing of the `vcm` pin's bond wire after the reset kick. Where M1 is strong the peak of the +full-scale step is that kick, and the settling bench reads 1.610 V at ff_hot against the engine's 1.556 V, and 1.595 V at tt_hot against 1.566 V, on the schematic of efcda8e. At ss_cold, where the peak follows the input kick, they agree within 6 mV. | the settling bench against the engine at the seven corners | Open. `tests/test_schematic_benches.py::test_reset_kick_peak_against_engine` holds the ff_hot case as an expected failure. The row keeps more than 20 percent of its margin at those corners. |
+| The THD post script refuses a record only when the spare bins (neither DC, the fundamental nor harmonics 2 to 9) hold -60 dBc or more of the fundamental. A record that is slightly off coherence leaks less than that into the spare bins and about as much into the harmonic bins, which could move a figure near the -70 dBc row by a dB or more while it passes. | reasoning on `pawsizer.measure.thd` | Open. The benches set the tone as an exact bin of the record, so the post script sees no such record today; a tighter bound would refuse a design whose harmonics above the 9th reach -60 dBc. |
+| The short pedestal form spends 290 ns a level, not the 250 ns of the architecture, because every reclose runs the phase generator's reset (up to 50 ns at ss_hot) before M2/M3 close, and the reading waits for it. | timing the bench against the architecture's table | Open. The reset of the reclose also gives the held value from which the bench takes its attenuation. |
+| The full `thd` form is not converged at ngspice's default tolerances. At ss_cold on the schematic it read -73.03 dBc with the Sparse solver (6628ad4), -72.56 dBc with KLU and -72.77 dBc with KLU and the gear method (540e006), while the short form read -72.94 dBc with either solver and with a 1 ns or a 10 ns step. The spread, 0.47 dB, is more than a tenth of the margin (0.26 to 0.30 dB), so the comparison of the two forms cannot decide. The held samples come from charge redistribution after three switching edges a conversion, where the local error of each step (reltol 1e-3 of about 1 V) stays in the held charge, while the short form reads a smooth track. | `tests/test_thd_forms.py::test_short_form_stands_in_for_the_full_one`, which failed in `.ci/run` at edb7c9f (0.373 dB against 0.256 dB) and is now an expected failure | Open. The full forms need a tighter tolerance. Two runs of the full form at reltol 1e-4 (KLU and Sparse) were stopped after 17 minutes of CPU each, not finished, to free the machine for CI, so neither the converged figure nor its cost is known. The THD row's figure comes from the short form, and the full form's figure carries about +/-0.25 dB. |
