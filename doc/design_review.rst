@@ -87,7 +87,7 @@ First review
      - high
      - The plan runs 78 benches on the extracted netlist and 3 faults that each rebuild and re-extract the layout, plus studies that were left out of the table. Its 25 plus 10 minutes on 8 cores is about 280 core-minutes, or about 155 minutes on 2 cores.
      - The budget is counted in core-minutes for a 2-core machine, at most 90 for all simulation and extraction. Extraction uses ``parasitics = "c"``, THD benches take 32 coherent samples after 4 start-up samples, and the studies run at tt and two extremes.
-     - ``doc/ci_time.md``, read at every review. ``.ci/run`` prints the wall and CPU time of every stage and writes them to ``build/ci/stages.txt``, and ``doc/ci_time.md`` has a row for every stage. The budget part: ``doc/ci_time.md`` holds the time of every bench in both forms on the schematic of one device a finger at tt, side by side on 8 cores and under ``taskset -c 0,1``, and the budget table cut again from those times, with the device ceiling that it sets. The whole run does not fit 120 core-minutes, which the record states.
+     - ``doc/ci_time.md``, read at every review. ``.ci/run`` prints the wall and CPU time of every stage and writes them to ``build/ci/stages.txt``, and ``doc/ci_time.md`` has a row for every stage. The budget part: ``doc/ci_time.md`` holds the time of every bench in both forms on the schematic of one device a finger at tt, side by side on 8 cores and under ``taskset -c 0,1``, and the budget table cut again from those times, with the device ceiling that it sets. The whole run does not fit 120 core-minutes, and ``.ci/run`` took 62.2 minutes on 8 cores at cfe07a1, over its 60 minutes, which the record states.
      - stage and bench record in this release; the two-core budget is missed (listed in ``doc/misses.md``), and the studies are open (study:frontend10, study:width_trend, study:split_noise)
    * - R11
      - A corner list in the specification file could size without -40 C
@@ -212,7 +212,7 @@ The layout plan's review found R17 to R21, and the review of the short and full 
      - high
      - The full THD form with the input bond wire needs 449782 time points, 41 minutes at 128 devices.
      - The full THD forms drive the inputs without the bond wire's inductance, and each full-form bench sets ``minutes`` from a timed run.
-     - The full ``thd`` form at ss_cold on the schematic took 1227 s alone on one core (60233 time points, at 6628ad4), and ``thd`` and ``thd490`` set ``minutes = 90``. A coarser 10 ns step cut it to 26663 points but moved the figure by 0.74 dB, so the full form keeps the 1 ns step.
+     - The full ``thd`` form at ss_cold on the schematic took 1227 s alone on one core (60233 time points, at 6628ad4), and ``thd`` and ``thd490`` set ``minutes = 90``. A coarser 10 ns step cut it to 26663 points but moved the figure by 0.74 dB, so the full form keeps the 1 ns step. On the schematic of one device a finger, with KLU, the full ``thd`` and ``thd490`` forms took 2195 and 2185 s at tt, under the 90 minutes.
      - in this release; ``minutes`` is set again from the extracted block
    * - R24
      - A short-form pass hides a full-form miss

@@ -24,6 +24,8 @@ The run at 86ae551, which adds transient tests and this record to e53a103, took 
 
 `bash .ci/run` on a clean clone of edb7c9f, with the pedestal and THD benches, failed after 3787 s (install 30 s, `make test` 3757 s and 376 CPU-minutes). One test failed, the comparison of the two THD forms (listed in the document "Listed misses"), and signoff ended `SIGNOFF OPEN` with its spec check at 1964 s and the faults at 1519 s. The build took about 9 minutes, of which the 10-bit study was the last 4, and two to four ngspice runs of other work shared the machine during the last 20 minutes. From the next commit signoff starts as soon as the netlists, benches and layouts are built, beside the 10-bit study and then pytest.
 
+`bash .ci/run` on a clean clone of cfe07a1, where signoff starts as soon as the netlists, benches and layouts are built, passed in 3734 s, 62.2 minutes (install 44 s, `make test` 3690 s and 382 CPU-minutes), with nothing else on the machine. signoff started 3.5 minutes into `make test`, its spec check took 2052 s beside the 10-bit study and pytest (1446 passed, 7 expected failures, 2027 s), and the faults took 1431 s after it, of which the `best_case_ron` copy spent about 4 minutes rebuilding its device tables and sizing and the rest on the settling row at seven corners on two cores. The run is over the 60-minute limit by about 2 minutes, which is a listed miss. The spec check and the faults run one after the other, and the faults leave two of the eight cores idle.
+
 The run at c727a55, which adds only the line above to 86ae551, took 2075 s (install 33 s, make test 2042 s, 224 CPU-minutes), with pytest at 1457 s, the spec check at 567 s and the faults at 1215 s.
 
 At 007f5d8 `make test` ran pytest and then signoff. From f3509f5 it runs them side by side, since pytest is mostly one process long and signoff spreads its benches over the cores, and pytest's settling sweep has three sampling edges instead of five. The whole run went from 48 to 42 minutes on 8 cores, while each part took longer for sharing the cores.
@@ -86,7 +88,7 @@ Set A took 2195 s of wall time (36.6 minutes, 147 CPU-minutes), set by the full 
 
 ### The budget, cut again
 
-At 1628 devices a run of a short form costs about 6 times the architecture's line for it. The table takes the runs of `signoff run -D form=short` and of the pytest comparisons at tt on the netlist of one device a finger (set B, KLU), as the extracted block will run them.
+At 1628 devices the short forms cost 3 to 12 times the architecture's lines for them. The table takes the runs of `signoff run -D form=short` and of the pytest comparisons at tt on the netlist of one device a finger (set B, KLU), as the extracted block will run them.
 
 | CI line | runs | core-minutes at 1628 devices | budget, core-minutes |
 |---|---|---|---|
@@ -100,7 +102,7 @@ At 1628 devices a run of a short form costs about 6 times the architecture's lin
 | studies | | not built | 5 |
 | total | | over 710 | 120 |
 
-The bench lines (the last four with numbers) hold 660 of those core-minutes against 86, so with the present short forms they fit their lines at about 1628 x 86 / 660 = 210 single-finger devices. That is the device ceiling of the block, about the 200 devices that the architecture's table assumed, and the switches alone take about 130 of it at one finger each. Of the 1308 transistors, 712 are switch fingers and 596 are drivers, gate logic and the phase generator. The sizing and the layout must therefore widen the fingers and cut the drivers by a factor of about 8 before the bench lines fit, or the short forms must be cut where their figures allow. Until then CI runs on the schematic with `m` for the fingers (622 instances), where a run costs about a third of the figures above, and fits 60 minutes on 8 cores only. This is a listed miss.
+The four bench lines (THD, pedestal, settling and hold, and the faults) hold 660 of those core-minutes against 86, so with the present short forms they fit their lines at about 1628 x 86 / 660 = 210 single-finger devices. That is the device ceiling of the block, about the 200 devices that the architecture's table assumed, and the switches alone take about 130 of it at one finger each. Of the 1308 transistors, 712 are switch fingers and 596 are drivers, gate logic and the phase generator. The sizing and the layout must therefore widen the fingers and cut the drivers by a factor of about 8 before the bench lines fit, or the short forms must be cut where their figures allow. Until then CI runs on the schematic with `m` for the fingers (622 instances), where a run costs about a third of the figures above, and fits 60 minutes on 8 cores only. This is a listed miss.
 
 ## Earlier records
 
