@@ -17,7 +17,8 @@ FORM ?= full
 SIZE_FLAGS ?=
 
 .PHONY: all venv netlists benches layouts devices sizing design study docs plots views test \
-	pytest study-pytest signoff signoff-full judge area pending mc clean
+	pytest pytest-signoff study-pytest signoff signoff-full judge area pending mc convergence \
+	clean
 
 all: netlists benches layouts study
 
@@ -67,16 +68,22 @@ views: netlists benches
 		cp $(addprefix build/benches/$(form)/,$(addsuffix .sp,$(BENCHES))) benches/$(form)/ &&) true
 
 # CI judges the short bench forms. signoff starts as soon as the views and layouts are
-# built, beside the 10-bit study and then pytest, since signoff takes the longest.
+# built, beside the 10-bit study and then pytest, since signoff takes the longest. The
+# tests that compare the engine with the benches read signoff's figures, so they follow it.
 test: netlists benches layouts
 	$(MAKE) --no-print-directory --output-sync=target -j2 study-pytest judge FORM=short
+	$(MAKE) --no-print-directory pytest-signoff
 	$(MAKE) --no-print-directory area pending FORM=short
 
 study-pytest: study
 	$(MAKE) --no-print-directory pytest
 
 pytest: $(STAMP)
-	$(PYTHON) -m pytest
+	$(PYTHON) -m pytest -m "not signoff and not accuracy"
+
+# The tests that read signoff's run of this build
+pytest-signoff: $(STAMP)
+	$(PYTHON) -m pytest -m signoff
 
 signoff: all
 	$(MAKE) --no-print-directory judge
@@ -96,6 +103,18 @@ mc: all
 	signoff sim $(CONFIG) pedestal -D form=$(FORM) --corner tt --samples $(SAMPLES) \
 		--out build/mc > build/mc.txt; status=$$?; cat build/mc.txt; \
 		$(PYTHON) -m pawsizer.measure.spread build/mc.txt && exit $$status
+
+# Convergence pairs of the benches, outside CI: every bench of each form at the seven
+# corners at its own setting and at tt and each figure's worst corner at the reference
+# setting, the THD forms of the reduced instance that pytest runs, then the tests that
+# compare the pairs with their record and the settling reference with the long track it
+# replaced
+CONVERGENCE_FORMS ?= short
+convergence: netlists benches
+	$(PYTHON) -m pawsizer convergence $(DESIGN) $(addprefix --form ,$(CONVERGENCE_FORMS)) \
+		--out build/convergence
+	$(PYTHON) -m pawsizer convergence $(DESIGN) --reduced --out build/convergence
+	$(PYTHON) -m pytest -m accuracy
 
 # Compare the predicted cell areas with the ones signoff reports
 area:

@@ -38,7 +38,7 @@ First review
      - high
      - THD sets the transmission gate at about 100/300 um at ss_cold. Swapping its worst on-resistance (0.97 kohm) for its best (7 ohm) frees under 10 percent of the 11 kohm budget, so with a 20 percent margin the faulted copy still settles to 0.0013 LSB and the fault entry fails on a healthy design. The cache key also had no code hash, so a patch in the device code never ran.
      - Every sizing path reads on-resistance through one accessor, and the fault patches it to return the minimum as a flat curve. The cache key holds the source hash of the device code, every included model file, the ngspice version and the finger width.
-     - Cache part in this release: the key of every cache file holds the corner, the device, the finger width and length, the sweep, the source hash of the device code, the hash of every model file that the kit's library section includes (followed through nested includes) and the ngspice version. ``tests/test_device_cache.py`` shows that editing an included model file, editing the device code or a new ngspice version rebuilds the tables, that a current cache runs no deck, and that a garbled cache file stops the run with its name. Every sizing path reads on-resistance through ``pawsizer.devices.on_resistance``, whose tests are in ``tests/test_device_tables.py``: the THD model takes its curve over the tone's swing, and the input gate's settling bound its worst value over the input range, while the large-signal integrations read the drain-current tables. ``tests/test_fault_best_case_ron.py`` applies ``tests/faults/best_case_ron.patch`` to a copy of the source, shows that the copy rebuilds its device tables (77 of them), sizes the input gate in it (1 + 1 fingers against 70 + 35 in a clean copy) and predicts 41.6 LSB at ss_cold for the step to the gate's peak, against 0.10 LSB in the clean copy. The ``[[fault]]`` entry ``best_case_ron`` of ``signoff/frontend12.toml`` plants the patch in a copy of the project, rebuilds it with ``make views SIZE_FLAGS=--unmet`` (the patched sizing misses its own rows, so it writes its closest design instead of stopping) and must fail ``spec:settling/schematic``.
+     - Cache part in this release: the key of every cache file holds the corner, the device, the finger width and length, the sweep, the source hash of the code that makes the tables, the hash of every model file that the kit's library section includes (followed through nested includes) and the ngspice version. ``tests/test_device_cache.py`` shows that editing an included model file, editing the device code or a new ngspice version rebuilds the tables, that a current cache runs no deck, and that a garbled cache file stops the run with its name. Every sizing path reads on-resistance through ``pawsizer.devices.on_resistance``, whose tests are in ``tests/test_device_tables.py``: the THD model takes its curve over the tone's swing, and the input gate's settling bound its worst value over the input range, while the large-signal integrations read the drain-current tables. ``tests/test_fault_best_case_ron.py`` applies ``tests/faults/best_case_ron.patch`` to a copy of the source, shows that the copy sweeps no device table again, sizes the input gate in it (1 + 1 fingers against 70 + 35 in a clean copy) and predicts 31.85 LSB at ss_cold for the step to the gate's peak, against 0.0042 LSB in the clean copy. The patch now changes ``pawsizer.devices.resistance``, and the cache key holds only the code that makes the tables (``pawsizer.devices.cache.CODE_FILES``), so the fault's copy reads the tables of the clean build (design review R27). The ``[[fault]]`` entry ``best_case_ron`` of ``signoff/frontend12.toml`` plants the patch in a copy of the project, rebuilds it with ``make views SIZE_FLAGS=--unmet`` (the patched sizing misses its own rows, so it writes its closest design instead of stopping) and must fail ``spec:settling/schematic``.
      - in this release
    * - R4
      - The noise bench reads one group's voltage, not the sampled charge
@@ -125,7 +125,7 @@ The second review's case 1 became R13 in "Design review of the architecture", an
      - high
      - At ff_hot, after sampling vinp = 1.7 V and vinn = 0.1 V, topn sits near 1.7 V and the PMOS half of M1 has 0.1 V of gate-source voltage the wrong way. One 1.5 um finger at L = 0.15 um leaks 6.5 nA, and 0.5 LSB of a 1.7 pF side is 0.66 fC, so one finger over 80 ns spends the budget.
      - M1 and M1L are an NMOS at L = 0.15 um with a PMOS half at L = 0.5 um. Off-current tables join the device data and the engine integrates the charge lost through the bit cycles. Track begins with a reset, and the rows ``hold_leak`` and ``top_peak`` are judged at every corner.
-     - Device data in this release: the cell ``m1gate`` draws the two halves and passes drc, lvs and pex in ``signoff run``. The off-current tables of M1's classes are swept at every corner, and ``tests/test_devices_hand.py`` requires that at ff_hot the 1.5 um PMOS finger at L = 0.15 um leaks 2 to 20 nA with 1.7 V on one side and vcm on the other, that the L = 0.5 um finger leaks at least 100 times less, and that one point of the table agrees with a direct operating point. Engine side in this release: ``pawsizer.sizing.leak`` follows the top plate and the LSB node of both sides through the hold and the bit cycles of a full-scale conversion and integrates the off-current tables of M1 and M1L along it, and the sizing bounds M1 by the ``hold_leak`` row. ``tests/test_leak.py::test_flat_current_by_hand`` checks the integral for one constant table point against current times time over capacitance, and ``tests/test_switches.py::test_r13_ten_short_pmos_fingers_lose_the_charge`` predicts more than 0.5 LSB at ff_hot for ten 1.5 um PMOS fingers at L = 0.15 um and less for the sized M1. The settling model also carries the reset and predicts the ``top_peak`` row at every corner. Bench side in this release: the phase generator resets the MSB bottom plates to vcm with ``phi_reset`` before M2/M3 close, the ``hold`` bench judges ``hold_leak`` and the ``settling`` bench ``top_peak`` at the seven corners on the schematic, and ``tests/test_schematic_benches.py::test_hold_leak_against_engine`` compares the hold bench at ff_hot with the engine's leak. That comparison is a listed miss: at the sized M1 the bench reads 0.0026 LSB against the engine's 0.0037 LSB, about 1 uV on the top plates. The bench reads at most 0.0093 LSB over the seven corners (ss_hot, ``signoff run`` at efcda8e).
+     - Device data in this release: the cell ``m1gate`` draws the two halves and passes drc, lvs and pex in ``signoff run``. The off-current tables of M1's classes are swept at every corner, and ``tests/test_devices_hand.py`` requires that at ff_hot the 1.5 um PMOS finger at L = 0.15 um leaks 2 to 20 nA with 1.7 V on one side and vcm on the other, that the L = 0.5 um finger leaks at least 100 times less, and that one point of the table agrees with a direct operating point. Engine side in this release: ``pawsizer.sizing.leak`` follows the top plate and the LSB node of both sides through the hold and the bit cycles of a full-scale conversion and integrates the off-current tables of M1 and M1L along it, and the sizing bounds M1 by the ``hold_leak`` row. ``tests/test_leak.py::test_flat_current_by_hand`` checks the integral for one constant table point against current times time over capacitance, and ``tests/test_switches.py::test_r13_ten_short_pmos_fingers_lose_the_charge`` predicts more than 0.5 LSB at ff_hot for ten 1.5 um PMOS fingers at L = 0.15 um and less for the sized M1. The settling model also carries the reset and predicts the ``top_peak`` row at every corner. Bench side in this release: the phase generator resets the MSB bottom plates to vcm with ``phi_reset`` before M2/M3 close, the ``hold`` bench judges ``hold_leak`` and the ``settling`` bench ``top_peak`` at the seven corners on the schematic, and ``tests/test_schematic_benches.py::test_hold_leak_against_engine`` compares the hold bench at ff_hot, read from signoff's run of the same job, with the engine's leak. With the bench's converged setting (gear, 2 ns) the bench reads 0.00418 LSB at ff_hot against the engine's 0.0037 LSB (``pawsizer convergence`` at the commit of issue 28), within the 30 percent target, so the comparison is no longer a listed miss; at the default setting of earlier releases it read 0.0013 to 0.0026 LSB, which was the transient's own error.
      - in this release, with ``top_peak`` missed on the schematic (pending ``frontend12:spec:top_peak/schematic``)
    * - R14
      - The hold bench's reference run contained the hold phase
@@ -233,5 +233,57 @@ The layout plan's review found R17 to R21, and the review of the short and full 
      - medium
      - At -73.94 dBc a tenth of the margin is 0.39 dB, not 0.5 dB, and a check run once never sees a later re-size.
      - A test on every landing compares the two THD forms at ss_cold on the schematic and fails above a tenth of the margin measured in that run.
-     - ``tests/test_thd_forms.py::test_short_form_stands_in_for_the_full_one`` runs both ``thd`` forms at ss_cold on the schematic in every ``make test``, starting at the beginning of the session so that the full form overlaps the other tests. At 6628ad4, with the Sparse solver, the full form read -73.03 dBc and the short form -72.94 dBc, 0.09 dB apart against a bound of 0.30 dB. With KLU the full form read -72.56 dBc, 0.37 dB from the short form against 0.26 dB, so the full form is not converged at the default tolerances and the test is an expected failure (listed in ``doc/misses.md``).
-     - test in this release; the comparison is a listed miss
+     - Replaced by the test of R31 on a reduced instance, which runs in every ``make test``. On the whole block the full ``thd`` form at ss_cold reads -72.769 dBc at its converged setting (gear, reltol 1e-3, 1 ns; its reference at 1e-4 and 0.5 ns reads -72.761 dBc) against the short form's -72.936 dBc, 0.17 dB apart against 0.29 dB. At the trapezoidal default of earlier releases it read -72.563 dBc (KLU) and -73.03 dBc (Sparse), which is why the earlier test could not decide. The whole-block comparison belongs to ``make signoff-full``.
+     - replaced by R31
+
+Review of the sign-off cost and accuracy
+----------------------------------------
+
+The review of the sign-off cost and accuracy found R27 to R31. R29 and R30 belong to the merged extraction and the mismatch of multi-finger instances, which a later part of the work builds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 24 24 18 10
+
+   * - id
+     - fault
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - R27
+     - The revised budget held half of what its runs cost
+     - high
+     - At the measured cost a run, the bench lines came to 155 core-minutes against 85, and the whole run to about 216 against 120.
+     - The budget is built from measured CPU, the settling bench reads its reference in the same transient, pytest reads signoff's figures, the device cache is keyed by the code that makes the tables, and a CI time over the limit is a listed miss.
+     - The settling bench reads its reference in the same transient (``test_hold`` recloses M2/M3 with M1 open after the sampling edge), and ``tests/test_settling_reference.py`` (run by ``make convergence``) compares it with the two runs it replaced at ss_cold and tt. The engine-against-bench tests read ``spec/values.csv`` and the run logs of signoff's run in the same ``make test`` (``tests/signoff_run.py``, ``pytest -m signoff``). The device cache key holds only the code that makes the tables, so the ``best_case_ron`` copy sweeps no table, and a current sizing is kept, so the ``bottom_plate_order`` copy sizes nothing. The budget lines, measured under ``taskset -c 0,1`` on a clean clone, are in ``doc/ci_time.md``.
+     - in this release
+   * - R28
+     - The accuracy rule costs five to twelve times a bench
+     - high
+     - The short pedestal's reference took 289 CPU-s against 56, the full THD form missed the rule at the default tolerance, and the default pedestal reading passed it while 87 percent low.
+     - The pairs run outside CI from one make target, the chosen setting's cost is charged to its line, a full form that needs a tighter setting sets ``minutes`` from a timed run, and a comparison with a hand value uses a converged figure.
+     - ``make convergence`` runs every short form at the seven corners and its references at tt and each figure's worst corner, and the reduced instance's THD forms; the table, with the CPU time of every run, is in ``doc/ci_time.md`` and ``tests/test_convergence.py`` holds every committed deck to it. The gear method with a 2 ns step passed every pair of the settling, hold and pedestal benches at about a third of the trapezoidal rule's cost, and it reads the pedestal at tt as 0.057 mV against 0.063 mV at its reference (0.008 mV with the trapezoidal default). The full ``thd`` form at ss_cold at its converged setting (gear, 1 ns) took 596 CPU-s, so both full THD forms set ``minutes = 30``.
+     - in this release
+   * - R29
+     - Magic's merge writes one finger's junctions times the count
+     - high
+     - Four fingers merged by ``ext2spice merge`` give their outer node 3.0 um2 of junction instead of 2.25 um2.
+     - Magic extracts without merging, and pawsizer merges, summing every finger's junctions.
+     - Not built yet: the merged extraction.
+     - open (issue 29)
+   * - R30
+     - The fault copies judged a stale extraction
+     - high
+     - ``extracted`` names a file under ``build/`` that a fault's copy inherits, so the copy's match fails and its item is voided.
+     - The extraction is a make target that depends on the GDS and ends every fault build that changes the layout.
+     - Not built yet: the layout of the top cell and its extraction.
+     - open (issue 29)
+   * - R31
+     - The reduced-instance THD comparison was looser than the block's rule
+     - medium
+     - The reduced instance's own margin allows 0.41 dB where the block's allows 0.29 dB, and its M1 time constant was about half the block's.
+     - The bound is a tenth of the block's THD margin from the block's short form in the same run, only 93.75 kHz is compared, and M1 and its driver are scaled so that M1's time constant equals the block's.
+     - ``pawsizer.reduced`` draws the 64-unit MSB group a side with its input gate, M4, M5 and M6, the bridge and the termination unit, and the phase generator from the block's generator, with M1 and M1L scaled by the top-node ratio (0.504 at tt, 7 + 2 fingers, 1.009 times the block's time constant). ``tests/test_thd_forms.py::test_short_form_stands_in_for_the_full_one`` runs both forms at ss_cold after signoff in every ``make test`` and holds their difference to a tenth of the least margin of the block's ``thd`` row over the seven corners in the same run; ``tests/test_reduced.py`` tests the instance.
+     - in this release

@@ -194,11 +194,12 @@ def test_own_cards(spec, top, sizing, name):
 
 @pytest.mark.parametrize("form", benches.FORMS)
 def test_settling_measures(decks, form):
-    print(f"settling bench, {form} form: measures and track lengths")
+    print(f"settling bench, {form} form: measures and the reclose of each case")
     deck = decks[("settling", form)]
     cases = CASES if form == "full" else benches.SHORT_CASES
     measured = re.findall(r"^meas tran (\w+)", deck, re.M)
-    expected = [f"held_{case}_{run}" for case in cases for run in ("short", "long")]
+    expected = [f"{kind}_{case}" for case in cases
+                for kind in ("held", "reclosed", "sampled", "settled")]
     expected += [f"top_{side}_{case}" for case in cases for side in ("max", "min", "reset")]
     assert sorted(measured) == sorted(expected)
 
@@ -208,14 +209,31 @@ def test_settling_measures(decks, form):
     assert sorted(inputs) == sorted(cases)
     assert float(inputs["fsp"]) == pytest.approx(1.6)
 
-    # Time each run's sampling edge from the start of track
-    long_track = {"full": "1005n", "short": "405n"}[form]
+    # Sample at 205 ns, raise test_hold 5 ns later and reclose 10 ns after the edge, once a
+    # case, and read the reclose before the transient ends
     found = runs(deck)
-    assert len(found) == 2 * len(cases)
-    for index, values in enumerate(found):
-        want = "205n" if index % 2 == 0 else long_track
-        assert number(values["tf"]) == pytest.approx(number(want)), values
-        print(f"  run {index}: tf = {values['tf']}")
+    assert len(found) == len(cases)
+    ends = [number(end) for end in re.findall(r"^tran \S+ (\S+) 0 \S+$", deck, re.M)]
+    reads = [number(at) for at in re.findall(r"^meas tran reclosed_\w+ find held at=(\S+)$",
+                                              deck, re.M)]
+    for values, end, read in zip(found, ends, reads):
+        assert number(values["tf"]) == pytest.approx(205e-9), values
+        assert number(values["tt"]) == pytest.approx(210e-9), values
+        assert number(values["tr"]) == pytest.approx(215e-9), values
+        assert number(values["tr"]) < read <= end
+        print(f"  tf = {values['tf']}, reclose at {values['tr']}, read at {read * 1e9:g} ns")
+
+
+def test_settling_long_reference_keeps_its_long_track(spec, top, sizing):
+    print("the reference in a run of its own, kept for the comparison of the two")
+    deck = render("settling", "short", spec, top, sizing, SOURCE, NETLIST, reference="long")
+    measured = re.findall(r"^meas tran (held_\w+)", deck, re.M)
+    assert sorted(measured) == sorted(f"held_{case}_{run}" for case in benches.SHORT_CASES
+                                      for run in ("short", "long"))
+    assert [number(values["tf"]) for values in runs(deck)] == pytest.approx(
+        [205e-9, 405e-9] * len(benches.SHORT_CASES))
+    with pytest.raises(BenchError):
+        render("settling", "short", spec, top, sizing, SOURCE, NETLIST, reference="sweep")
 
 
 def test_hold_codes(spec, top, sizing, decks):

@@ -1,18 +1,70 @@
 """Device cache and its key"""
 
 import json
+import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from pawsizer import ngspice
-from pawsizer.devices import DeviceClass, DeviceDataError, KitError, cache, characterise, kit
+from pawsizer.devices import (DeviceClass, DeviceDataError, KitError, cache, characterise,
+                              device_classes, kit, mim)
+from pawsizer.devices.characterise import table_keys
 from pawsizer.spec import load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "frontend12.toml"
+PATCH = ROOT / "tests" / "faults" / "best_case_ron.patch"
 FINGER = DeviceClass("n", 1000, 150)
+
+# Characterise one finger at tt in a copy of the source, with a runner that only records
+PROBE = """
+import json, sys
+import pawsizer
+from pawsizer.devices import DeviceClass, characterise
+from pawsizer.spec import load_spec
+
+class Asked(Exception):
+    pass
+
+def runner(decks, jobs, progress):
+    asked.extend(deck.name for deck in decks)
+    raise Asked()
+
+spec_path, build, library = sys.argv[1:4]
+spec = load_spec(spec_path)
+asked, lines = [], []
+finger = DeviceClass("n", 1000, 150)
+try:
+    data = characterise(spec, build, jobs=2, library=library, classes=[finger],
+                        corners=[spec.corner("tt")], runner=runner, progress=lines.append)
+    found = {"built": data.built, "ron": data.get("tt", finger).ron.at(0.9)}
+except Asked:
+    found = {"built": None}
+found.update(source=pawsizer.__file__, asked=asked, lines=lines)
+print("RESULT " + json.dumps(found))
+"""
+
+# Every table and MiM key of the design, as a copy of the source computes them
+KEYS = """
+import json, sys
+import pawsizer
+from pawsizer import ngspice
+from pawsizer.devices import device_classes, mim
+from pawsizer.devices.characterise import table_keys
+from pawsizer.spec import load_spec
+
+spec = load_spec(sys.argv[1])
+version = ngspice.version()
+tables, _ = table_keys(spec, device_classes(spec, spec.devices.extra), spec.corners, version)
+found = {f"{corner}/{name}": key for (corner, name), key in tables.items()}
+capacitors, _ = mim.mim_keys(spec.corners, version)
+found.update({f"{corner}/mim": key for corner, key in capacitors.items()})
+print("RESULT " + json.dumps({"source": pawsizer.__file__, "keys": found}))
+"""
 
 
 class Asked(Exception):
@@ -98,6 +150,127 @@ def test_editing_the_device_code_forces_a_rebuild(spec, built, library, tmp_path
     with pytest.raises(Asked):
         run(spec, built, library, runner=recording_runner(asked))
     assert asked == ["tt_static", "tt_charge"]
+
+
+@pytest.mark.parametrize("index", range(len(cache.CODE_FILES)),
+                         ids=[path.name for path in cache.CODE_FILES])
+def test_editing_a_file_that_makes_the_tables_rebuilds(spec, built, library, tmp_path,
+                                                       monkeypatch, index):
+    copies = []
+    for path in cache.CODE_FILES:
+        copy = tmp_path / path.relative_to(cache.PACKAGE)
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(path, copy)
+        copies.append(copy)
+    monkeypatch.setattr(cache, "CODE_FILES", copies)
+    print("unedited copies of the table code keep the key")
+    assert run(spec, built, library).built == 0
+
+    edited = copies[index]
+    with open(edited, "a") as handle:
+        handle.write("{# edited #}\n" if edited.suffix == ".j2" else "# edited\n")
+    print(f"an edited {edited.name} rebuilds the tables")
+    asked, lines = [], []
+    with pytest.raises(Asked):
+        run(spec, built, library, runner=recording_runner(asked), progress=lines.append)
+    print("\n".join(lines))
+    assert asked == ["tt_static", "tt_charge"]
+    assert any("stale (code)" in line for line in lines)
+
+
+def test_every_device_module_is_placed():
+    print("each module of pawsizer.devices makes the tables or is named as outside the key")
+    inside = {path.name for path in cache.CODE_FILES if path.parent.name == "devices"}
+    outside = set(cache.OUTSIDE)
+    modules = {path.name for path in (cache.PACKAGE / "devices").glob("*.py")}
+    print(f"in the key: {sorted(inside)}")
+    print(f"outside: {sorted(outside)}")
+    assert not inside & outside
+    assert modules == inside | outside
+    assert {"resistance.py", "lookup.py"} <= outside
+    assert all(path.is_file() for path in cache.CODE_FILES)
+
+
+def test_a_missing_code_file_fails(tmp_path, monkeypatch):
+    print("a code file of the key that is gone must stop the run")
+    monkeypatch.setattr(cache, "CODE_FILES", [*cache.CODE_FILES, tmp_path / "gone.py"])
+    with pytest.raises(DeviceDataError, match="gone.py"):
+        cache.code_digest()
+
+
+def copy_source(folder):
+    copy = Path(folder) / "copy"
+    shutil.copytree(ROOT / "src", copy / "src",
+                    ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    return copy
+
+
+def run_in_copy(copy, script, *arguments):
+    """Run a script on a copy of the source and return what it printed after RESULT."""
+    result = subprocess.run([sys.executable, "-c", script, *map(str, arguments)], cwd=copy,
+                            capture_output=True, text=True, timeout=300,
+                            env=dict(os.environ, PYTHONPATH=str(copy / "src")))
+    assert result.returncode == 0, result.stderr[-3000:]
+    lines = [line for line in result.stdout.splitlines() if line.startswith("RESULT ")]
+    assert len(lines) == 1, f"the script printed no result: {result.stdout[-2000:]}"
+    found = json.loads(lines[0][len("RESULT "):])
+    assert Path(found["source"]).is_relative_to(copy / "src"), found["source"]
+    return found
+
+
+@pytest.mark.parametrize("name, rebuilds", [
+    ("devices/resistance.py", False),
+    ("devices/lookup.py", False),
+    ("devices/cache.py", False),
+    ("devices/__init__.py", False),
+    ("devices/plots.py", False),
+    ("devices/modelsets.py", False),
+    ("devices/mim.py", False),
+    ("spec.py", False),
+    ("cells.py", False),
+    ("layout/mos.py", False),
+    ("netlist.py", False),
+    ("devices/sweeps.py", True),
+])
+def test_an_edited_copy_of_the_source(spec, built, library, tmp_path, name, rebuilds):
+    copy = copy_source(tmp_path)
+    with open(copy / "src" / "pawsizer" / name, "a") as handle:
+        handle.write("# edited\n")
+    print(f"a copy of the source with an edited {name} must "
+          f"{'rebuild the tables' if rebuilds else 'read them from the cache'}")
+    found = run_in_copy(copy, PROBE, SPEC, built, library)
+    print("\n".join(found["lines"]))
+    if rebuilds:
+        assert found["asked"] == ["tt_static", "tt_charge"]
+        assert any("stale (code)" in line for line in found["lines"])
+    else:
+        assert found["asked"] == [] and found["built"] == 0
+        assert any("tt: 1 from the cache, 0 missing, 0 stale" in line
+                   for line in found["lines"])
+        assert found["ron"] == run(spec, built, library).get("tt", FINGER).ron.at(0.9)
+
+
+def test_best_case_ron_keeps_every_key(spec, tmp_path):
+    copy = copy_source(tmp_path)
+    print(f"applying {PATCH.name} to {copy}")
+    result = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    accessor = Path("src", "pawsizer", "devices", "resistance.py")
+    assert (copy / accessor).read_text() != (ROOT / accessor).read_text()
+
+    version = ngspice.version()
+    tables, _ = table_keys(spec, device_classes(spec, spec.devices.extra), spec.corners, version)
+    expected = {f"{corner}/{name}": key for (corner, name), key in tables.items()}
+    capacitors, _ = mim.mim_keys(spec.corners, version)
+    expected.update({f"{corner}/mim": key for corner, key in capacitors.items()})
+    found = run_in_copy(copy, KEYS, SPEC)["keys"]
+    changed = sorted(name for name in set(found) | set(expected)
+                     if found.get(name) != expected.get(name))
+    print(f"{len(found)} keys in the patched copy, {len(expected)} in the checkout, "
+          f"{len(changed)} differ")
+    assert len(expected) == len(spec.corners) * (len(device_classes(spec, spec.devices.extra)) + 1)
+    assert not changed, changed[:5]
 
 
 def test_a_new_ngspice_forces_a_rebuild(spec, built, library, monkeypatch):

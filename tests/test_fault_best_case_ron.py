@@ -16,7 +16,7 @@ LIMIT_LSB = 0.5
 
 # Size the input gate in a copy of the source and predict the step to the gate's peak
 SCRIPT = """
-import json, sys
+import json, re, sys
 from dataclasses import replace
 from pawsizer.spec import load_spec
 from pawsizer.devices import characterise
@@ -27,7 +27,14 @@ from pawsizer.sizing.switches import Counts, Models, Search
 spec_path, build, sizing_path = sys.argv[1:4]
 spec = load_spec(spec_path)
 devices = characterise(spec, build, progress=print)
-mim = characterise_mim(spec, build, progress=print)
+lines = []
+
+def progress(line):
+    print(line)
+    lines.append(line)
+
+mim = characterise_mim(spec, build, progress=progress)
+mim_built = int(re.fullmatch(r"devices: mim: \\d+ corners, (\\d+) built, .*", lines[-1])[1])
 saved = json.load(open(sizing_path))
 msb = saved["groups"][0]["devices"]
 counts = Counts(saved["devices"]["m1_n"]["fingers"], saved["devices"]["m1_p"]["fingers"],
@@ -38,7 +45,7 @@ models = Models(spec, devices, sizing.array)
 gate = Search(models, print).gate(counts)
 figure = models.settling("ss_cold", gate, ["gate peak"])
 print("RESULT " + json.dumps({"m2": gate.m2, "m3": gate.m3, "error_lsb": figure.error_lsb,
-                              "built": devices.built}))
+                              "built": devices.built, "mim_built": mim_built}))
 """
 
 
@@ -84,9 +91,12 @@ def test_best_case_ron_fails_settling_at_the_gate_peak(tmp_path, clean_sizing):
     print(f"clean copy: input gate {clean['m2']} + {clean['m3']} fingers, settling "
           f"{clean['error_lsb']:.4f} LSB at ss_cold to the gate peak")
     print(f"patched copy: input gate {faulty['m2']} + {faulty['m3']} fingers, settling "
-          f"{faulty['error_lsb']:.4f} LSB, {faulty['built']} device tables rebuilt")
+          f"{faulty['error_lsb']:.4f} LSB, with {faulty['built']} device tables and "
+          f"{faulty['mim_built']} MiM corners swept again")
+    assert clean["built"] == 0 and clean["mim_built"] == 0, \
+        "build/devices is not current; run `make devices` first"
+    assert faulty["built"] == 0 and faulty["mim_built"] == 0, \
+        "the accessor is outside the cache key, so the patched copy must sweep nothing"
     assert clean["error_lsb"] <= LIMIT_LSB
-    assert clean["built"] == 0
-    assert faulty["built"] > 0, "the patched device code must rebuild the tables"
     assert faulty["m2"] < clean["m2"]
     assert faulty["error_lsb"] > LIMIT_LSB

@@ -137,6 +137,21 @@ def test_one_sign_of_the_wrong_polarity_is_refused():
         gain({"held_p": 0.95 * 1.6}, ["p"], 1.6)
 
 
+@pytest.mark.parametrize("held", [0.0, -0.0])
+def test_one_sign_of_zero_attenuation_is_refused(held):
+    # A held top plate on vcm gives an attenuation of exactly zero, which gain() itself
+    # must refuse rather than hand on to the division
+    print(f"held_p = {held!r} V")
+    with pytest.raises(MeasureError, match="attenuation"):
+        gain({"held_p": held}, ["p"], 1.6)
+
+
+def test_one_sign_just_inside_the_bounds_is_kept():
+    # The least attenuation above zero and exactly one are both taken
+    assert gain({"held_p": -1e-12}, ["p"], 1.6) == pytest.approx(1e-12 / 1.6, rel=1e-12)
+    assert gain({"held_p": -1.6}, ["p"], 1.6) == 1.0
+
+
 @pytest.mark.parametrize("signs", [[], ["q"], ["p", "q"]])
 def test_unknown_signs_are_refused(signs):
     with pytest.raises(MeasureError):

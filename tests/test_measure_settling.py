@@ -8,8 +8,8 @@ from pathlib import Path
 import pytest
 
 from pawsizer.measure import MeasureError
-from pawsizer.measure.settling import (attenuation, discover, error_lsb, figures, names, peaks,
-                                       span, worst)
+from pawsizer.measure.settling import (attenuation, discover, discover_reference, error_lsb,
+                                       figures, names, peaks, reclosed_error_lsb, span, worst)
 
 SOURCE = Path(__file__).resolve().parent.parent / "src"
 LSB = 3.2 / 4096
@@ -140,7 +140,7 @@ def test_peaks_of_bad_lists_raises(highs, lows):
 
 def test_figures_by_hand():
     print("attenuation 0.95; errors 0.2, 0.45 and 0.3 LSB; peaks 1.9 V and -0.25 V")
-    found = figures(hand_values(), CASES, LSB, FULL_SCALE)
+    found = figures(hand_values(), CASES, LSB, FULL_SCALE, "long")
     assert list(found) == ["attenuation", "error_lsb_fsp", "error_lsb_fsn", "error_lsb_peak",
                            "error_lsb", "top_peak_high_v", "top_peak_low_v"]
     assert found["attenuation"] == pytest.approx(0.95, abs=1e-12)
@@ -155,7 +155,7 @@ def test_figures_worst_follows_the_largest():
     print("fsp raised to 0.5 + 1e-6 LSB overtakes fsn at 0.45 LSB")
     values = hand_values()
     values["held_fsp_short"] = values["held_fsp_long"] + (0.5 + 1e-6) * LSB * GAIN
-    found = figures(values, CASES, LSB, FULL_SCALE)
+    found = figures(values, CASES, LSB, FULL_SCALE, "long")
     assert found["error_lsb"] == found["error_lsb_fsp"] > 0.5
 
 
@@ -165,7 +165,7 @@ def test_figures_swapped_sign_raises():
     values["held_fsp_long"], values["held_fsn_long"] = (values["held_fsn_long"],
                                                         values["held_fsp_long"])
     with pytest.raises(MeasureError, match="sign"):
-        figures(values, CASES, LSB, FULL_SCALE)
+        figures(values, CASES, LSB, FULL_SCALE, "long")
 
 
 @pytest.mark.parametrize("name", ["held_fsp_long", "held_fsn_long", "held_peak_short",
@@ -175,7 +175,7 @@ def test_figures_missing_value_raises(name):
     values = hand_values()
     del values[name]
     with pytest.raises(MeasureError, match=name):
-        figures(values, CASES, LSB, FULL_SCALE)
+        figures(values, CASES, LSB, FULL_SCALE, "long")
 
 
 def test_figures_nan_value_raises():
@@ -183,7 +183,7 @@ def test_figures_nan_value_raises():
     values = hand_values()
     values["top_max_fsp"] = float("nan")
     with pytest.raises(MeasureError, match="top_max_fsp"):
-        figures(values, CASES, LSB, FULL_SCALE)
+        figures(values, CASES, LSB, FULL_SCALE, "long")
 
 
 @pytest.mark.parametrize("cases", [{"fsp": 1.6}, {"fsn": -1.6, "peak": 0.2},
@@ -192,7 +192,7 @@ def test_figures_nan_value_raises():
 def test_figures_bad_cases_raise(cases):
     print(f"cases {cases} must be refused")
     with pytest.raises(MeasureError):
-        figures(hand_values(), cases, LSB, FULL_SCALE)
+        figures(hand_values(), cases, LSB, FULL_SCALE, "long")
 
 
 def run_main(log, *extra):
@@ -273,7 +273,7 @@ def test_main_case_given_twice_exits_one(tmp_path):
 
 def test_names_of_the_cases():
     print("four printed names a case, in case order")
-    assert names({"fsp": 1.6, "fsn": -1.6}) == [
+    assert names({"fsp": 1.6, "fsn": -1.6}, "long") == [
         "held_fsp_short", "held_fsp_long", "top_max_fsp", "top_min_fsp",
         "held_fsn_short", "held_fsn_long", "top_max_fsn", "top_min_fsn"]
 
@@ -293,7 +293,7 @@ def test_short_form_attenuation_from_fsp_and_peak_by_hand():
     values = {"held_fsp_long": -0.95 * 1.6 + 0.001, "held_peak_long": -0.95 * 0.2 + 0.001,
               "held_fsp_short": -0.95 * 1.6 + 0.001, "held_peak_short": -0.95 * 0.2 + 0.001,
               "top_max_fsp": 2.0, "top_min_fsp": 0.0, "top_max_peak": 1.6, "top_min_peak": 0.5}
-    found = figures(values, {"fsp": 1.6, "peak": 0.2}, LSB, 1.6)
+    found = figures(values, {"fsp": 1.6, "peak": 0.2}, LSB, 1.6, "long")
     print(f"attenuation {found['attenuation']:.9f}")
     assert found["attenuation"] == pytest.approx(0.95, rel=1e-9)
     assert found["error_lsb"] == pytest.approx(0.0, abs=1e-9)
@@ -320,3 +320,102 @@ def test_discover_refuses_a_log_without_readable_inputs(tmp_path, text):
 def test_discover_refuses_a_missing_log(tmp_path):
     with pytest.raises(MeasureError):
         discover(tmp_path / "absent.log")
+
+
+# The reference read in the same transient, after the reclose with M1 open
+
+def reclosed_values():
+    """Printed values of three cases at attenuation 0.95, each reclosed value its error."""
+    # held = -0.95 vid + reclosed: the reclose's step is taken out before the attenuation
+    values = {}
+    for case, error in (("fsp", 0.2), ("fsn", -0.45), ("peak", 0.3)):
+        values[f"reclosed_{case}"] = error * LSB * GAIN
+        values[f"held_{case}"] = -GAIN * CASES[case] + values[f"reclosed_{case}"]
+    values.update(top_max_fsp=1.9, top_min_fsp=-0.1, top_max_fsn=1.7, top_min_fsn=-0.25,
+                  top_max_peak=1.2, top_min_peak=0.3)
+    return values
+
+
+def test_reclosed_error_by_hand():
+    print("|-0.3 * 0.95 * LSB| / 0.95 / LSB = 0.3")
+    assert reclosed_error_lsb(-0.3 * GAIN * LSB, GAIN, LSB) == pytest.approx(0.3, abs=1e-9)
+
+
+def test_reclosed_error_just_past_half():
+    error = reclosed_error_lsb((0.5 + 1e-6) * GAIN * LSB, GAIN, LSB)
+    print(f"an error of {error:.9f} LSB")
+    assert error > 0.5
+
+
+@pytest.mark.parametrize("reclosed, gain", [(float("nan"), GAIN), (None, GAIN), (0.0, 0.0),
+                                            (0.0, -GAIN)])
+def test_reclosed_error_of_garbled_input_raises(reclosed, gain):
+    with pytest.raises(MeasureError):
+        reclosed_error_lsb(reclosed, gain, LSB)
+
+
+def test_reclose_figures_by_hand():
+    print("attenuation 0.95; errors 0.2, 0.45 and 0.3 LSB; peaks 1.9 V and -0.25 V")
+    found = figures(reclosed_values(), CASES, LSB, FULL_SCALE)
+    assert found["attenuation"] == pytest.approx(0.95, abs=1e-12)
+    assert found["error_lsb_fsp"] == pytest.approx(0.2, abs=1e-9)
+    assert found["error_lsb_fsn"] == pytest.approx(0.45, abs=1e-9)
+    assert found["error_lsb_peak"] == pytest.approx(0.3, abs=1e-9)
+    assert found["error_lsb"] == found["error_lsb_fsn"]
+    assert (found["top_peak_high_v"], found["top_peak_low_v"]) == (1.9, -0.25)
+
+
+@pytest.mark.parametrize("raised", ["fsp", "peak"])
+def test_reclose_worst_follows_the_largest(raised):
+    print(f"{raised} raised to 0.5 + 1e-6 LSB overtakes fsn at 0.45 LSB")
+    values = reclosed_values()
+    values[f"held_{raised}"] -= values[f"reclosed_{raised}"]
+    values[f"reclosed_{raised}"] = (0.5 + 1e-6) * LSB * GAIN
+    values[f"held_{raised}"] += values[f"reclosed_{raised}"]
+    found = figures(values, CASES, LSB, FULL_SCALE)
+    assert found["error_lsb"] == found[f"error_lsb_{raised}"] > 0.5
+
+
+@pytest.mark.parametrize("name", ["held_fsp", "reclosed_fsn", "reclosed_peak", "top_min_peak"])
+def test_reclose_missing_value_raises(name):
+    values = reclosed_values()
+    del values[name]
+    with pytest.raises(MeasureError, match=name):
+        figures(values, CASES, LSB, FULL_SCALE)
+
+
+def test_reclose_swapped_sign_raises():
+    values = reclosed_values()
+    values["held_fsp"], values["held_fsn"] = values["held_fsn"], values["held_fsp"]
+    with pytest.raises(MeasureError, match="sign"):
+        figures(values, CASES, LSB, FULL_SCALE)
+
+
+def test_unknown_reference_raises():
+    with pytest.raises(MeasureError):
+        figures(reclosed_values(), CASES, LSB, FULL_SCALE, "sweep")
+    with pytest.raises(MeasureError):
+        names(CASES, "sweep")
+
+
+@pytest.mark.parametrize("values, reference", [(reclosed_values(), "reclose"),
+                                               (hand_values(), "long")])
+def test_discover_the_reference(tmp_path, values, reference):
+    assert discover_reference(write_log(tmp_path, values)) == reference
+
+
+@pytest.mark.parametrize("values", [{}, {**reclosed_values(), **hand_values()}])
+def test_discover_refuses_neither_or_both_references(tmp_path, values):
+    with pytest.raises(MeasureError):
+        discover_reference(write_log(tmp_path, values))
+
+
+def test_main_prints_the_reclose_figures(tmp_path):
+    print("running python -m pawsizer.measure.settling on a hand log of the reclose")
+    done = run_main(write_log(tmp_path, reclosed_values()))
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    lines = done.stdout.splitlines()
+    assert lines[0] == "attenuation = 9.500000e-01"
+    assert lines[4] == "error_lsb = 4.500000e-01"
+    assert lines[7:] == ["top_peak_v = 1.900000e+00", "top_peak_v = -2.500000e-01"]

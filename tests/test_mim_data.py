@@ -355,15 +355,35 @@ def test_a_new_ngspice_rebuilds(spec, built, monkeypatch):
     assert asked == ["tt_mim", "ff_hot_mim"]
 
 
-def test_edited_code_rebuilds(spec, built, tmp_path, monkeypatch):
-    print("an edited file of the MiM code asks for every corner again")
-    code = tmp_path / "mim.py"
-    code.write_text("# MiM code, edited\n")
-    monkeypatch.setattr(mim, "CODE_FILES", [*mim.CODE_FILES[:-1], code])
+@pytest.mark.parametrize("index", range(len(mim.CODE_FILES)),
+                         ids=[path.name for path in mim.CODE_FILES])
+def test_edited_code_rebuilds(spec, built, tmp_path, monkeypatch, index):
+    copies = []
+    for path in mim.CODE_FILES:
+        copy = tmp_path / path.relative_to(mim.PACKAGE)
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(path, copy)
+        copies.append(copy)
+    monkeypatch.setattr(mim, "CODE_FILES", copies)
+    print("unedited copies of the MiM code keep the key")
+    assert run(spec, built[0]) == built[1]
+
+    edited = copies[index]
+    with open(edited, "a") as handle:
+        handle.write("{# edited #}\n" if edited.suffix == ".j2" else "# edited\n")
+    print(f"an edited {edited.name} asks for every corner again")
     asked = []
     with pytest.raises(Asked):
         run(spec, built[0], runner=recording_runner(asked))
     assert asked == ["tt_mim", "ff_hot_mim"]
+
+
+def test_the_key_holds_the_code_that_makes_the_data():
+    names = {path.name for path in mim.CODE_FILES}
+    print(f"MiM code in the key: {sorted(names)}")
+    assert {"mim.py", "devices_mim.sp.j2", "kit.py", "ngspice.py"} <= names
+    assert not names & {"resistance.py", "lookup.py", "tables.py", "sweeps.py", "netlist.py"}
+    assert all(path.is_file() for path in mim.CODE_FILES)
 
 
 def test_missing_values_fail(spec, tmp_path):

@@ -16,6 +16,8 @@ from pawsizer.schematic import Design, run
 from pawsizer.sizing.pedestal import feedthrough_step, injection_step
 from pawsizer.sizing.saved import load_sizing
 
+import signoff_run
+
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "frontend12.toml"
 SIZING = ROOT / "build" / "sizing" / "frontend12.json"
@@ -57,17 +59,11 @@ def faulted(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def results(design, faulted, tmp_path_factory):
-    """The short pedestal at tt, clean and faulted, and the short THD benches at ss_cold."""
-    folder = tmp_path_factory.mktemp("pedestal_thd")
-    decks = [design.deck("pedestal", "short", "tt", folder),
-             faulted.deck("pedestal", "short", "tt", folder, label="bottom_plate_order"),
-             design.deck("thd", "short", "ss_cold", folder),
-             design.deck("thd490", "short", "ss_cold", folder)]
-    found = {}
-    for result in run(decks):
-        found[result.deck.name] = result.stdout
-    return found
+def faulted_pedestal(faulted, tmp_path_factory):
+    """The short pedestal at tt on the faulted copy's schematic."""
+    folder = tmp_path_factory.mktemp("pedestal")
+    (result,) = run([faulted.deck("pedestal", "short", "tt", folder, label="bottom_plate_order")])
+    return result.stdout
 
 
 def pedestal(text):
@@ -115,12 +111,13 @@ def finger_data(design, role):
     return mos.fingers, mos.finger_nm * 1e-9, mos.length_nm * 1e-9
 
 
-def test_pedestal_against_hand_value(design, results):
+@pytest.mark.signoff
+def test_pedestal_against_hand_value(design):
     models = tomllib.loads(MODELS.read_text())
     sizing = load_sizing(SIZING)
     print("hand value of M1's step at tt (thesis eq. 5.5 to 5.7):")
     hand = hand_step(models, sizing, design)
-    found = pedestal(results["pedestal_short_tt"])
+    found = pedestal(signoff_run.log("pedestal", "tt"))
     bench = found["offset_mv"] * 1e-3
     print(f"bench: common-mode step {bench * 1e3:.4f} mV, span {found['span_mv']:.4f} mV, "
           f"phi_top to phi_bottom {found['phase_delay_ns']:.3f} ns")
@@ -131,9 +128,10 @@ def test_pedestal_against_hand_value(design, results):
     assert found["phase_delay_ns"] > 0
 
 
-def test_bottom_plate_order_fails_the_pedestal(results):
-    clean = pedestal(results["pedestal_short_tt"])
-    faulty = pedestal(results["pedestal_short_tt_bottom_plate_order"])
+@pytest.mark.signoff
+def test_bottom_plate_order_fails_the_pedestal(faulted_pedestal):
+    clean = pedestal(signoff_run.log("pedestal", "tt"))
+    faulty = pedestal(faulted_pedestal)
     print(f"span at tt: clean {clean['span_mv']:.4f} mV, bottom_plate_order "
           f"{faulty['span_mv']:.4f} mV against {PEDESTAL_LIMIT_MV} mV")
     print(f"phi_top to phi_bottom: clean {clean['phase_delay_ns']:.3f} ns, faulted "
@@ -145,11 +143,14 @@ def test_bottom_plate_order_fails_the_pedestal(results):
 
 # THD
 
+@pytest.mark.signoff
 @pytest.mark.parametrize("bench, bin_", [("thd", 3), ("thd490", 15)])
-def test_thd_against_engine(results, bench, bin_):
+def test_thd_against_engine(bench, bin_):
     sizing = load_sizing(SIZING)
     predicted = sizing["predicted"]["ss_cold"][f"{bench}.thd_dbc"]
-    found = thd(results[f"{bench}_short_ss_cold"], bin_)
+    found = thd(signoff_run.log(bench, "ss_cold"), bin_)
+    row = "thd" if bench == "thd" else "thd_490k"
+    assert found.thd_dbc == pytest.approx(signoff_run.figure(row, "ss_cold"), abs=1e-4)
     ratio = 10 ** ((found.thd_dbc - predicted) / 20)
     print(f"{bench} at ss_cold: bench {found.thd_dbc:.2f} dBc (short form), engine "
           f"{predicted:.2f} dBc, harmonic ratio bench/engine {ratio:.3f}")

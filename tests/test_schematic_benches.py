@@ -7,26 +7,23 @@ import jinja2
 import pytest
 
 from pawsizer import ngspice
-from pawsizer.benches import NS
+from pawsizer.benches import NS, START
 from pawsizer.cells import Mos
 from pawsizer.devices.kit import corner_cards
 from pawsizer.measure import hold as hold_figures
-from pawsizer.measure import settling as settling_figures
 from pawsizer.measure.edges import crossing, read_wrdata
-from pawsizer.measure.searches import threshold_time
 from pawsizer.netlist import TEMPLATES
 from pawsizer.schematic import Design, run, values
 from pawsizer.sizing.bridge import split_array
 from pawsizer.sizing.leak import conversion_path, lost_lsb
+
+import signoff_run
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "frontend12.toml"
 SIZING = ROOT / "build" / "sizing" / "frontend12.json"
 NETLIST = ROOT / "build" / "netlist" / "frontend12.spice"
 CASES = ROOT / "tests" / "cases"
-
-# Sampling edges of the settling sweep at ss_cold
-TRACKS = [100 * NS, 120 * NS, 140 * NS]
 
 # Agreement of the engine with the benches
 AGREEMENT = 0.3
@@ -86,8 +83,7 @@ def results(design, tmp_path_factory):
     """Every deck of this module, run side by side, by deck name."""
     folder = tmp_path_factory.mktemp("schematic")
     decks = [deck for deck, _ in phase_decks(design, folder).values()]
-    decks += settling_decks(design, folder) + hold_decks(design, folder)
-    decks += list(peak_decks(design, folder).values())
+    decks += hold_decks(design, folder)
     print(f"running {len(decks)} decks on the schematic, longest first")
     decks.sort(key=lambda deck: "hold" not in deck.name)
     return {result.deck.name: result for result in run(decks)}
@@ -152,41 +148,13 @@ def test_phase_order(design, phase_runs, corner):
 
 # Settling against the engine, as times to reach 0.5 LSB
 
-def settling_decks(design, folder):
-    decks = [design.deck("settling", "short", "ss_cold", folder, f"{case}_long", only=[case],
-                         tracks=[]) for case in ("fsp", "fsn", "peak")]
-    for case in ("fsp", "peak"):
-        for track in TRACKS:
-            decks.append(design.deck("settling", "short", "ss_cold", folder,
-                                     f"{case}_{track / NS:.0f}", only=[case], tracks=[track],
-                                     long=False))
-    return decks
-
-
-def test_settling_against_engine_as_times(design, frontend12, results, tmp_path):
-    spec = design.spec
-    decks = settling_decks(design, tmp_path)
-    runs = [results[deck.name] for deck in decks]
-    reference = {}
-    for result, case in zip(runs[:3], ("fsp", "fsn", "peak")):
-        reference |= values([result], [f"held_{case}_long"])[result.deck.name]
-    gain = settling_figures.attenuation(reference["held_fsp_long"],
-                                        reference["held_fsn_long"], spec.full_scale / 2,
-                                        -spec.full_scale / 2)
-
-    # Read the bench's time to 0.5 LSB of each case
-    bench = {}
-    for case in ("fsp", "peak"):
-        errors = []
-        sweep = [r for r in runs[3:] if f"_{case}_" in r.deck.name]
-        for track, result in zip(TRACKS, sweep):
-            name = f"held_{case}_t{track / NS:.0f}"
-            held = values([result], [name])[result.deck.name][name]
-            errors.append(settling_figures.error_lsb(held, reference[f"held_{case}_long"], gain,
-                                                     spec.lsb))
-        print(f"bench {case}: " + ", ".join(f"{t / NS:g} ns {e:.3g} LSB"
-                                            for t, e in zip(TRACKS, errors)))
-        bench[case] = threshold_time(TRACKS, errors, 0.5)
+@pytest.mark.signoff
+def test_settling_against_engine_as_times(design, frontend12):
+    # The settling bench prints the last time in each track that the charge-weighted
+    # top-node quantity is 0.5 LSB from its sampled value, so signoff's run at ss_cold gives
+    # the bench's time of each case without a sweep of the sampling edge
+    printed = signoff_run.read("settling", "ss_cold", ["settled_fsp", "settled_peak"])
+    bench = {case: printed[f"settled_{case}"] - START for case in ("fsp", "peak")}
 
     # Take the engine's time of the same cases
     _, _, _, sizing = frontend12
@@ -233,29 +201,26 @@ def engine_leak(sizing, corner, m1_p):
 
 def hold_decks(design, folder):
     r14 = Design(SPEC, SIZING, r14_netlist(folder))
-    return [design.deck("hold", "full", "ff_hot", folder, "sized", signs=["p"]),
-            r14.deck("hold", "full", "ff_hot", folder, "r14", signs=["p"])]
+    return [r14.deck("hold", "short", "ff_hot", folder, "r14")]
+
+
+def hold_leak(printed, spec):
+    """The leak of a +full-scale sample, referred to the input by its held full scale, the
+    engine's case."""
+    gain = -printed["held_p"] / (spec.full_scale / 2)
+    return hold_figures.lost_lsb(printed["early_p"], printed["late_p"], gain, spec.lsb)
 
 
 @pytest.fixture(scope="module")
-def hold_runs(design, results, tmp_path_factory):
-    decks = hold_decks(design, tmp_path_factory.mktemp("hold"))
-    spec = design.spec
-    found = {}
-    for label, deck in zip(("sized", "r14"), decks):
-        result = results[deck.name]
-        printed = values([result], ["held_p", "early_p", "late_p"])[result.deck.name]
-
-        # Refer the top plate to the input by the held full scale, the engine's case
-        gain = -printed["held_p"] / (spec.full_scale / 2)
-        found[label] = hold_figures.lost_lsb(printed["early_p"], printed["late_p"], gain,
-                                             spec.lsb)
-    return found
+def r14_leak(design, results, tmp_path_factory):
+    (deck,) = hold_decks(design, tmp_path_factory.mktemp("hold"))
+    result = results[deck.name]
+    return hold_leak(values([result], ["held_p", "early_p", "late_p"])[deck.name], design.spec)
 
 
-def test_hold_leak_of_r13_m1_is_caught(hold_runs, frontend12):
+def test_hold_leak_of_r13_m1_is_caught(r14_leak, frontend12):
     _, _, _, sizing = frontend12
-    bench = hold_runs["r14"]
+    bench = r14_leak
     predicted = engine_leak(sizing, "ff_hot", Mos("p", 10, 1500, 150))
     print(f"R13's M1 at ff_hot, +full scale: bench {bench:.4g} LSB, engine {predicted:.4g} LSB, "
           f"engine/bench {predicted / bench:.3f}")
@@ -263,13 +228,11 @@ def test_hold_leak_of_r13_m1_is_caught(hold_runs, frontend12):
     assert abs(predicted / bench - 1) <= AGREEMENT
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at the sized M1 the bench reads 0.0013 LSB "
-                   "at ff_hot with KLU (0.0026 with Sparse) against the engine's 0.0037, a "
-                   "difference of about 1 uV on the top plates, near the resolution of the "
-                   "transient")
-def test_hold_leak_against_engine(hold_runs, frontend12):
+@pytest.mark.signoff
+def test_hold_leak_against_engine(design, frontend12):
     _, _, _, sizing = frontend12
-    bench = hold_runs["sized"]
+    printed = signoff_run.read("hold", "ff_hot", ["held_p", "early_p", "late_p"])
+    bench = hold_leak(printed, design.spec)
     predicted = sizing.models.leak("ff_hot", sizing.counts)
     print(f"sized M1 at ff_hot, +full scale: bench {bench:.4g} LSB, engine {predicted:.4g} LSB")
     assert bench <= 0.5
@@ -303,23 +266,23 @@ def test_soft_edges_against_sizing(design, phase_runs, corner):
 
 # Top-plate peak against the engine
 
-def peak_decks(design, folder):
-    track = design.spec.phases.track
-    return {corner: design.deck("settling", "short", corner, folder, "fsp_peak", only=["fsp"],
-                                tracks=[track], long=False) for corner in PEAK_CORNERS}
+def peak_figures(corner):
+    """The +full-scale case's peak, top plate at the end of the reset and lowest top plate,
+    from signoff's settling run at a corner."""
+    wanted = ["top_max_fsp", "top_reset_fsp", "top_min_fsp"]
+    printed = signoff_run.read("settling", corner, wanted)
+    return [printed[name] for name in wanted]
 
 
-def test_top_peak_against_engine(design, frontend12, results, tmp_path):
+@pytest.mark.signoff
+def test_top_peak_against_engine(frontend12):
     _, _, _, sizing = frontend12
-    name = f"t{design.spec.phases.track / NS:.0f}"
-    wanted = [f"top_max_fsp_{name}", f"top_min_fsp_{name}", f"top_reset_fsp_{name}"]
     rows = []
-    for corner, deck in peak_decks(design, tmp_path).items():
-        bench = values([results[deck.name]], wanted)[deck.name]
+    for corner in PEAK_CORNERS:
+        high, reset, low = peak_figures(corner)
         settled = sizing.models.settling(corner, sizing.counts, ["full scale"])
         _, rising, falling = settled.cases["full scale"]
-        rows.append((corner, bench[wanted[0]], rising.high, bench[wanted[2]], rising.reset_top,
-                     bench[wanted[1]], falling.low))
+        rows.append((corner, high, rising.high, reset, rising.reset_top, low, falling.low))
     print("corner    peak: bench  engine   reset end: bench  engine   low: bench  engine (V)")
     for corner, *figures in rows:
         print(f"{corner:8s} " + "  ".join(f"{value:7.4f}" for value in figures))
@@ -330,13 +293,12 @@ def test_top_peak_against_engine(design, frontend12, results, tmp_path):
             assert abs(engine - bench) <= PEAK_AGREEMENT
 
 
+@pytest.mark.signoff
 @pytest.mark.xfail(reason="listed miss: the engine holds vcm ideal, so at ff_hot it misses the "
                    "ringing of the vcm pin after the reset kick, which sets the bench's peak")
-def test_reset_kick_peak_against_engine(design, frontend12, results, tmp_path):
+def test_reset_kick_peak_against_engine(frontend12):
     _, _, _, sizing = frontend12
-    name = f"top_max_fsp_t{design.spec.phases.track / NS:.0f}"
-    deck = peak_decks(design, tmp_path)["ff_hot"]
-    bench = values([results[deck.name]], [name])[deck.name][name]
+    bench, _, _ = peak_figures("ff_hot")
     engine = sizing.models.settling("ff_hot", sizing.counts, ["full scale"]).high
     print(f"ff_hot: peak on the bench {bench:.4f} V, engine {engine:.4f} V, engine - bench "
           f"{(engine - bench) * 1e3:+.1f} mV against {PEAK_AGREEMENT * 1e3:g} mV")

@@ -20,6 +20,7 @@ from pawsizer.sizing.compare import compare, signed_areas
 from pawsizer.sizing.engine import Constraint, corner_loads, size
 from pawsizer.sizing.noise import input_noise
 from pawsizer.sizing.pick import largest, smallest
+from pawsizer.sizing.reuse import current
 from pawsizer.sizing.saved import load_sizing, sized_cells
 from pawsizer.spec import load_spec
 
@@ -33,10 +34,11 @@ BOLTZMANN = 1.380649e-23
 
 
 def sized(path):
+    """A specification's sizing, rebuilt from build/sizing when current, else sized afresh."""
     spec = load_spec(path)
     devices = characterise(spec, BUILD, progress=print)
     mim = characterise_mim(spec, BUILD, progress=print)
-    return spec, devices, mim, size(spec, devices, mim, progress=print, jobs=workers())
+    return spec, devices, mim, current(spec, devices, mim, progress=print, jobs=workers())
 
 
 # Noise

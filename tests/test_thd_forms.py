@@ -1,58 +1,95 @@
-"""Short and full THD forms on the schematic at ss_cold"""
+"""Short and full THD forms on the reduced instance at ss_cold"""
 
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-import tempfile
 
 import pytest
 
 from pawsizer import ngspice
 from pawsizer.measure import printed
-from pawsizer.measure import thd as thd_figures
-from pawsizer.schematic import Design
+from pawsizer.reduced import Comparison, Reduced, figure, least_margin
+from pawsizer.spec import load_spec
+
+import signoff_run
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "frontend12.toml"
 SIZING = ROOT / "build" / "sizing" / "frontend12.json"
-NETLIST = ROOT / "build" / "netlist" / "frontend12.spice"
-LIMIT_DBC = -70.0
 CORNER = "ss_cold"
+BENCH = "thd"
+BIN = 3
+ROW = "thd"
+FORMS = ("short", "full")
 
-# The full form takes about 20 minutes alone on one core, more beside the rest of CI
-TIMEOUT_S = 5400
+# The full form took 150 to 175 CPU-s at its setting, and the other signoff tests share
+# the cores
+TIMEOUT_S = 1200
 
 _started = {}
 
 
+def _run(folder):
+    reduced = Reduced(SPEC, SIZING, folder / "frontend12_reduced.spice")
+    print(f"reduced instance: top node {reduced.scale.ratio:.4f} of the block's, M1 fingers "
+          f"{reduced.scale.fingers}")
+    decks = [reduced.deck(BENCH, form, CORNER, folder) for form in FORMS]
+    return reduced, dict(zip(FORMS, ngspice.run_all(decks, len(decks), print, TIMEOUT_S)))
+
+
 def start():
-    """Start both forms in the background, once, so that the full form's run overlaps the
-    rest of the test session; conftest.py calls this when the session holds this module."""
+    """Start both forms in the background, once, so that they overlap the rest of the
+    session; conftest.py calls this when the session holds this module.
+
+    Nothing starts while signoff's run is missing, because the test then fails on reading
+    the block's margin.
+    """
     if "future" not in _started:
+        try:
+            signoff_run.folder()
+        except signoff_run.SignoffRunError as error:
+            print(f"not starting the thd forms: {error}")
+            return None
         folder = Path(tempfile.mkdtemp(prefix="thd_forms_"))
-        design = Design(SPEC, SIZING, NETLIST)
-        decks = [design.deck("thd", form, CORNER, folder) for form in ("full", "short")]
-        print(f"starting the short and full thd forms at {CORNER} in {folder}")
-        pool = ThreadPoolExecutor(max_workers=2)
-        _started["future"] = [pool.submit(ngspice.run, deck, TIMEOUT_S) for deck in decks]
+        print(f"starting the short and full thd forms of the reduced instance at {CORNER} "
+              f"in {folder}")
+        pool = ThreadPoolExecutor(max_workers=1)
+        _started["future"] = pool.submit(_run, folder)
         pool.shutdown(wait=False)
     return _started["future"]
 
 
-def thd(result):
-    values = printed.read(result.stdout, [f"sample_{index}" for index in range(32)])
-    return thd_figures.thd([values[f"sample_{index}"] for index in range(32)], 3)
+def block_margin():
+    """The least margin of the block's thd row over the specification's corners, from
+    signoff's short-form run of the same job."""
+    spec = load_spec(SPEC)
+    row = next((row for row in spec.rows if row.name == ROW), None)
+    assert row is not None and row.high is not None, f"no row {ROW} with an upper limit"
+    values = signoff_run.values()
+    corners = [corner.name for corner in spec.corners]
+    figures = {name: values[(ROW, name)] for name in corners if (ROW, name) in values}
+    least, margin = least_margin(figures, row.high, corners)
+    print(f"block's {ROW} row (short form): {figures[least]:.3f} dBc at {least}, the least "
+          f"margin of {len(corners)} corners, {margin:.3f} dB to {row.high:g} dBc")
+    return margin
 
 
-@pytest.mark.xfail(reason="listed miss: the full form's figure moves with the solver by more than "
-                   "a tenth of the margin (-73.03 dBc with Sparse, -72.56 dBc with KLU and "
-                   "-72.77 dBc with KLU and gear at ss_cold), so the comparison cannot decide")
+@pytest.mark.signoff
 def test_short_form_stands_in_for_the_full_one():
-    full, short = (future.result() for future in start())
-    found = {"full": thd(full), "short": thd(short)}
-    margin = LIMIT_DBC - found["full"].thd_dbc
-    difference = abs(found["full"].thd_dbc - found["short"].thd_dbc)
-    print(f"thd at {CORNER}: full form {found['full'].thd_dbc:.3f} dBc in {full.seconds:.0f} s, "
-          f"short form {found['short'].thd_dbc:.3f} dBc in {short.seconds:.0f} s")
-    print(f"difference {difference:.3f} dB against a tenth of the margin, {margin / 10:.3f} dB")
-    assert margin > 0
-    assert difference <= margin / 10
+    margin = block_margin()
+    assert margin > 0, "the block misses its thd row, so the forms cannot be compared"
+    future = start()
+    assert future is not None
+
+    reduced, results = future.result()
+    found = {}
+    for form, result in results.items():
+        assert printed.read(result.stdout, ["thd_bin"])["thd_bin"] == BIN
+        found[form] = figure(result)
+        setting = reduced.accuracy[(BENCH, form)]
+        print(f"{form} form at {CORNER}: {found[form]:.3f} dBc at reltol {setting.reltol:g} "
+              f"and a {setting.step * 1e9:g} ns step, {result.cpu_seconds:.1f} CPU s")
+    comparison = Comparison(found["short"], found["full"], margin)
+    print(f"difference {comparison.difference:.3f} dB against a tenth of the block's margin, "
+          f"{comparison.bound:.3f} dB")
+    assert comparison.passed

@@ -18,7 +18,7 @@ FORMS = ("full", "short")
 START = 5 * NS
 SETTLE = 5 * NS
 
-# Track of the settling bench's reference, by form
+# Track of the settling bench's reference in a run of its own
 LONG_TRACK = {"full": 1000 * NS, "short": 400 * NS}
 
 # The short forms leave out the mirror image of a case in the symmetric block: -full scale
@@ -28,11 +28,6 @@ SHORT_SIGNS = ("p",)
 
 # Print step of every transient, which ngspice also takes as its longest time step
 STEP = 1 * NS
-
-# Print step of the THD benches, which ngspice also takes as its longest step. The short
-# forms at ss_cold moved by under 0.002 dB from a 1 ns step to a 10 ns one, while the full
-# form of thd moved by 0.74 dB, so it keeps the 1 ns step.
-THD_STEP = {"full": STEP, "short": 10 * NS}
 
 # Time from the reclosing edge of the hold bench to its reading
 RECLOSE = 150 * NS
@@ -53,6 +48,43 @@ FULL_LEVELS = 9
 
 class BenchError(ValueError):
     """A bench that cannot be rendered."""
+
+
+@dataclass(frozen=True)
+class Accuracy:
+    """The relative tolerance of a deck, its largest time step (also its print step) and
+    its integration method."""
+
+    reltol: float
+    step: float
+    method: str = "trap"
+
+    def reference(self):
+        """The setting of a convergence pair's reference: ten times tighter, half the step."""
+        return Accuracy(self.reltol / 10, self.step / 2, self.method)
+
+
+# Setting of each bench deck, the cheapest that passed the convergence pairs of the
+# document "CI time" (section "Convergence"). The gear method damps the package's ringing
+# in fewer time points than the trapezoidal rule: at tt and a 1 ns step it made the settling
+# and hold decks about 2.6 times cheaper, and it kept the charge on the floating top plates
+# where the trapezoidal rule lost it (the short pedestal at tt read 0.057 mV against 0.008
+# mV, with 0.063 mV at the reference), so the gear decks also take a 2 ns step. The
+# trapezoidal rule lost that charge at any longer step (0.16 mV at 2 ns, 2.3 mV at 5 ns).
+# The short THD forms hold the track with no edge and keep the trapezoidal rule with a 10 ns
+# step, which moved them by under 0.002 dB against 1 ns at ss_cold.
+ACCURACY = {
+    ("settling", "short"): Accuracy(1e-3, 2 * NS, "gear"),
+    ("settling", "full"): Accuracy(1e-3, 2 * NS, "gear"),
+    ("hold", "short"): Accuracy(1e-3, 2 * NS, "gear"),
+    ("hold", "full"): Accuracy(1e-3, 2 * NS, "gear"),
+    ("pedestal", "short"): Accuracy(1e-3, 2 * NS, "gear"),
+    ("pedestal", "full"): Accuracy(1e-3, 2 * NS, "gear"),
+    ("thd", "short"): Accuracy(1e-3, 10 * NS),
+    ("thd", "full"): Accuracy(1e-3, STEP, "gear"),
+    ("thd490", "short"): Accuracy(1e-3, 10 * NS),
+    ("thd490", "full"): Accuracy(1e-3, STEP, "gear"),
+}
 
 
 @dataclass(frozen=True)
@@ -77,15 +109,17 @@ def _common(spec, top):
         "vdd": spec.vdd, "vcm": spec.vcm, "vrefp": spec.vrefp, "vrefm": spec.vrefm,
         "edge": spec.devices.edge, "package": spec.package, "start": START, "settle": SETTLE,
         "hold": spec.phases.hold, "msb": top.msb, "lsb": top.lsb,
-        "bits": list(range(top.bits)), "step": STEP,
+        "bits": list(range(top.bits)),
     }
 
 
-def settling(spec, top, form, only=None, tracks=None, long=True):
+def settling(spec, top, sizing, form, only=None, reference="reclose"):
     """Full scale both ways and the input gate's peak, each from the opposite full scale.
 
-    only keeps some cases by name, tracks replaces the 200 ns track by several, each run
-    named t<ns>, for a sweep of the sampling edge, and long=False leaves out the long track.
+    only keeps some cases by name. The reference of each case is read in the same transient
+    (reference "reclose": after the sampling edge test_hold recloses M2/M3 with M1 and M1L
+    open) or in a run of its own with a long track ("long", the form that the one-transient
+    reference replaced, kept for their comparison).
     """
     half = spec.peak_input / 2
     cases = [
@@ -101,13 +135,16 @@ def settling(spec, top, form, only=None, tracks=None, long=True):
         if unknown:
             raise BenchError(f"settling has no case {unknown[0]!r}")
         cases = [case for case in cases if case.name in only]
-    if tracks is None:
-        runs = [Run("short", f"{spec.phases.track / NS:g} ns track", spec.phases.track)]
-    else:
-        runs = [Run(f"t{track / NS:.0f}", f"{track / NS:g} ns track", track) for track in tracks]
-    if long:
+    if reference not in ("reclose", "long"):
+        raise BenchError(f"settling has no reference {reference!r}")
+    runs = [Run("short", f"{spec.phases.track / NS:g} ns track", spec.phases.track)]
+    if reference == "long":
         runs.append(Run("long", f"{LONG_TRACK[form] / NS:g} ns track", LONG_TRACK[form]))
-    return {**_common(spec, top), "track": spec.phases.track, "cases": cases, "runs": runs}
+    return {**_common(spec, top), "track": spec.phases.track, "cases": cases, "runs": runs,
+            "weights": weights(top, sizing), "threshold": spec.lsb / 2,
+            "reference": reference, "reclose": {"test": PEDESTAL_TEST,
+                                                "sample": PEDESTAL_RECLOSE,
+                                                "read": PEDESTAL_RECLOSE + PEDESTAL_READ}}
 
 
 def codes(spec, top, sizing):
@@ -126,23 +163,25 @@ def codes(spec, top, sizing):
 
 
 def render(name, form, spec, top, sizing, source, netlist, cards=None, corner=None,
-           **options):
+           accuracy=None, **options):
     """One bench deck; with cards it runs by itself at that corner, without them signoff's.
 
-    options go to the bench's own builder, such as the cases and tracks of settling.
+    accuracy replaces the deck's own setting (ACCURACY), and options go to the bench's own
+    builder, such as the cases and tracks of settling.
     """
     if name not in BENCHES:
         raise BenchError(f"no bench {name!r}; the benches are {', '.join(BENCHES)}")
     if form not in FORMS:
         raise BenchError(f"no form {form!r}; the forms are {', '.join(FORMS)}")
     if name == "settling":
-        context = settling(spec, top, form, **options)
+        context = settling(spec, top, sizing, form, **options)
     elif name == "hold":
         context = hold(spec, top, sizing, form, **options)
     elif name == "pedestal":
         context = pedestal(spec, top, form, **options)
     else:
         context = thd(spec, top, sizing, form, TONES[name], **options)
+    context["accuracy"] = accuracy or ACCURACY[(name, form)]
     env = environment()
     env.filters["ns"] = lambda seconds: f"{seconds / NS:.6g}n"
     template = env.get_template(f"{'thd' if name in TONES else name}.sp.j2")
@@ -207,7 +246,7 @@ def pwl(points):
     return f"pwl({words})"
 
 
-def pedestal(spec, top, form, levels=None, step=None):
+def pedestal(spec, top, form, levels=None):
     """Each level tracked, sampled, then reclosed on the same input with M1 and M1L open.
 
     levels replaces the form's differential input levels in V. Each level takes one track
@@ -251,10 +290,7 @@ def pedestal(spec, top, form, levels=None, step=None):
                      "fall": fall, "read": reclose + PEDESTAL_READ,
                      "about": f"{level:+.4g} V differential"})
     end = START + len(levels) * length
-    common = _common(spec, top)
-    if step is not None:
-        common["step"] = step
-    return {**common, "track": track, "levels": kept, "end": end,
+    return {**_common(spec, top), "track": track, "levels": kept, "end": end,
             "sample": pwl(sample),
             "test_hold": pwl(test), "vinp": pwl(vinp), "vinn": pwl(vinn)}
 
@@ -273,7 +309,7 @@ def weights(top, sizing):
             "parasitic": sizing["top_parasitic_farads"][nominal] / (msb_units * unit)}
 
 
-def thd(spec, top, sizing, form, tone, step=None):
+def thd(spec, top, sizing, form, tone):
     """A differential sine sampled coherently at the sample rate: one of the specification's
     THD tones (an index into its bins).
 
@@ -298,8 +334,7 @@ def thd(spec, top, sizing, form, tone, step=None):
     return {**_common(spec, top), "bin": bin_, "points": tones.samples,
             "startup": tones.startup, "frequency": frequency, "period": period,
             "amplitude": tones.amplitude / 4, "track": track, "count": count,
-            "end": START + count * period, "reads": reads, "weights": weights(top, sizing),
-            "step": THD_STEP[form] if step is None else step}
+            "end": START + count * period, "reads": reads, "weights": weights(top, sizing)}
 
 
 def write_all(spec, top, sizing, source, folder, netlist="../../netlist/frontend12.spice"):

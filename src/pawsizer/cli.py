@@ -12,6 +12,8 @@ from .spec import SpecError
 from .devices import DeviceDataError, KitError
 from .frontend import FrontendError
 from .benches import BenchError
+from .convergence import ConvergenceError
+from .reduced import ReducedError
 
 from .sizing.array import SizingError
 from .sizing.bridge import BridgeError
@@ -100,6 +102,43 @@ def simulate(args):
     print(f"bench: all runs in {wall:.1f} s of wall time")
 
 
+def convergence(args):
+    from .benches import BENCHES, FORMS
+    from .convergence import run_pairs, table
+    from .reduced import Reduced
+    from .schematic import Design
+
+    spec_name = args.spec.stem
+    sizing = args.sizing or args.build / "sizing" / f"{spec_name}.json"
+    netlist = args.netlist or args.build / "netlist" / f"{spec_name}.spice"
+
+    # Run the pairs of the block, or of the reduced instance of the THD form comparison
+    if args.reduced:
+        design = Reduced(args.spec, sizing, args.out / "reduced" / f"{spec_name}_reduced.spice")
+        pairs = run_pairs(design, ["thd"], args.form or list(FORMS), args.out, args.config,
+                          Path.cwd(), jobs=args.jobs, corners=args.corner or ["tt", "ss_cold"],
+                          timeout=args.minutes * 60, settings=design.accuracy,
+                          instance="reduced")
+        path = args.out / "reduced.md"
+    else:
+        design = Design(args.spec, sizing, netlist)
+        pairs = run_pairs(design, args.bench or list(BENCHES), args.form or list(FORMS),
+                          args.out, args.config, Path.cwd(), jobs=args.jobs,
+                          corners=args.corner, timeout=args.minutes * 60)
+        path = args.out / "table.md"
+
+    # Print the table and keep it
+    text = table(pairs)
+    args.out.mkdir(parents=True, exist_ok=True)
+    path.write_text(text + "\n")
+    print(text)
+    failed = [pair for pair in pairs if not pair.passed]
+    print(f"convergence: {len(pairs) - len(failed)} of {len(pairs)} pairs within a tenth of "
+          f"the margin; the table is in {path}")
+    if failed:
+        raise SimulationError(f"{len(failed)} pairs differ by more than a tenth of the margin")
+
+
 def layout(args):
     from .layout.build import build_all
 
@@ -133,16 +172,29 @@ def size(args):
     from .devices.mim import characterise_mim
     from .sizing import report
     from .sizing.engine import size as run
+    from .sizing.key import short, sizing_key
+    from .sizing.reuse import kept
     from .spec import load_spec
 
     spec = load_spec(args.spec)
     data = characterise(spec, args.build, args.jobs)
     mim = characterise_mim(spec, args.build, args.jobs)
-    sizing = run(spec, data, mim, jobs=args.jobs or ngspice.workers(), unmet=args.unmet)
     json_path = args.build / "sizing" / f"{spec.name}.json"
     doc_path = args.doc / f"{spec.name}.md"
-    report.write(sizing, " ".join(["pawsizer", *args.argv]), json_path, doc_path)
-    print(f"sizing: wrote {json_path} and {doc_path}")
+
+    # Keep a sizing whose key is current, and write its report from the JSON
+    key = sizing_key(spec, data, args.unmet)
+    saved, reason = kept(spec, json_path, key)
+    if saved is not None:
+        report.write_doc(saved, doc_path)
+        print(f"sizing: kept {json_path}, its key {short(key)} is current; wrote {doc_path} "
+              f"from it")
+        return
+    print(f"sizing: {spec.name}: sizing, because {reason}")
+
+    sizing = run(spec, data, mim, jobs=args.jobs or ngspice.workers(), unmet=args.unmet)
+    report.write(sizing, " ".join(["pawsizer", *args.argv]), json_path, doc_path, key)
+    print(f"sizing: wrote {json_path} with the key {short(key)} and {doc_path}")
 
 
 def area_check(args):
@@ -203,6 +255,27 @@ def main(argv=None):
     sub.add_argument("--out", type=Path, default=Path("build/bench"))
     sub.set_defaults(run=simulate)
 
+    sub = commands.add_parser("convergence",
+                              help="run each bench at its own setting and at the reference")
+    sub.add_argument("spec", type=Path)
+    sub.add_argument("bench", nargs="*", help="benches to run (default: every bench)")
+    sub.add_argument("--build", type=Path, default=Path("build"))
+    sub.add_argument("--sizing", type=Path, help="sizing JSON (default: build/sizing/NAME.json)")
+    sub.add_argument("--netlist", type=Path,
+                     help="schematic of the top cell (default: build/netlist/NAME.spice)")
+    sub.add_argument("--config", type=Path, default=Path("signoff/frontend12.toml"),
+                     help="signoff configuration whose post scripts measure the runs")
+    sub.add_argument("--corner", action="append",
+                     help="corners to run (default: every corner of the limits file)")
+    sub.add_argument("--form", action="append", choices=["full", "short"],
+                     help="forms to run (default: both)")
+    sub.add_argument("--jobs", type=positive, help="runs side by side (default: the cores)")
+    sub.add_argument("--minutes", type=float, default=300, help="time-out of one run")
+    sub.add_argument("--out", type=Path, default=Path("build/convergence"))
+    sub.add_argument("--reduced", action="store_true",
+                     help="pair the thd forms of the reduced instance at tt and ss_cold")
+    sub.set_defaults(run=convergence)
+
     sub = commands.add_parser("layout", help="draw the cell layouts in batch Magic")
     sub.add_argument("spec", type=Path)
     sub.add_argument("--build", type=Path, default=Path("build"))
@@ -228,7 +301,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (ParameterError, LayoutError, SpecError, SimulationError, FrontendError, BenchError,
-            *DeviceError, *SizingErrors) as error:
+            ConvergenceError, ReducedError, *DeviceError, *SizingErrors) as error:
         print(f"pawsizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -364,8 +364,14 @@ def _phases(spec, bank, inverter, reset_cap_l):
 
 def build(spec, sizing_path):
     """The top cell of a specification, from its sizing."""
-    cells = sized_cells(spec, sizing_path)
-    data = load_sizing(sizing_path)
+    return assemble(spec, sized_cells(spec, sizing_path), load_sizing(sizing_path), sizing_path)
+
+
+def assemble(spec, cells, data, sizing_path):
+    """The top cell from sizing data already read, with the inverter and the unit of cells.
+
+    sizing_path only names the sizing in messages and in the top cell's source.
+    """
     try:
         bridge = Mim.from_um(data["bridge"]["w_um"], data["bridge"]["l_um"], "bridge")
         bits, m, reset = data["bits"], data["m"], data["reset_s"]

@@ -46,6 +46,7 @@ class Result:
     stdout: str
     seconds: float
     values: dict = field(default_factory=dict)
+    cpu_seconds: float = 0.0
 
     def output(self, name):
         return self.deck.folder / name
@@ -113,29 +114,60 @@ def run(deck, timeout=TIMEOUT_S):
     log = folder / f"{deck.name}.log"
 
     start = time.monotonic()
-    try:
-        done = subprocess.run([binary(), "-b", path.name], cwd=folder, capture_output=True,
-                              text=True, stdin=subprocess.DEVNULL, timeout=timeout,
-                              env={**os.environ, "HOME": str(folder)})
-    except subprocess.TimeoutExpired as error:
-        log.write_text(f"{error.stdout or ''}\n--- stderr ---\n{error.stderr or ''}")
-        raise SimulationError(f"{deck.name}: ngspice ran past {timeout} s; see {log}") from None
+    returncode, cpu, stdout, stderr = _spawn([binary(), "-b", path.name], folder, timeout)
     seconds = time.monotonic() - start
-    log.write_text(done.stdout + "\n--- stderr ---\n" + done.stderr)
+    log.write_text(stdout + "\n--- stderr ---\n" + stderr)
+    if returncode is None:
+        raise SimulationError(f"{deck.name}: ngspice ran past {timeout} s; see {log}")
 
-    if done.returncode != 0:
-        raise SimulationError(f"{deck.name}: ngspice exited {done.returncode}; see {log}")
-    found = problems(done.stdout, done.stderr)
+    if returncode != 0:
+        raise SimulationError(f"{deck.name}: ngspice exited {returncode}; see {log}")
+    found = problems(stdout, stderr)
     if found:
         raise SimulationError(f"{deck.name}: {found[0]!r}; see {log}")
     missing = [name for name in deck.outputs if not (folder / name).is_file()]
     if missing:
         raise SimulationError(f"{deck.name}: ngspice wrote no {', '.join(missing)}; see {log}")
     try:
-        values = read_values(done.stdout)
+        values = read_values(stdout)
     except SimulationError as error:
         raise SimulationError(f"{deck.name}: {error}; see {log}") from None
-    return Result(deck, log, done.stdout, seconds, values)
+    return Result(deck, log, stdout, seconds, values, cpu)
+
+
+def _spawn(command, folder, timeout):
+    """Run a command in a folder with its output in files there, and return its exit
+    code (None after a time-out), its CPU seconds, its output and its error output.
+
+    The child is reaped with wait4, which gives its own CPU time even where other runs
+    share the process.
+    """
+    out_path, err_path = Path(folder) / ".stdout", Path(folder) / ".stderr"
+    with open(out_path, "w") as out, open(err_path, "w") as err:
+        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err,
+                                   stdin=subprocess.DEVNULL,
+                                   env={**os.environ, "HOME": str(folder)})
+        deadline = time.monotonic() + timeout
+        timed_out = False
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                _, status, usage = os.wait4(process.pid, 0)
+                timed_out = True
+                break
+            time.sleep(0.05)
+
+    # Mark the child reaped, so that Popen does not wait for it again
+    process.returncode = os.waitstatus_to_exitcode(status)
+    stdout = out_path.read_text(errors="replace")
+    stderr = err_path.read_text(errors="replace")
+    out_path.unlink()
+    err_path.unlink()
+    cpu = usage.ru_utime + usage.ru_stime
+    return (None if timed_out else process.returncode), cpu, stdout, stderr
 
 
 def run_all(decks, jobs=None, progress=None, timeout=TIMEOUT_S):

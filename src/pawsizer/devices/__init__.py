@@ -1,9 +1,11 @@
 """Device data of the kit's switches"""
 
-from .characterise import Devices, characterise
+from .characterise import characterise
 from .classes import DeviceClass, device_classes
 from .kit import KitError
-from .tables import Curve, DeviceData, DeviceDataError, on_resistance
+from .lookup import Devices
+from .resistance import on_resistance
+from .tables import Curve, DeviceData, DeviceDataError
 
 __all__ = ["Curve", "DeviceClass", "DeviceData", "DeviceDataError", "Devices", "KitError",
            "characterise", "device_classes", "on_resistance"]

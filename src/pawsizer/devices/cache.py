@@ -11,17 +11,20 @@ from .tables import DeviceData, DeviceDataError
 FORMAT = 1
 PACKAGE = Path(__file__).resolve().parent.parent
 
-# Code that makes the tables: a change in any of these files rebuilds them
+# Code that makes the tables: a change in any of these files rebuilds them. The key holds
+# the values of the spec, the device geometry and the model name, so the files that give
+# them are left out.
 CODE_FILES = [
-    *sorted(path for path in (PACKAGE / "devices").glob("*.py")
-            if path.name not in ("plots.py", "mim.py", "modelsets.py")),
+    *(PACKAGE / "devices" / name for name in
+      ("characterise.py", "classes.py", "kit.py", "sweeps.py", "tables.py")),
     PACKAGE / "ngspice.py",
-    PACKAGE / "spec.py",
-    PACKAGE / "cells.py",
-    PACKAGE / "layout" / "mos.py",
     PACKAGE / "templates" / "devices_static.sp.j2",
     PACKAGE / "templates" / "devices_charge.sp.j2",
 ]
+
+# Modules of the package that read the tables, key them or keep data of their own
+OUTSIDE = ("__init__.py", "cache.py", "lookup.py", "mim.py", "modelsets.py", "plots.py",
+           "resistance.py")
 
 
 def code_digest(files=None):

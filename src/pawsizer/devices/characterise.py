@@ -7,33 +7,23 @@ from pathlib import Path
 from .. import ngspice
 from . import cache, kit, sweeps
 from .classes import device_classes, drawn_devices
+from .lookup import Devices
 from .tables import DeviceDataError
 
 
-class Devices:
-    """Device tables by corner and class, looked up by class or by drawn role."""
-
-    def __init__(self, spec, classes, tables, roles, built=0):
-        self.spec, self.classes, self.tables, self.roles = spec, classes, tables, roles
-        self.built = built
-        self.build = None
-
-    def get(self, corner, item):
-        name = item if isinstance(item, str) else item.name
-        try:
-            return self.tables[(corner, name)]
-        except KeyError:
-            raise DeviceDataError(f"no device data for {name} at {corner}") from None
-
-    def role(self, corner, role):
-        """Tables of the class that a drawn device (such as 'm1_n') uses."""
-        if role not in self.roles:
-            raise DeviceDataError(f"no drawn device {role!r}")
-        mos = self.roles[role]
-        for item in self.classes:
-            if item.identity() == (mos.kind, mos.finger_nm, mos.length_nm):
-                return self.get(corner, item)
-        raise DeviceDataError(f"no device class for {role}")
+def table_keys(spec, classes, corners, version, library=None):
+    """Cache key of every table by corner and class name, and the model cards of each corner."""
+    sweep = sweeps.Sweep.from_spec(spec)
+    levels = sweeps.levels_of(spec)
+    code = cache.code_digest()
+    keys, cards = {}, {}
+    for corner in corners:
+        cards[corner.name] = kit.corner_cards(corner, library)
+        models = kit.models_digest(cards[corner.name])
+        for item in classes:
+            keys[(corner.name, item.name)] = cache.table_key(
+                corner, item, sweep, spec.vdd, levels, code, models, version)
+    return keys, cards
 
 
 def characterise(spec, build="build", jobs=None, progress=print, library=None,
@@ -49,18 +39,16 @@ def characterise(spec, build="build", jobs=None, progress=print, library=None,
     corners = list(corners or spec.corners)
     sweep = sweeps.Sweep.from_spec(spec)
     levels = sweeps.levels_of(spec)
-    code = cache.code_digest()
     version = ngspice.version()
     progress(f"devices: {len(classes)} classes at {len(corners)} corners, {version}")
+    keys, cards = table_keys(spec, classes, corners, version, library)
 
     # Read what the cache holds
-    tables, missing, cards = {}, defaultdict(list), {}
+    tables, missing = {}, defaultdict(list)
     for corner in corners:
-        cards[corner.name] = kit.corner_cards(corner, library)
-        models = kit.models_digest(cards[corner.name])
         reasons = defaultdict(int)
         for item in classes:
-            key = cache.table_key(corner, item, sweep, spec.vdd, levels, code, models, version)
+            key = keys[(corner.name, item.name)]
             data, reason = cache.load(cache.table_path(root, corner, item), key)
             reasons[reason.split(" ")[0]] += 1
             if data is None:

@@ -5,17 +5,20 @@ import time
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+import jinja2
 import numpy as np
 
 from .. import ngspice
-from ..netlist import environment
 from . import cache, kit
 from .tables import DeviceDataError
 
 FORMAT = 1
 TEMPLATE = "devices_mim.sp.j2"
 PACKAGE = Path(__file__).resolve().parent.parent
-CODE_FILES = [Path(__file__).resolve(), PACKAGE / "templates" / TEMPLATE, PACKAGE / "ngspice.py"]
+
+# Code that makes the MiM data: the fit and the deck, the model cards and the runner
+CODE_FILES = [Path(__file__).resolve(), PACKAGE / "templates" / TEMPLATE,
+              PACKAGE / "devices" / "kit.py", PACKAGE / "ngspice.py"]
 
 SIZES_UM = ((5, 5), (10, 10), (20, 5), (30, 30))
 FREQUENCY = 1e6
@@ -102,6 +105,16 @@ def mim_key(corner, code, models, version):
     }
 
 
+def mim_keys(corners, version, library=None):
+    """Cache key of every corner by name, and the model cards of each corner."""
+    code = cache.code_digest(CODE_FILES)
+    keys, cards = {}, {}
+    for corner in corners:
+        cards[corner.name] = kit.corner_cards(corner, library)
+        keys[corner.name] = mim_key(corner, code, kit.models_digest(cards[corner.name]), version)
+    return keys, cards
+
+
 def mim_path(root, corner):
     return Path(root) / corner.name / "mim.json"
 
@@ -116,7 +129,11 @@ def store(path, key, data):
 
 
 def render(corner, cards):
-    return environment().get_template(TEMPLATE).render(
+    # Render without the netlister's environment, which the key does not hold
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(PACKAGE / "templates")),
+        undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    return environment.get_template(TEMPLATE).render(
         corner=corner, cards=cards, sizes=SIZES_UM, frequency=FREQUENCY)
 
 
@@ -129,19 +146,18 @@ def characterise_mim(spec, build="build", jobs=None, progress=print, library=Non
     start = time.monotonic()
     root = Path(build) / "devices"
     corners = list(corners or spec.corners)
-    code = cache.code_digest(CODE_FILES)
     version = ngspice.version()
     progress(f"devices: mim: {len(corners)} corners, {version}")
+    keys, cards = mim_keys(corners, version, library)
 
     # Read what the cache holds
     found, missing = {}, []
     for corner in corners:
-        cards = kit.corner_cards(corner, library)
-        key = mim_key(corner, code, kit.models_digest(cards), version)
+        key = keys[corner.name]
         data, reason = load(mim_path(root, corner), key)
         progress(f"devices: mim: {corner.name}: {reason}")
         if data is None:
-            missing.append((corner, cards, key))
+            missing.append((corner, cards[corner.name], key))
         else:
             found[corner.name] = data
 

@@ -23,7 +23,8 @@ from . import kit, sweeps  # noqa: E402
 from .classes import DeviceClass  # noqa: E402
 from .kit import KitError  # noqa: E402
 from .plots import caption  # noqa: E402
-from .tables import Curve, DeviceDataError, on_resistance  # noqa: E402
+from .resistance import on_resistance  # noqa: E402
+from .tables import Curve, DeviceDataError  # noqa: E402
 
 TEMPLATE = "modelsets.sp.j2"
 OUTPUT = "ron.dat"

@@ -4,10 +4,12 @@ import math
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+import jinja2
 import numpy as np
 
-from ..netlist import environment
 from .tables import LEVELS, Curve, DeviceData, DeviceDataError
+
+TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
 
 @dataclass(frozen=True)
@@ -49,6 +51,13 @@ class Sweep:
 
 def levels_of(spec):
     return {"vcm": spec.vcm, "vrefp": spec.vrefp, "vrefm": spec.vrefm}
+
+
+# Keep the deck environment here, not in the netlister, so that the files of the cache key
+# hold everything that shapes a deck
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 
 def render(template, corner, cards, classes, sweep, vdd, levels):

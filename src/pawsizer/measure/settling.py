@@ -12,6 +12,11 @@ CASE = re.compile(r"[a-z][a-z0-9_]*")
 # The deck prints the differential input of each case as input_<case>
 INPUT = re.compile(r"(?m)^\s*input_([a-z][a-z0-9_]*)\s*=")
 
+# A reference read in the same transient prints reclosed_<case>, one in a run of its own
+# held_<case>_long
+REFERENCES = {"reclose": re.compile(r"(?m)^\s*reclosed_[a-z]"),
+              "long": re.compile(r"(?m)^\s*held_[a-z][a-z0-9_]*_long\s*=")}
+
 
 def attenuation(held_plus, held_minus, input_plus, input_minus):
     """Gain a from the differential input to the held top plate, held = -a * vid + offset."""
@@ -70,11 +75,25 @@ def peaks(highs, lows):
     return highest, lowest
 
 
-def names(cases):
+def reclosed_error_lsb(reclosed, attenuation, lsb):
+    """Settling error in LSB at the input from the top plates after the reclose with M1
+    open, where a settled sample returns them to vcm: |reclosed| / attenuation / lsb."""
+    reclosed = finite(reclosed, "top-plate voltage after the reclose")
+    attenuation = positive(attenuation, "attenuation")
+    lsb = positive(lsb, "LSB")
+    return abs(reclosed) / attenuation / lsb
+
+
+def names(cases, reference="reclose"):
     """The printed names that figures() reads for the cases."""
     check_cases(cases)
-    return [name for case in cases for name in
-            (f"held_{case}_short", f"held_{case}_long", f"top_max_{case}", f"top_min_{case}")]
+    if reference == "reclose":
+        kinds = ("held_{}", "reclosed_{}", "top_max_{}", "top_min_{}")
+    elif reference == "long":
+        kinds = ("held_{}_short", "held_{}_long", "top_max_{}", "top_min_{}")
+    else:
+        raise MeasureError(f"no settling reference {reference!r}")
+    return [kind.format(case) for case in cases for kind in kinds]
 
 
 def check_cases(cases):
@@ -96,13 +115,17 @@ def span(cases):
     return max(cases, key=cases.get), min(cases, key=cases.get)
 
 
-def discover(path):
-    """The cases {name: differential input} that a settling log prints as input_<case>."""
+def read_log(path):
     try:
         with open(path, encoding="utf-8", errors="replace") as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror or error}") from None
+
+
+def discover(path):
+    """The cases {name: differential input} that a settling log prints as input_<case>."""
+    text = read_log(path)
     found = sorted(set(INPUT.findall(text)))
     if not found:
         raise MeasureError(f"{path}: prints no input_<case>")
@@ -110,11 +133,28 @@ def discover(path):
     return {case: inputs[f"input_{case}"] for case in found}
 
 
-def figures(values, cases, lsb, full_scale):
-    """The settling figures of the cases {name: differential input in V}."""
+def discover_reference(path):
+    """The reference that a settling log prints: "reclose" or "long", never both."""
+    text = read_log(path)
+    found = [name for name, pattern in REFERENCES.items() if pattern.search(text)]
+    if len(found) != 1:
+        raise MeasureError(f"{path}: prints {'both' if found else 'neither'} of a reclosed "
+                           f"and a long-track reference")
+    return found[0]
+
+
+def figures(values, cases, lsb, full_scale, reference="reclose"):
+    """The settling figures of the cases {name: differential input in V}.
+
+    With the reference "reclose" each case's error is its top plates after the reclose, and
+    the attenuation comes from the held values less those; with "long" each case's error is
+    its short track against its long one, and the attenuation comes from the long tracks.
+    """
     check_cases(cases)
     full_scale = positive(full_scale, "full scale")
     lsb = positive(lsb, "LSB")
+    if reference not in ("reclose", "long"):
+        raise MeasureError(f"no settling reference {reference!r}")
 
     # Check that fsp is the positive full-scale step, and fsn the negative one where given
     for case, sign in (("fsp", 1), ("fsn", -1)):
@@ -122,17 +162,25 @@ def figures(values, cases, lsb, full_scale):
             raise MeasureError(f"case {case} has input {cases[case]:g} V, not "
                                f"{sign * full_scale:g} V")
 
-    # Take the attenuation from the long tracks of the highest and the lowest input
+    # Take the attenuation from the highest and the lowest input, after the reclose's step
+    # is taken out of the held value as in the pedestal bench
     high, low = span(cases)
-    gain = attenuation(lookup(values, f"held_{high}_long"), lookup(values, f"held_{low}_long"),
-                       cases[high], cases[low])
+    if reference == "reclose":
+        held = {case: lookup(values, f"held_{case}") - lookup(values, f"reclosed_{case}")
+                for case in (high, low)}
+    else:
+        held = {case: lookup(values, f"held_{case}_long") for case in (high, low)}
+    gain = attenuation(held[high], held[low], cases[high], cases[low])
     found = {"attenuation": gain}
 
     # Collect the error and the top-plate extremes of each case
     errors, highs, lows = {}, [], []
     for case in cases:
-        errors[case] = error_lsb(lookup(values, f"held_{case}_short"),
-                                 lookup(values, f"held_{case}_long"), gain, lsb)
+        if reference == "reclose":
+            errors[case] = reclosed_error_lsb(lookup(values, f"reclosed_{case}"), gain, lsb)
+        else:
+            errors[case] = error_lsb(lookup(values, f"held_{case}_short"),
+                                     lookup(values, f"held_{case}_long"), gain, lsb)
         found[f"error_lsb_{case}"] = errors[case]
         highs.append(lookup(values, f"top_max_{case}"))
         lows.append(lookup(values, f"top_min_{case}"))
@@ -181,8 +229,9 @@ def main(argv=None):
         if not cases:
             cases = discover(arguments.log)
 
-        values = printed.read_file(arguments.log, names(cases))
-        found = figures(values, cases, arguments.lsb, arguments.full_scale)
+        reference = discover_reference(arguments.log)
+        values = printed.read_file(arguments.log, names(cases, reference))
+        found = figures(values, cases, arguments.lsb, arguments.full_scale, reference)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,9 @@
 """Reset of the phase generator"""
 
+import hashlib
+import json
+import math
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -7,7 +11,8 @@ import numpy as np
 
 from .. import ngspice
 from ..cells import Mos
-from ..devices.kit import corner_cards
+from ..devices.cache import code_digest
+from ..devices.kit import corner_cards, models_digest
 from ..measure import MeasureError
 from ..measure.printed import read
 from ..netlist import environment
@@ -24,6 +29,12 @@ LENGTHS_UM = (0.5, 1.0, 2.0, 4.0, 8.0, 12.0)
 START = 1e-9
 STOP = 300e-9
 STEP = 50e-12
+
+# Code that runs the deck and reads its delays, which the key holds beside the deck text
+FORMAT = 1
+PACKAGE = Path(__file__).resolve().parent.parent
+CODE_FILES = [Path(__file__).resolve(), PACKAGE / "ngspice.py",
+              PACKAGE / "measure" / "__init__.py", PACKAGE / "measure" / "printed.py"]
 
 
 @dataclass(frozen=True)
@@ -101,21 +112,81 @@ def parse(corner, stdout):
     return tuple(delays)
 
 
+def delay_key(text, cards, version, code):
+    return {"format": FORMAT, "deck": hashlib.sha256(text.encode()).hexdigest(),
+            "models": models_digest(cards), "ngspice": version, "code": code}
+
+
+def load(path, key):
+    """The stored delays of one corner, or None and the reason to run the deck again."""
+    path = Path(path)
+    if not path.exists():
+        return None, "missing"
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError):
+        return None, "garbled"
+    if not isinstance(data, dict) or not isinstance(data.get("key"), dict):
+        return None, "garbled"
+    if data["key"] != key:
+        changed = sorted(name for name in set(key) | set(data["key"])
+                         if key.get(name) != data["key"].get(name))
+        return None, f"stale ({', '.join(changed)})"
+    seconds = data.get("seconds")
+    if not isinstance(seconds, list) or len(seconds) != len(LENGTHS_UM) or any(
+            isinstance(value, bool) or not isinstance(value, float) or not math.isfinite(value)
+            or value <= 0 for value in seconds):
+        return None, "garbled"
+    return tuple(seconds), "stored"
+
+
+def store(path, key, seconds):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(f".{os.getpid()}.tmp")
+    temporary.write_text(json.dumps({"key": key, "seconds": list(seconds)}))
+    os.replace(temporary, path)
+
+
 _FOUND = {}
 
 
-def reset_delay(spec, build, jobs=None, progress=print):
-    """The reset stage's delay at every corner, run once a build folder and specification."""
+def reset_delay(spec, build, jobs=None, progress=print, runner=ngspice.run_all):
+    """The reset stage's delay at every corner, run once a build folder and specification.
+
+    Each corner's delays are kept in build/delays/ with a key of the deck text, the model
+    files, the ngspice version and the code that reads the delays, and the deck runs again
+    only when that key changes. The file is named by the corner and the deck's digest, so
+    specifications whose decks are alike share it.
+    """
     key = (str(Path(build).resolve()), spec.name, tuple(c.name for c in spec.corners))
     if key in _FOUND:
         return _FOUND[key]
     inverter = (Mos.from_um("n", 1, spec.drivers.n_um), Mos.from_um("p", 1, spec.drivers.p_um))
     folder = Path(build) / "delays"
-    decks = [deck(spec, corner, corner_cards(corner), _Inverter(*inverter), folder)
-             for corner in spec.corners]
-    results = ngspice.run_all(decks, jobs, progress)
-    found = ResetDelay(LENGTHS_UM, {corner.name: parse(corner.name, result.stdout)
-                                    for corner, result in zip(spec.corners, results)})
+    version = ngspice.version()
+    code = code_digest(CODE_FILES)
+
+    # Read the stored delays, and run the decks of the corners without them
+    seconds, missing = {}, []
+    for corner in spec.corners:
+        cards = corner_cards(corner)
+        item = deck(spec, corner, cards, _Inverter(*inverter), folder)
+        stored_key = delay_key(item.text, cards, version, code)
+        path = folder / f"{corner.name}_{stored_key['deck'][:12]}.json"
+        stored, reason = load(path, stored_key)
+        progress(f"reset stage: {corner.name}: {reason}")
+        if stored is None:
+            missing.append((corner, item, stored_key, path))
+        else:
+            seconds[corner.name] = stored
+    if missing:
+        results = runner([item for _, item, _, _ in missing], jobs, progress)
+        for (corner, _, stored_key, path), result in zip(missing, results):
+            seconds[corner.name] = parse(corner.name, result.stdout)
+            store(path, stored_key, seconds[corner.name])
+
+    found = ResetDelay(LENGTHS_UM, {corner.name: seconds[corner.name] for corner in spec.corners})
     for corner in spec.corners:
         found._delays(corner.name)
     _FOUND[key] = found

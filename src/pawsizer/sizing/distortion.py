@@ -142,9 +142,11 @@ def tracking_record(groups, vcm, amplitude, frequency, periods=PERIODS, points=P
     rows = np.arange(len(farads))
     last = len(grid) - 2
 
+    # Clamp with ufuncs, because np.clip costs more than the lookup on a few groups
     def time_constant(voltage):
-        voltage = np.clip(voltage, low, high)
-        column = np.clip(np.searchsorted(grid, voltage, side="right") - 1, 0, last)
+        voltage = np.minimum(np.maximum(voltage, low), high)
+        column = np.minimum(np.maximum(np.searchsorted(grid, voltage, side="right") - 1, 0),
+                            last)
         return taus[rows, column] + rates[rows, column] * (voltage - grid[column])
 
     # Exact step for a linear input and a constant R C, tau refreshed at the midpoint
@@ -152,13 +154,17 @@ def tracking_record(groups, vcm, amplitude, frequency, periods=PERIODS, points=P
         decay = np.expm1(-step / tau)
         return offset * (1 + decay) + slope * tau * decay
 
+    # Input of both sides at every step, and its slope over the step
+    inputs = vcm + sides[None] * swing[:, None, None]
+    ramps = sides[None] * slopes[:, None, None]
+
     voltage = vcm + sides * swing[0] * np.ones(len(farads))
     record = np.empty((points, 2, len(farads)))
     first = periods * points
     for index in range(steps):
-        start = vcm + sides * swing[index]
-        end = vcm + sides * swing[index + 1]
-        slope = sides * slopes[index]
+        start = inputs[index]
+        end = inputs[index + 1]
+        slope = ramps[index]
         offset = voltage - start
         guess = end + advance(offset, slope, time_constant(voltage))
         voltage = end + advance(offset, slope, time_constant((voltage + guess) / 2))

@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 from .array import UV
+from .key import sealed
 
 FEMTO = 1e15
 
@@ -425,13 +426,25 @@ def row_section(data):
     return lines
 
 
-def write(sizing, command, json_path, doc_path):
+def _write(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(path.suffix + ".tmp")
+    temporary.write_text(text + "\n")
+    os.replace(temporary, path)
+
+
+def write(sizing, command, json_path, doc_path, key=None):
+    """Write the JSON and the report of a sizing, the JSON with its key when one is given."""
     revision = commit(Path(sizing.spec.path).parent)
     data = to_dict(sizing, command, revision)
-    for path, text in ((json_path, json.dumps(data, indent=1)), (doc_path, markdown(data))):
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_suffix(path.suffix + ".tmp")
-        temporary.write_text(text + "\n")
-        os.replace(temporary, path)
+    if key is not None:
+        data = {"key": sealed(key, data), **data}
+    _write(json_path, json.dumps(data, indent=1))
+    _write(doc_path, markdown(data))
     return data
+
+
+def write_doc(data, doc_path):
+    """The report of a sizing JSON as loaded, such as one kept from an earlier run."""
+    _write(doc_path, markdown(data))

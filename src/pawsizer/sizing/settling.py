@@ -36,7 +36,7 @@ def chord(switches, final, window=WINDOW):
     volts = volts[np.abs(volts - final) > 1e-4]
     total = np.zeros(len(volts))
     for item in switches:
-        total += np.array([item.current(v, final) for v in volts])
+        total += item.currents(volts, final)
     return float(np.min(total / (volts - final)))
 
 

@@ -5,7 +5,7 @@ import multiprocessing
 from dataclasses import dataclass, field, replace
 
 from ..cells import Mos
-from ..devices.tables import on_resistance
+from ..devices.resistance import on_resistance
 from ..layout.parasitics import plate_parasitics
 from . import bridge as bridges
 from .array import SizingError, nominal_corner

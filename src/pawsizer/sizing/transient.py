@@ -48,6 +48,17 @@ class Switch:
                                      f"{volts[-1]:g} V)")
         return self.fingers * (np.interp(va, volts, amps) - np.interp(vb, volts, amps))
 
+    def currents(self, va, vb):
+        """current(v, vb) for every v of the array va, refused where current() would be."""
+        volts, amps = self.table.volts, self.table.values
+        low, high = volts[0] - 1e-9, volts[-1] + 1e-9
+        outside = ~((va >= low) & (va <= high))
+        if not low <= vb <= high:
+            return self.current(va[0], vb)
+        if outside.any():
+            return self.current(va[int(np.argmax(outside))], vb)
+        return self.fingers * (np.interp(va, volts, amps) - np.interp(vb, volts, amps))
+
     def chord(self, low, high, level):
         """Least chord conductance from a node at `level` to one anywhere in low..high."""
         volts = np.linspace(low, high, 201)
@@ -190,22 +201,28 @@ class Circuit:
                 rows.setdefault(id(item.table), (len(rows), item.table))
             values = np.array([table.values for _, table in rows.values()])
             slopes = np.array([np.gradient(table.values, volts) for _, table in rows.values()])
-            stacks.append((volts, values, slopes,
-                           np.array([rows[id(item.table)][0] for item in items]),
-                           np.array([where[item.a] for item in items]),
-                           np.array([where[item.b] for item in items]),
-                           np.array([float(item.fingers) for item in items]),
-                           np.array([item.ramp for item in items])))
+            row = np.array([rows[id(item.table)][0] for item in items])
+            a = np.array([where[item.a] for item in items])
+            b = np.array([where[item.b] for item in items])
+            ramps = np.array([item.ramp for item in items])
+            stacks.append(Stack(volts, np.arange(len(volts), dtype=float), values, slopes,
+                                np.r_[row, row], a, b, np.r_[a, b],
+                                np.array([float(item.fingers) for item in items]),
+                                ramps > 0, np.where(ramps > 0, ramps, 1.0)))
         size = len(extended)
 
         def levels(x):
             return np.concatenate([x[:count], fixed])
 
-        def lookup(grid, matrix, row, volts):
-            position = np.interp(volts, grid, np.arange(len(grid), dtype=float))
+        # Keep the lookup arrays in the stack and use bare ufuncs, because on every solver
+        # call the wrappers of np.clip and np.r_ cost more than the arithmetic
+        def lookup(stack, matrix, volts):
+            grid = stack.grid
+            position = np.interp(volts, grid, stack.positions)
             index = np.minimum(position.astype(int), len(grid) - 2)
             weight = position - index
-            return matrix[row, index] * (1 - weight) + matrix[row, index + 1] * weight
+            return (matrix[stack.rows, index] * (1 - weight)
+                    + matrix[stack.rows, index + 1] * weight)
 
         def check(grid, volts):
             low, high = volts.min(), volts.max()
@@ -213,29 +230,29 @@ class Circuit:
                 raise OutsideTables(f"a node at {low:.4g} to {high:.4g} V is outside the "
                                      f"drain-current tables ({grid[0]:g} to {grid[-1]:g} V)")
 
-        def share(t, fingers, ramps):
+        def share(t, stack):
             """Fingers conducting at time t, each growing over its ramp."""
-            ramped = ramps > 0
-            if not ramped.any():
-                return fingers
-            return fingers * np.where(ramped, np.clip(t / np.where(ramped, ramps, 1.0), 0, 1),
-                                      1.0)
+            if not stack.ramped.any():
+                return stack.fingers
+            grown = np.minimum(np.maximum(t / stack.ramps, 0), 1)
+            return stack.fingers * np.where(stack.ramped, grown, 1.0)
 
         def flows(t, volts):
             current = np.zeros(size)
-            for grid, values, _, row, a, b, fingers, ramps in stacks:
-                ends = np.concatenate([volts[a], volts[b]])
-                check(grid, ends)
-                amps = lookup(grid, values, np.r_[row, row], ends)
-                flow = share(t, fingers, ramps) * (amps[:len(a)] - amps[len(a):])
-                current -= np.bincount(a, flow, size)
-                current += np.bincount(b, flow, size)
+            for stack in stacks:
+                ends = volts[stack.ends]
+                check(stack.grid, ends)
+                amps = lookup(stack, stack.values, ends)
+                half = len(stack.a)
+                flow = share(t, stack) * (amps[:half] - amps[half:])
+                current -= np.bincount(stack.a, flow, size)
+                current += np.bincount(stack.b, flow, size)
             return current
 
         def slope(t, x):
             volts = levels(x)
             current = flows(t, volts)[:count]
-            change = np.zeros_like(x)
+            change = np.zeros(len(x))
             for j, item in enumerate(self.inductors):
                 amps = x[count + j]
                 node = where[item.node]
@@ -248,10 +265,10 @@ class Circuit:
         def jacobian(t, x):
             volts = levels(x)
             conductance = np.zeros((size, size))
-            for grid, _, slopes, row, a, b, fingers, ramps in stacks:
-                ends = np.concatenate([volts[a], volts[b]])
-                gains = share(t, fingers, ramps) * lookup(grid, slopes, np.r_[row, row],
-                                                          ends).reshape(2, -1)
+            for stack in stacks:
+                a, b = stack.a, stack.b
+                gains = share(t, stack) * lookup(stack, stack.slopes,
+                                                 volts[stack.ends]).reshape(2, -1)
                 np.add.at(conductance, (a, a), -gains[0])
                 np.add.at(conductance, (a, b), gains[1])
                 np.add.at(conductance, (b, a), gains[0])
@@ -321,6 +338,23 @@ class Circuit:
         trace = Trace(names, times_out, values)
         trace.turns = np.hstack(turns) if turns else np.zeros((count, 0))
         return trace
+
+
+@dataclass(frozen=True)
+class Stack:
+    """Switches whose tables share one voltage grid, with the arrays of their lookup."""
+
+    grid: np.ndarray
+    positions: np.ndarray
+    values: np.ndarray
+    slopes: np.ndarray
+    rows: np.ndarray
+    a: np.ndarray
+    b: np.ndarray
+    ends: np.ndarray
+    fingers: np.ndarray
+    ramped: np.ndarray
+    ramps: np.ndarray
 
 
 @dataclass

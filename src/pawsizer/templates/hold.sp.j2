@@ -1,10 +1,10 @@
-{% from "bench.j2" import title, models, package, digital, solver -%}
+{% from "bench.j2" import title, models, package, digital, solver, tran -%}
 {{ title("hold", form, top.name, source, "charge lost through the open M1 and M1L in a full-scale conversion") }}
 
 *** Includes
 {{ models(cards, corner) }}
 .include {{ netlist }}
-{{ solver() }}
+{{ solver(b.accuracy) }}
 
 *** Parameters
 .param vdd={{ b.vdd }} vcm={{ b.vcm }} vrefp={{ b.vrefp }} vrefm={{ b.vrefm }} edge={{ b.edge | ns }}
@@ -58,12 +58,12 @@ alterparam b{{ k }}={{ sign.levels[k] }}
 {%- endfor %}
 reset
 {%- if late %}
-tran {{ b.step | ns }} {{ t.read | ns }}
+{{ tran(b.accuracy, t.read) }}
 let top = v(topp) - v(topn)
 meas tran held_{{ sign.name }} find top at={{ t.held | ns }}
 meas tran late_{{ sign.name }} find top at={{ t.read | ns }}
 {%- else %}
-tran {{ b.step | ns }} {{ t.early_read | ns }}
+{{ tran(b.accuracy, t.early_read) }}
 let top = v(topp) - v(topn)
 meas tran early_{{ sign.name }} find top at={{ t.early_read | ns }}
 {%- endif %}

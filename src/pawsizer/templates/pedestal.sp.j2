@@ -1,10 +1,10 @@
-{% from "bench.j2" import title, models, package, digital, solver -%}
+{% from "bench.j2" import title, models, package, digital, solver, tran -%}
 {{ title("pedestal", form, top.name, source, "signal-dependent pedestal: each level sampled, then reclosed on the same input with M1 and M1L open") }}
 
 *** Includes
 {{ models(cards, corner) }}
 .include {{ netlist }}
-{{ solver() }}
+{{ solver(b.accuracy) }}
 
 *** Parameters
 .param vdd={{ b.vdd }} vcm={{ b.vcm }} vrefp={{ b.vrefp }} vrefm={{ b.vrefm }}
@@ -48,7 +48,7 @@ xdut vinp vinn vcm vrefp vrefm topp topn sample test_hold{% for k in b.bits %} z
 echo input_{{ level.name }} = {{ '%.6g' % level.level }}
 {%- endfor %}
 
-tran {{ b.step | ns }} {{ b.end | ns }}
+{{ tran(b.accuracy, b.end) }}
 let top = v(topp) - v(topn)
 let common = (v(topp) + v(topn)) / 2 - v(vcm)
 

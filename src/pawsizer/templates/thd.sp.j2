@@ -1,4 +1,4 @@
-{% from "bench.j2" import title, models, package, digital, solver -%}
+{% from "bench.j2" import title, models, package, digital, solver, tran -%}
 {%- if form == "full" -%}
 {{ title(bench, form, top.name, source, "THD of the held samples: a differential sine converted at the sample rate, the bit cycles held") }}
 {%- else -%}
@@ -8,7 +8,7 @@
 *** Includes
 {{ models(cards, corner) }}
 .include {{ netlist }}
-{{ solver() }}
+{{ solver(b.accuracy) }}
 
 *** Parameters
 .param vdd={{ b.vdd }} vcm={{ b.vcm }} vrefp={{ b.vrefp }} vrefm={{ b.vrefm }} edge={{ b.edge | ns }}
@@ -58,7 +58,7 @@ xdut vinp vinn vcm vrefp vrefm topp topn sample test_hold{% for k in b.bits %} z
 .control
 echo thd_bin = {{ b.bin }}
 echo thd_points = {{ b.points }}
-tran {{ b.step | ns }} {{ b.end | ns }}
+{{ tran(b.accuracy, b.end) }}
 {%- if form == "full" %}
 
 * held differential top plate, {{ (b.settle + b.hold) | ns }}s after each sampling edge

@@ -21,9 +21,9 @@ You need two commands, both run from the repository root.
 | command | what it does |
 |---|---|
 | `make` | characterises the switches at every corner into `build/devices/`, sizes `frontend12` and the 10-bit study into `build/sizing/`, and builds every netlist, bench and layout from source into `build/` |
-| `make test` | the same build, with `signoff run signoff/frontend12.toml -D form=short` started as soon as the netlists, benches and layouts are built, beside the 10-bit study and then pytest, each printing its output when it ends; then the comparison of the predicted cell areas with signoff's, and `signoff/pending` at the end |
+| `make test` | the same build, with `signoff run signoff/frontend12.toml -D form=short` started as soon as the netlists, benches and layouts are built, beside the 10-bit study and then pytest, each printing its output when it ends; then the tests that compare the engine with the benches, which read signoff's figures and run logs of that run (`pytest -m signoff`), the comparison of the predicted cell areas with signoff's, and `signoff/pending` at the end |
 
-`make signoff-full` (or `make signoff`) runs signoff on the full forms of the benches, as a release does, and `make signoff FORM=short` on the short forms.
+`make signoff-full` (or `make signoff`) runs signoff on the full forms of the benches, as a release does, and `make signoff FORM=short` on the short forms. `make convergence` runs the convergence pairs of the benches outside CI (see "Benches").
 
 CI runs `bash .ci/run` on a fresh clone. It installs the Debian packages that are missing, runs `make test` with an empty home folder and prints the time of every stage and the open items.
 
@@ -92,13 +92,13 @@ The corners are never listed there. They come from the limits file, `signoff/fro
 
 ## Device data
 
-`make devices`, which `make` runs, calls `pawsizer devices specs/frontend12.toml`. It sweeps one finger of every device class that the layout draws, at its own width and length and at the 0.42 um floor, at every corner, and keeps the tables in `build/devices/`. A second run reads them back unless the kit's model files, the device code, the sweeps or ngspice have changed. The sweeps, the cache and the plots are described in the document "Device data" in `doc/`, and `make plots` redraws the plots. The sizing below also measures the MiM capacitance at every corner with ngspice and keeps it beside the tables.
+`make devices`, which `make` runs, calls `pawsizer devices specs/frontend12.toml`. It sweeps one finger of every device class that the layout draws, at its own width and length and at the 0.42 um floor, at every corner, and keeps the tables in `build/devices/`. A second run reads them back unless the kit's model files, the sweeps, ngspice or the code that makes the tables have changed, and code that only reads them, such as the on-resistance accessor, is not part of that check. The sweeps, the cache and the plots are described in the document "Device data" in `doc/`, and `make plots` redraws the plots. The sizing below also measures the MiM capacitance at every corner with ngspice and keeps it beside the tables.
 
 ## Sizing
 
 `pawsizer size specs/frontend12.toml` reads the specification, the device data and the MiM data, and sizes the design. It chooses the split point m and the unit MiM of least array area that meets the noise row at its hot corners with the noise margin, the MiM's smallest side and the matching target. It then solves the bridge with the parasitic of the LSB node, computes the weights with a capacitor-network solver, sizes the switches from the dynamics and a tapered driver for every switch gate, and predicts the area from the layout generator's pitch functions. The switches are sized in this order: M2/M3 from the THD of the tracking model with the input gate's on-resistance curve, M4 from the larger of the hold settling and the return of the MSB step, M5 and M6 from a time-domain model of the MSB step through the reference pin's package, and M1 with the reset length from the acquisition, integrated with the drain-current tables from the worst previous state to the full scale and to the gate's peak level, with the top-plate peak and the hold leak as constraints. The reset of each corner comes from a simulation of the phase generator's reset stage at that corner, and the input gate closes over the edge that its soft drivers give at that corner. It then predicts the figure of every row at every corner. The document "Sizing engine" in `doc/` describes the models, the targets and what the models leave out. It prints its progress and writes `build/sizing/frontend12.json` and `doc/sizing/frontend12.md`, which list every result with its binding constraint and margin. A specification that cannot be met stops with the constraint that failed and its numbers, for example `arrays area: 1.05e+04 um2 against at most 9500 um2`. With `--unmet` the sizing goes on past an unmet row, keeps the M1 that comes closest where none meets its rows, prints every unmet row, and writes the sizing all the same. The planted faults build with it (`make views SIZE_FLAGS=--unmet`), so that a faulted design reaches the benches instead of stopping the build.
 
-`make` runs the sizing of both designs after the device data and before the netlists and layouts, which take every size from `build/sizing/frontend12.json`. It writes its reports under `build/sizing/`, and `make docs` rewrites the committed ones in `doc/sizing/`. The sizing of one design takes about a minute on 8 cores, because the searches integrate the acquisition and the DAC steps many times. Add `--jobs N` to set the worker count.
+`make` runs the sizing of both designs after the device data and before the netlists and layouts, which take every size from `build/sizing/frontend12.json`. It writes its reports under `build/sizing/`, and `make docs` rewrites the committed ones in `doc/sizing/`. The sizing of one design takes about a minute on 8 cores, because the searches integrate the acquisition and the DAC steps many times. Add `--jobs N` to set the worker count. The JSON holds a key over the source files and templates that the sizing runs, the specification with its limits and own-rows files, the stored device and MiM tables, `--unmet` and the versions of Python, NumPy, SciPy and Jinja2, and `pawsizer size` keeps the JSON and writes the report from it while that key is unchanged. Delete `build/sizing/NAME.json` to size again anyway.
 
 ## Benches
 
@@ -106,9 +106,8 @@ The benches are plain ngspice decks rendered from Jinja2 templates into `benches
 
 | bench | what it runs | figures |
 |---|---|---|
-| `settling` | from the opposite full scale (every bottom plate on the opposite reference), a track of 200 ns and a long one, to +full scale, to -full scale and to +0.2 V differential, where the input gate's on-resistance peaks | `error_lsb`: the held differential top-plate voltage after 200 ns against the same after the long track, referred to the input by the attenuation of the long runs, the largest of the three cases; `top_peak_v`: the highest and the lowest top plate during track, printed under one name; it also prints the higher top plate as `phi_reset` falls (`top_reset_<case>`) |
+| `settling` | from the opposite full scale (every bottom plate on the opposite reference), a track of 200 ns to +full scale, to -full scale and to +0.2 V differential, where the input gate's on-resistance peaks; after the sampling edge `test_hold` keeps M1 and M1L open while `sample` rises again, whose reset gives the held value and whose input gate reconnects the bottom plates to the same input | `error_lsb`: the differential top-plate voltage after the reconnection, which a settled sample returns to vcm, referred to the input by the attenuation of the held values, the largest of the three cases (it holds the settling error and the level's pedestal); `top_peak_v`: the highest and the lowest top plate during track, printed under one name; it also prints the higher top plate as `phi_reset` falls (`top_reset_<case>`) and the last time in the track that the charge-weighted top-node quantity is 0.5 LSB from its sampled value (`settled_<case>`) |
 | `hold` | a full-scale sample of each sign, its hold phase and the bit cycles with the codes that the SAR logic sets, then `test_hold` recloses M2/M3 with M1 open; a second run recloses right after the sampling edge | `lost_lsb`: the difference of the two runs' differential top-plate voltages, referred to the input, the larger of the two signs |
-
 | `pedestal` | each level is tracked for 200 ns and sampled; then `test_hold` keeps M1 and M1L open while `sample` rises again, whose reset puts the MSB bottom plates on vcm (the held value) and whose input gate reconnects them to the same input (the pedestal) | `span_mv`: the differential top-plate voltage after the reconnection, referred to the input by the attenuation of the two full-scale levels, max minus min over the levels; `offset_mv`: the common-mode step of the top plates, M1's own injection; `phase_delay_ns`: from the fall of `phi_top` to that of `phi_bottom` at the first sampling edge |
 | `thd`, `thd490` | a 1.4 Vpp differential sine at 3/32 and 15/32 of the 1 MHz sample rate, 32 coherent samples after 4 samples of start-up | `thd_dbc`: harmonics 2 to 9 against the fundamental, from the FFT of the 32 samples (`pawsizer.measure.thd`), with each harmonic as `hK_dbc` |
 
@@ -116,7 +115,7 @@ The short forms are what CI runs:
 
 | bench | full form | short form |
 |---|---|---|
-| `settling` | both full scales and the gate's peak, long track of 1 us | +full scale and the gate's peak, long track of 400 ns |
+| `settling` | both full scales and the gate's peak | +full scale and the gate's peak |
 | `hold` | both signs | +full scale |
 | `pedestal` | eleven levels: -1.6 V to +1.6 V differential in steps of 0.4 V, and +/-0.2 V | five levels: both full scales, +/-0.2 V and zero |
 | `thd`, `thd490` | 36 conversions, each tracked for 200 ns and held on vcm, the bit cycles held; the held differential top plate is read 45 ns after each sampling edge | the track phase held (M1, M1L and the input gates on, no edge); the charge-weighted top-node quantity of each side, the sum over the MSB groups of (C_k/C_msb)(v_bot_k - v_top) with the bridge and parasitic terms, is read at the 32 sampling instants |
@@ -125,7 +124,9 @@ The pedestal and THD benches drive the inputs without the bond wire's inductance
 
 `make mc SAMPLES=N` runs the pedestal bench with N mismatch samples at tt through `signoff sim` (the form that `FORM` names, full by default) and prints the mean, the sigma, the range of `span_mv` and the worst sample with its seed (`pawsizer.measure.spread`).
 
-`pawsizer.schematic` runs the same decks on the schematic with pawsizer's own ngspice runner, at any corner of the limits file, and the tests use it to compare the benches with the engine. From the command line, `pawsizer bench specs/frontend12.toml pedestal thd --corner ss_cold --form short --jobs 2` runs the named benches (all of them by default, in both forms unless `--form` is given) and prints the time of each run; `--netlist build/netlist_fingers/frontend12.spice` runs them on the schematic of one device a finger.
+Every deck sets its relative tolerance and its largest time step, which is also its print step (`pawsizer.benches.ACCURACY`). A figure counts only where it has converged: `make convergence` runs every bench of the short forms (`CONVERGENCE_FORMS="short full"` adds the full ones) at the seven corners at the deck's own setting, and at tt and the worst corner of each judged figure once more at ten times tighter `reltol` and half the step with the same method, measures both runs with the post scripts of `signoff/frontend12.toml`, and holds each pair within a tenth of its row's margin. It then pairs the THD forms of the reduced instance that pytest compares (`pawsizer.reduced`) at tt and ss_cold. It writes the tables of pairs, with the CPU time of every run, to `build/convergence/table.md` and `reduced.md`, and ends with the tests that need them (`pytest -m accuracy`). The table of the committed decks is kept in the document "CI time", and a test holds every committed deck to the setting recorded there.
+
+`pawsizer.schematic` runs the same decks on the schematic with pawsizer's own ngspice runner, at any corner of the limits file. The tests use it only for runs that signoff does not make (the phase order, the hold bench with R13's M1, the pedestal under the order fault, the reduced THD instance and the convergence pairs), and read every other bench figure from signoff's run. From the command line, `pawsizer bench specs/frontend12.toml pedestal thd --corner ss_cold --form short --jobs 2` runs the named benches (all of them by default, in both forms unless `--form` is given) and prints the time of each run; `--netlist build/netlist_fingers/frontend12.spice` runs them on the schematic of one device a finger.
 
 ## Outputs
 
@@ -138,6 +139,8 @@ The pedestal and THD benches drive the inputs without the bond wire's inductance
 | `build/mag/` | the Magic view of every cell | no |
 | `build/devices/` | the device tables, one file per corner and device class, the MiM data of every corner, and the ngspice run folders | no |
 | `build/sizing/*.json` | the sizing of each design, which the generators read | no |
+| `build/delays/` | the reset stage's delay at every corner, which the sizing keeps for its next run | no |
+| `build/convergence/` | the convergence pairs of `make convergence` and their tables | no |
 | `doc/sizing/*.md` | the sizing reports, each naming the command and commit that wrote it | yes |
 | `doc/devices/*.png` | the plots of on-resistance and off current, each captioned with the command and commit that drew it | yes |
 | `build/signoff/` | the reports and run folders of `signoff` | no |

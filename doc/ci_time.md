@@ -32,7 +32,106 @@ At 007f5d8 `make test` ran pytest and then signoff. From f3509f5 it runs them si
 
 The whole run takes 227 to 252 CPU-minutes, against the 120 core-minutes of the architecture's budget for two cores. Most of it is ngspice: the spec check and the faults kept the 8 cores busy for 26 of the 48 minutes at 007f5d8, about 200 core-minutes. On two cores the run would take about two hours, which is a listed miss.
 
-## Benches
+## Convergence
+
+A bench figure counts only where the transient has converged on it. Every bench deck sets its relative tolerance, its largest time step (also its print step) and its integration method, from `pawsizer.benches.ACCURACY`. `make convergence` runs each short form at the seven corners at that setting, picks tt and the worst corner of each judged figure, runs those again at ten times tighter `reltol` and half the step with the same method, measures both runs with the post scripts of `signoff/frontend12.toml`, and holds each pair within a tenth of the distance from the reference figure to the row's limit (for a stretch row that the figure misses, a tenth of the distance all the same). It then pairs the THD forms of the reduced instance that pytest runs, at tt and ss_cold. The table below was printed by `pawsizer convergence specs/frontend12.toml --form short --jobs 2` under `taskset -c 0,1`, on the schematic of the tree of this section's commit, with other runs on the remaining cores. The CPU time is that of each ngspice run alone, read by `wait4`. `tests/test_convergence.py` holds every committed deck of the forms that CI runs to the setting in this table.
+
+| instance | bench | form | corner | figure | row | reltol | step | method | deck | reference | difference | a tenth of the margin | CPU s, deck | CPU s, reference | |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| frontend12 | `settling` | short | ss_cold | `error_lsb` | settling | 0.001 | 2 ns | gear | 0.0306716 | 0.0344343 | 0.00376 | 0.0466 | 28 | 213 | passes |
+| frontend12 | `settling` | short | ss_cold | `top_peak_high_v` | top_peak | 0.001 | 2 ns | gear | 1.86029 | 1.85781 | 0.00249 | 0.0242 | 28 | 213 | passes |
+| frontend12 | `settling` | short | ss_cold | `top_peak_low_v` | top_peak | 0.001 | 2 ns | gear | 0.459751 | 0.458178 | 0.00157 | 0.0758 | 28 | 213 | passes |
+| frontend12 | `settling` | short | ss_hot | `error_lsb` | settling | 0.001 | 2 ns | gear | 0.00425259 | 0.00421698 | 3.56e-05 | 0.0496 | 25 | 202 | passes |
+| frontend12 | `settling` | short | ss_hot | `top_peak_high_v` | top_peak | 0.001 | 2 ns | gear | 1.59756 | 1.59925 | 0.00169 | 0.0501 | 25 | 202 | passes |
+| frontend12 | `settling` | short | ss_hot | `top_peak_low_v` | top_peak | 0.001 | 2 ns | gear | 0.436953 | 0.436702 | 0.000252 | 0.0737 | 25 | 202 | passes |
+| frontend12 | `settling` | short | tt | `error_lsb` | settling | 0.001 | 2 ns | gear | 0.0176595 | 0.0180169 | 0.000357 | 0.0482 | 30 | 180 | passes |
+| frontend12 | `settling` | short | tt | `top_peak_high_v` | top_peak | 0.001 | 2 ns | gear | 1.5945 | 1.59482 | 0.000324 | 0.0505 | 30 | 180 | passes |
+| frontend12 | `settling` | short | tt | `top_peak_low_v` | top_peak | 0.001 | 2 ns | gear | 0.487669 | 0.48559 | 0.00208 | 0.0786 | 30 | 180 | passes |
+| frontend12 | `settling` | short | tt_cold | `error_lsb` | settling | 0.001 | 2 ns | gear | 0.0489743 | 0.0502954 | 0.00132 | 0.045 | 36 | 202 | passes |
+| frontend12 | `settling` | short | tt_cold | `top_peak_high_v` | top_peak | 0.001 | 2 ns | gear | 1.63802 | 1.6385 | 0.000474 | 0.0462 | 36 | 202 | passes |
+| frontend12 | `settling` | short | tt_cold | `top_peak_low_v` | top_peak | 0.001 | 2 ns | gear | 0.502146 | 0.501389 | 0.000757 | 0.0801 | 36 | 202 | passes |
+| frontend12 | `hold` | short | ff_hot | `lost_lsb` | hold_leak | 0.001 | 2 ns | gear | 0.00418004 | 0.00418917 | 9.13e-06 | 0.0496 | 44 | 237 | passes |
+| frontend12 | `hold` | short | tt | `lost_lsb` | hold_leak | 0.001 | 2 ns | gear | 0.00114953 | 0.00114898 | 5.46e-07 | 0.0499 | 41 | 249 | passes |
+| frontend12 | `pedestal` | short | ff_cold | `span_mv` | pedestal | 0.001 | 2 ns | gear | 0.157197 | 0.174311 | 0.0171 | 0.0606 | 82 | 231 | passes |
+| frontend12 | `pedestal` | short | tt | `span_mv` | pedestal | 0.001 | 2 ns | gear | 0.0566021 | 0.063211 | 0.00661 | 0.0717 | 47 | 201 | passes |
+| frontend12 | `thd` | short | ss_cold | `thd_dbc` | thd | 0.001 | 10 ns | trap | -72.936 | -72.9348 | 0.00124 | 0.293 | 30 | 57 | passes |
+| frontend12 | `thd` | short | tt | `thd_dbc` | thd | 0.001 | 10 ns | trap | -98.1962 | -98.1832 | 0.013 | 2.82 | 22 | 42 | passes |
+| frontend12 | `thd490` | short | ss_cold | `thd_dbc` | thd_490k (stretch) | 0.001 | 10 ns | trap | -59.4295 | -59.4298 | 0.00031 | 1.06 | 30 | 63 | passes |
+| frontend12 | `thd490` | short | tt | `thd_dbc` | thd_490k (stretch) | 0.001 | 10 ns | trap | -84.3312 | -84.3232 | 0.00794 | 1.43 | 34 | 60 | passes |
+
+| instance | bench | form | corner | figure | row | reltol | step | method | deck | reference | difference | a tenth of the margin | CPU s, deck | CPU s, reference | |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| reduced | `thd` | full | ss_cold | `thd_dbc` | thd | 0.001 | 1 ns | gear | -72.5232 | -72.4964 | 0.0267 | 0.25 | 138 | 400 | passes |
+| reduced | `thd` | full | tt | `thd_dbc` | thd | 0.001 | 1 ns | gear | -91.8034 | -91.0085 | 0.795 | 2.1 | 121 | 287 | passes |
+| reduced | `thd` | short | ss_cold | `thd_dbc` | thd | 0.001 | 20 ns | trap | -72.7062 | -72.7069 | 0.0007 | 0.271 | 4 | 9 | passes |
+| reduced | `thd` | short | tt | `thd_dbc` | thd | 0.001 | 20 ns | trap | -98.0783 | -98.0827 | 0.0044 | 2.81 | 4 | 7 | passes |
+
+Every pair passes. The worst corners are those of the deck runs at their own setting: ss_cold, tt_cold and ss_hot for the settling figures, ff_hot for the hold leak, ff_cold for the pedestal and ss_cold for both THD forms. The rows of the reduced instance come from `pawsizer convergence specs/frontend12.toml --reduced`, its full form from a second run after it took the gear method: with the trapezoidal rule its pair at tt read -97.17 dBc against -90.95 dBc at the reference, 6.2 dB apart against 2.1 dB, while its pair at ss_cold passed (-72.494 against -72.498 dBc).
+
+The settings were chosen from the runs below, at tt unless named, each deck beside one other run on two cores. The gear method damps the package's 8 GHz ringing in fewer time points than the trapezoidal rule, and it keeps the charge on the floating top plates where the trapezoidal rule loses it. The trapezoidal pedestal lost that charge at any longer step, while the gear pedestal read the same span at 1 ns and 2 ns. At 5 ns the gear settling deck missed the lowest top plate by 0.095 V against its 0.079 V bound, so the gear decks take 2 ns. The short THD forms hold the track with no edge, where the gear method only costs more, so they keep the trapezoidal rule and the 10 ns step of the last release.
+
+| bench | setting | figure | reference setting | reference | CPU s, deck |
+|---|---|---|---|---|---|
+| `settling` | trap, 1e-3, 1 ns | 0.0116 LSB | trap, 1e-4, 0.5 ns | 0.0183 LSB | 122 |
+| `settling` | gear, 1e-3, 1 ns | 0.0177 LSB | gear, 1e-4, 0.5 ns | 0.0180 LSB | 46 |
+| `settling` | gear, 1e-3, 2 ns | 0.0177 LSB | gear, 1e-4, 1 ns | 0.0180 LSB | 28 to 31 |
+| `settling` | gear, 1e-3, 5 ns | 0.0399 LSB, lowest top plate 0.581 V | gear, 1e-4, 2.5 ns | 0.0180 LSB, 0.486 V | 25 |
+| `hold` | gear, 1e-3, 1 ns | 0.00180 LSB | gear, 1e-4, 0.5 ns | 0.00180 LSB | 47 |
+| `hold` | gear, 1e-3, 5 ns | 0.00173 LSB | gear, 1e-4, 2.5 ns | 0.00180 LSB | 46 |
+| `pedestal` | trap, 1e-3, 1 ns | 0.0079 mV | trap, 1e-4, 0.5 ns | 0.0642 mV | 63 to 85 |
+| `pedestal` | trap, 1e-3, 2 ns | 0.162 mV | trap, 1e-4, 1 ns | 0.0642 mV | 85 |
+| `pedestal` | trap, 1e-3, 5 ns | 2.25 mV | trap, 1e-4, 2.5 ns | 0.0642 mV | 90 |
+| `pedestal` | gear, 1e-3, 1 ns | 0.0566 mV | gear, 1e-4, 0.5 ns | 0.0632 mV | 54 to 58 |
+| `pedestal` | gear, 1e-3, 2 ns | 0.0566 mV | gear, 1e-4, 1 ns | 0.0632 mV | 35 |
+| `pedestal` | gear, 1e-3, 5 ns | 0.110 mV | gear, 1e-4, 2.5 ns | 0.0632 mV | 31 |
+| `thd`, ss_cold | gear, 1e-3, 10 ns | -72.935 dBc | gear, 1e-4, 5 ns | -72.935 dBc | 33 |
+
+The hold rows above come from the hold bench in one transient, which was tried and dropped (see "Cost of the benches"), so the table of the block holds the settings of the two-run hold bench that the decks run.
+
+### The full THD form
+
+The full `thd` form is not run in CI. At ss_cold on the schematic, alone beside three other runs:
+
+| setting | `thd_dbc` | CPU s |
+|---|---|---|
+| trap, 1e-3, 1 ns | -72.563 dBc | 556 |
+| trap, 1e-4, 1 ns | -72.759 dBc | 2060 |
+| trap, 1e-4, 0.5 ns | -72.761 dBc | 2348 |
+| trap, 1e-5, 0.5 ns | -72.755 dBc | 4693 |
+| gear, 1e-3, 1 ns | -72.769 dBc | 596 |
+| gear, 1e-4, 0.5 ns | -72.761 dBc | 1430 |
+
+Both pairs of the default tolerance pass a tenth of the margin (0.28 dB): the trapezoidal one by 0.198 dB and the gear one by 0.008 dB. The full THD forms take the gear method, whose cost is within the spread of these timings and whose figure is 0.008 dB from its reference rather than 0.198 dB, so a re-size cannot push the pair past its bound. The timed run at that setting took 596 CPU-s, so both full THD forms set `minutes = 30`. The converged figure, -72.76 dBc, lies 0.17 dB from the short form's -72.936 dBc, inside a tenth of the short form's margin (0.29 dB). The spread of -72.56 to -73.03 dBc that earlier releases saw came from the trapezoidal rule at the default tolerance with two solvers.
+
+## Cost of the benches
+
+### Steps of this release
+
+Each step below was measured at tt on the schematic, each run beside one other on two cores, with the decks committed at ce6b9b4 rendered against the same schematic and models as this tree's.
+
+| bench, short form | CPU s at ce6b9b4 | CPU s now | what changed |
+|---|---|---|---|
+| `settling` | 159 (four transients, trapezoidal, 1 ns) | 31 | the reference read in the same transient (122 CPU-s with the trapezoidal rule and 1 ns), then the gear method with a 2 ns step |
+| `hold` | 98 | 43 | the gear method with a 2 ns step |
+| `pedestal` | 76 | 54 | the gear method with a 2 ns step |
+| `thd`, `thd490` | 22 to 36 | 22 to 36 | none |
+
+The settling bench now tracks each case for 200 ns from the opposite full scale, samples, and lets `test_hold` keep M1 and M1L open while `sample` recloses M2/M3. The reclose's reset gives the held value, and the reconnected bottom plates return the top plates to vcm but for the settling error and the level's pedestal, which is the figure. `tests/test_settling_reference.py` (run by `make convergence`) compares it with the two runs it replaced at ss_cold and tt. With the gear method and a 2 ns step the one transient read 0.0307 LSB at ss_cold and 0.0177 LSB at tt, and the two runs read 0 LSB at both to the printed digit (under 1.3e-4 LSB), so the one-transient figure is the peak level's differential pedestal, 0.03 LSB, within a tenth of the margin (0.05 LSB) of the two runs. The bench also prints the last time in each track that the charge-weighted top-node quantity is 0.5 LSB from its sampled value (`settled_<case>`), which gives the engine comparison its time without a sweep of the sampling edge: 130.1 ns for the +full-scale step at ss_cold, against 130.9 ns from the sweep of three sampling edges at efcda8e.
+
+The hold bench was also tried in one transient (the early reclose, M2/M3 opened again, the conversion and the late reclose) and dropped. The late reclose's reset holds the top plates at the full excursion for up to 50 ns before the late reading, while the early reading follows its own reset, so that reset's leak counted once instead of cancelling between the two runs: with R13's ten short PMOS fingers in M1 it read 2.22 LSB at ff_hot against the engine's 0.83 LSB and the two runs' 0.88 LSB.
+
+The other steps:
+
+| step | before | after |
+|---|---|---|
+| pytest's engine comparisons read signoff's `spec/values.csv` and run logs of the same `make test` | nine settling decks at ss_cold, two hold decks and four peak decks of the full block, the short pedestal and THD decks, and the full `thd` form (about 10 CPU-minutes at ss_cold) | four phase-order decks, the hold deck with R13's M1, the pedestal of the order fault, and the reduced instance's two THD forms (about 140 CPU-s) |
+| the THD form comparison on the reduced instance (196 instances) | the full `thd` form of the block, 556 to 596 CPU-s at ss_cold | 136 CPU-s for the full form and 4 CPU-s for the short one |
+| the device cache keyed by the code that makes the tables | the `best_case_ron` copy swept all 77 tables again (58 s on one core) | it sweeps none |
+| the sizing's own integrations: table lookups built once a circuit, and the reset-stage delays kept in `build/delays/` | 178 and 235 CPU-s for one sizing of `frontend12`, two runs side by side | 105 and 134 CPU-s |
+| a current sizing is kept (a key of its code, inputs and device tables in the sizing JSON) | every `make views` of a fault copy sized `frontend12` again | the `bottom_plate_order` copy keeps it in 3.4 CPU-s |
+| pytest's `frontend12` fixture and `test_frontend10_is_sized` rebuild the sizing object from the kept JSON | 128 and 117 CPU-s | 5 and 5.5 CPU-s |
+
+### Earlier bench records
 
 The `settling` and `hold` benches run on the schematic of `frontend12`, whose 622 instances at e53a103 are written with `m` for the fingers (260 in each bank, 14 in each array, 78 in the phase generator, 606 before the input gate got a driver chain a half). ngspice takes about 20 ms a time point on it at one thread. Most of the time points follow the ringing of the bond wires after each edge: a 250 ns settling run at tt takes about 5500 points, 57 a nanosecond for 50 ns after the start of track and 45 a nanosecond for 30 ns after the sampling edge, and about one a nanosecond in between (`pawsizer.schematic` at commit 829e969, `tran` with a 1 ns step). A 0.1 ns print step, which ngspice also takes as its longest step, cost 60 percent more on the whole bench and moved no figure by more than 4 mV of top-plate peak.
 
@@ -47,11 +146,11 @@ Before the layout exists, each bench was timed at tt on the schematic with every
 
 The whole `signoff run -D form=short -v` at aa4b9e5, with the six-run settling and four-run hold benches at seven corners and both faults, took 44.4 minutes of wall time and 213 CPU-minutes on 8 cores. The spec check took 21 minutes, and each fault rebuilt its copy (device tables where the patch touches the device code, then the sizing, the netlists and the benches) and ran the settling row at seven corners on four cores.
 
-### The short forms
+#### The short forms
 
 The short forms leave out the mirror image of a case. The block is symmetric, so -full scale is +full scale with the two sides exchanged. At aa4b9e5 the settling errors of the two full-scale steps differed by at most 0.0039 LSB over the seven corners (tt), with equal top-plate peaks to the printed digit, and the hold leaks of the two signs by at most 0.0057 LSB (tt_cold). A tenth of each row's margin is about 0.048 LSB. The long track of the short settling form is 400 ns against 1 us, and the sweep at ss_cold already reads 0.06 LSB at 170 ns. The short hold form takes its attenuation from the +full-scale sample alone, which adds the held offset, under 0.1 percent of full scale.
 
-### The pedestal and THD benches
+#### The pedestal and THD benches
 
 The `pedestal`, `thd` and `thd490` benches joined at 6628ad4. `signoff run signoff/frontend12.toml -D form=short -v` at 6628ad4, on 8 cores with the Sparse solver, took 67.9 minutes of wall time and 367 CPU-minutes (a pytest run of the THD forms took two of the cores for 24 of those minutes): the spec check 2108 s and the faults 1964 s. signoff spreads the bench runs over the cores, eight at a time in the spec check, and runs the three faults side by side on two cores each. The time of each run is the time from its deck to its log in signoff's run folders, with eight runs side by side:
 
@@ -67,7 +166,7 @@ Alone on one core, the short pedestal at tt took 123 s (8172 time points), the s
 
 From 540e006 every bench deck asks for the KLU solver (`.options klu`). The short pedestal at tt, run twice side by side on the same machine, took 134 s of CPU with KLU against 214 s with Sparse, and its figures moved by a few uV of top-plate voltage, which is the transient's own resolution.
 
-### One device a finger
+#### One device a finger
 
 Every bench in both forms was timed at tt on `build/netlist_fingers/frontend12.spice` (1308 transistors and 320 MiM units, as the extraction will give it) with `pawsizer bench` at 540e006 (KLU). Two sets ran at once. Set A ran the ten runs six side by side on cores 2 to 7 (`taskset -c 2-7 pawsizer bench specs/frontend12.toml --netlist build/netlist_fingers/frontend12.spice --jobs 6`). Set B ran on cores 0 and 1 (`taskset -c 0,1 ... --jobs 2`), first the five short forms and then the full `settling`, `hold` and `pedestal`.
 
@@ -86,7 +185,7 @@ Every bench in both forms was timed at tt on `build/netlist_fingers/frontend12.s
 
 Set A took 2195 s of wall time (36.6 minutes, 147 CPU-minutes), set by the full THD forms. Set B's five short forms took 976 s of wall time on two cores and its three full forms 1481 s. The two full THD forms were not run on two cores, because each takes about as long there as in set A (one thread a run) and the pair would have held both cores for that long; on two cores they run side by side in the time of the longer one. Every run is one ngspice thread, so a run takes about the same time on two cores as on eight, and two cores run the sum of the runs in half of it.
 
-### The budget, cut again
+#### The budget at 540e006
 
 At 1628 devices the short forms cost 3 to 12 times the architecture's lines for them. The table takes the runs of `signoff run -D form=short` and of the pytest comparisons at tt on the netlist of one device a finger (set B, KLU), as the extracted block will run them.
 

@@ -80,7 +80,7 @@ Each table is kept in `build/devices/CORNER/CLASS.json`, and the run folders of 
 - the corner (process, temperature, supply, passive models)
 - the device model, finger width and length, and the diffusion
 - every step and range of the sweeps, the levels, the edge and the hold capacitor
-- a hash of the device code (the sweeps, the decks, the runner and the cell geometry)
+- a hash of the code that makes the tables (the sweeps and their deck templates, the runner, the parsing of the results, the device classes and the selection of the kit's model cards), but not of the code that only reads them, such as the on-resistance accessor
 - a hash of every model file that the kit's library section includes, followed through nested includes
 - the ngspice version
 
