@@ -71,15 +71,20 @@ views: netlists benches
 # built, beside the 10-bit study and then pytest, since signoff takes the longest. The
 # tests that compare the engine with the benches read signoff's figures, so they follow it.
 test: netlists benches layouts
+	@echo "make test: build done at $$(date +%T)"
 	$(MAKE) --no-print-directory --output-sync=target -j2 study-pytest judge FORM=short
+	@echo "make test: signoff, the study and pytest done at $$(date +%T)"
 	$(MAKE) --no-print-directory pytest-signoff
+	@echo "make test: the tests of signoff's figures done at $$(date +%T)"
 	$(MAKE) --no-print-directory area pending FORM=short
 
 study-pytest: study
+	@echo "study-pytest: study done at $$(date +%T)"
 	$(MAKE) --no-print-directory pytest
+	@echo "study-pytest: pytest done at $$(date +%T)"
 
 pytest: $(STAMP)
-	$(PYTHON) -m pytest -m "not signoff and not accuracy"
+	$(PYTHON) -m pytest -m "not signoff and not accuracy and not release"
 
 # The tests that read signoff's run of this build
 pytest-signoff: $(STAMP)
@@ -90,11 +95,15 @@ signoff: all
 
 # Signoff on what is built
 judge:
+	@echo "judge: signoff started at $$(date +%T)"
 	signoff run $(CONFIG) -D form=$(FORM)
+	@echo "judge: signoff done at $$(date +%T)"
 
-# The release forms of every bench
+# The release forms of every bench, then the comparison of the full THD form with the short
+# one of the last short run on the same build
 signoff-full: all
 	signoff run $(CONFIG) -D form=full
+	$(PYTHON) -m pytest -m release
 
 # The pedestal bench over more mismatch samples at tt; signoff exits 1 when a sample
 # misses, so its verdict is kept and the spread is printed first

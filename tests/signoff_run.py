@@ -9,21 +9,23 @@ from pawsizer.measure import printed
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "netlist" / "frontend12.spice"
 
-# The run that make test starts before the tests that read it; PAWSIZER_SIGNOFF_RUN names
-# another, such as a full-form run
-DEFAULT = ROOT / "build" / "signoff" / "frontend12-short"
+# The run of the short forms that make test starts before the tests that read it, and the
+# run of the full forms of make signoff-full; PAWSIZER_SIGNOFF_RUN names another short run
+SHORT = ROOT / "build" / "signoff" / "frontend12-short"
+FULL = ROOT / "build" / "signoff" / "frontend12-full"
 
 
 class SignoffRunError(AssertionError):
     """A signoff run that is missing, stale or lacks a figure."""
 
 
-def folder():
-    """signoff's run folder, which must hold the schematic that the build just wrote."""
-    path = Path(os.environ.get("PAWSIZER_SIGNOFF_RUN", DEFAULT))
+def folder(path=None):
+    """signoff's run folder, the short forms' unless named, which must hold the schematic
+    that the build just wrote."""
+    path = Path(path or os.environ.get("PAWSIZER_SIGNOFF_RUN", SHORT))
     values = path / "spec" / "values.csv"
     if not values.is_file():
-        raise SignoffRunError(f"no {values}: run `make judge FORM=short` before these tests")
+        raise SignoffRunError(f"no {values}: run signoff on this build before these tests")
     judged = path / "netlists" / "frontend12.schematic.spice"
     if not judged.is_file():
         raise SignoffRunError(f"no {judged}: the run did not judge the schematic of frontend12")
@@ -45,9 +47,10 @@ def same_netlist(judged, built):
     return lines(built) <= lines(judged)
 
 
-def values():
-    """Every figure of values.csv as {(row, where): value}."""
-    path = folder() / "spec" / "values.csv"
+def values(run=None):
+    """Every figure of a run's values.csv as {(row, where): [values]}; a row such as
+    top_peak prints two values a corner."""
+    path = folder(run) / "spec" / "values.csv"
     found = {}
     with open(path, newline="") as handle:
         for line in csv.DictReader(handle):
@@ -55,20 +58,21 @@ def values():
                 key, value = (line["row"], line["where"]), float(line["value"])
             except (KeyError, TypeError, ValueError):
                 raise SignoffRunError(f"{path}: unreadable line {line}") from None
-            if key in found and found[key] != value:
-                raise SignoffRunError(f"{path}: {key} holds two values")
-            found[key] = value
+            found.setdefault(key, []).append(value)
     if not found:
         raise SignoffRunError(f"{path}: no figures")
     return found
 
 
-def figure(row, corner):
-    """One row's figure at one corner, from values.csv."""
-    found = values()
+def figure(row, corner, run=None):
+    """The one figure of a row at a corner, from a run's values.csv."""
+    found = values(run)
     if (row, corner) not in found:
         raise SignoffRunError(f"values.csv holds no {row} at {corner}")
-    return found[(row, corner)]
+    if len(found[(row, corner)]) != 1:
+        raise SignoffRunError(f"values.csv holds {len(found[(row, corner)])} values of {row} "
+                              f"at {corner}")
+    return found[(row, corner)][0]
 
 
 def log(bench, corner):

@@ -15,6 +15,8 @@ from pawsizer.devices import (DeviceClass, DeviceDataError, KitError, cache, cha
 from pawsizer.devices.characterise import table_keys
 from pawsizer.spec import load_spec
 
+from code_copies import copy_files
+
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "frontend12.toml"
 PATCH = ROOT / "tests" / "faults" / "best_case_ron.patch"
@@ -156,12 +158,7 @@ def test_editing_the_device_code_forces_a_rebuild(spec, built, library, tmp_path
                          ids=[path.name for path in cache.CODE_FILES])
 def test_editing_a_file_that_makes_the_tables_rebuilds(spec, built, library, tmp_path,
                                                        monkeypatch, index):
-    copies = []
-    for path in cache.CODE_FILES:
-        copy = tmp_path / path.relative_to(cache.PACKAGE)
-        copy.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(path, copy)
-        copies.append(copy)
+    copies = copy_files(cache.CODE_FILES, cache.PACKAGE, tmp_path)
     monkeypatch.setattr(cache, "CODE_FILES", copies)
     print("unedited copies of the table code keep the key")
     assert run(spec, built, library).built == 0

@@ -138,9 +138,11 @@ def test_peaks_of_bad_lists_raises(highs, lows):
         peaks(highs, lows)
 
 
-def test_figures_by_hand():
-    print("attenuation 0.95; errors 0.2, 0.45 and 0.3 LSB; peaks 1.9 V and -0.25 V")
-    found = figures(hand_values(), CASES, LSB, FULL_SCALE, "long")
+@pytest.mark.parametrize("reference", ["long", "reclose"])
+def test_figures_by_hand(reference):
+    print(f"{reference}: attenuation 0.95; errors 0.2, 0.45 and 0.3 LSB; peaks 1.9 V and -0.25 V")
+    values = hand_values() if reference == "long" else reclosed_values()
+    found = figures(values, CASES, LSB, FULL_SCALE, reference)
     assert list(found) == ["attenuation", "error_lsb_fsp", "error_lsb_fsn", "error_lsb_peak",
                            "error_lsb", "top_peak_high_v", "top_peak_low_v"]
     assert found["attenuation"] == pytest.approx(0.95, abs=1e-12)
@@ -352,17 +354,6 @@ def test_reclosed_error_just_past_half():
 def test_reclosed_error_of_garbled_input_raises(reclosed, gain):
     with pytest.raises(MeasureError):
         reclosed_error_lsb(reclosed, gain, LSB)
-
-
-def test_reclose_figures_by_hand():
-    print("attenuation 0.95; errors 0.2, 0.45 and 0.3 LSB; peaks 1.9 V and -0.25 V")
-    found = figures(reclosed_values(), CASES, LSB, FULL_SCALE)
-    assert found["attenuation"] == pytest.approx(0.95, abs=1e-12)
-    assert found["error_lsb_fsp"] == pytest.approx(0.2, abs=1e-9)
-    assert found["error_lsb_fsn"] == pytest.approx(0.45, abs=1e-9)
-    assert found["error_lsb_peak"] == pytest.approx(0.3, abs=1e-9)
-    assert found["error_lsb"] == found["error_lsb_fsn"]
-    assert (found["top_peak_high_v"], found["top_peak_low_v"]) == (1.9, -0.25)
 
 
 @pytest.mark.parametrize("raised", ["fsp", "peak"])

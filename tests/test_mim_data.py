@@ -16,6 +16,8 @@ from pawsizer.devices import DeviceDataError, kit, mim
 from pawsizer.devices.mim import SIZES_UM, MimData, characterise_mim, fit
 from pawsizer.spec import load_spec
 
+from code_copies import copy_files
+
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "frontend12.toml"
 CORNERS = ("tt", "ff_hot")
@@ -358,12 +360,7 @@ def test_a_new_ngspice_rebuilds(spec, built, monkeypatch):
 @pytest.mark.parametrize("index", range(len(mim.CODE_FILES)),
                          ids=[path.name for path in mim.CODE_FILES])
 def test_edited_code_rebuilds(spec, built, tmp_path, monkeypatch, index):
-    copies = []
-    for path in mim.CODE_FILES:
-        copy = tmp_path / path.relative_to(mim.PACKAGE)
-        copy.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(path, copy)
-        copies.append(copy)
+    copies = copy_files(mim.CODE_FILES, mim.PACKAGE, tmp_path)
     monkeypatch.setattr(mim, "CODE_FILES", copies)
     print("unedited copies of the MiM code keep the key")
     assert run(spec, built[0]) == built[1]

@@ -59,15 +59,16 @@ def start():
     return _started["future"]
 
 
-def block_margin():
+def block_margin(run=None):
     """The least margin of the block's thd row over the specification's corners, from
     signoff's short-form run of the same job."""
     spec = load_spec(SPEC)
     row = next((row for row in spec.rows if row.name == ROW), None)
     assert row is not None and row.high is not None, f"no row {ROW} with an upper limit"
-    values = signoff_run.values()
+    values = signoff_run.values(run)
     corners = [corner.name for corner in spec.corners]
-    figures = {name: values[(ROW, name)] for name in corners if (ROW, name) in values}
+    figures = {name: signoff_run.figure(ROW, name, run) for name in corners
+               if (ROW, name) in values}
     least, margin = least_margin(figures, row.high, corners)
     print(f"block's {ROW} row (short form): {figures[least]:.3f} dBc at {least}, the least "
           f"margin of {len(corners)} corners, {margin:.3f} dB to {row.high:g} dBc")
@@ -89,6 +90,21 @@ def test_short_form_stands_in_for_the_full_one():
         setting = reduced.accuracy[(BENCH, form)]
         print(f"{form} form at {CORNER}: {found[form]:.3f} dBc at reltol {setting.reltol:g} "
               f"and a {setting.step * 1e9:g} ns step, {result.cpu_seconds:.1f} CPU s")
+    comparison = Comparison(found["short"], found["full"], margin)
+    print(f"difference {comparison.difference:.3f} dB against a tenth of the block's margin, "
+          f"{comparison.bound:.3f} dB")
+    assert comparison.passed
+
+
+@pytest.mark.release
+def test_block_forms_agree_at_ss_cold():
+    # make signoff-full runs this after the full forms, against the short forms' last run
+    margin = block_margin(signoff_run.SHORT)
+    assert margin > 0, "the block misses its thd row, so the forms cannot be compared"
+    found = {}
+    for form, run in (("short", signoff_run.SHORT), ("full", signoff_run.FULL)):
+        found[form] = signoff_run.figure(ROW, CORNER, run)
+        print(f"block's {form} form at {CORNER}: {found[form]:.3f} dBc")
     comparison = Comparison(found["short"], found["full"], margin)
     print(f"difference {comparison.difference:.3f} dB against a tenth of the block's margin, "
           f"{comparison.bound:.3f} dB")

@@ -211,6 +211,16 @@ def area_check(args):
     print(f"area: {len(predicted)} cells within 5 percent of signoff")
 
 
+def schematic_arguments(sub):
+    """The specification, the benches and the schematic that they run on."""
+    sub.add_argument("spec", type=Path)
+    sub.add_argument("bench", nargs="*", help="benches to run (default: every bench)")
+    sub.add_argument("--build", type=Path, default=Path("build"))
+    sub.add_argument("--sizing", type=Path, help="sizing JSON (default: build/sizing/NAME.json)")
+    sub.add_argument("--netlist", type=Path,
+                     help="schematic of the top cell (default: build/netlist/NAME.spice)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pawsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -242,12 +252,7 @@ def main(argv=None):
     sub.set_defaults(run=benches)
 
     sub = commands.add_parser("bench", help="run bench decks on a schematic at one corner")
-    sub.add_argument("spec", type=Path)
-    sub.add_argument("bench", nargs="*", help="benches to run (default: every bench)")
-    sub.add_argument("--build", type=Path, default=Path("build"))
-    sub.add_argument("--sizing", type=Path, help="sizing JSON (default: build/sizing/NAME.json)")
-    sub.add_argument("--netlist", type=Path,
-                     help="schematic of the top cell (default: build/netlist/NAME.spice)")
+    schematic_arguments(sub)
     sub.add_argument("--corner", default="tt")
     sub.add_argument("--form", choices=["full", "short"], help="one form (default: both)")
     sub.add_argument("--jobs", type=positive, default=1, help="runs side by side, one thread each")
@@ -257,12 +262,7 @@ def main(argv=None):
 
     sub = commands.add_parser("convergence",
                               help="run each bench at its own setting and at the reference")
-    sub.add_argument("spec", type=Path)
-    sub.add_argument("bench", nargs="*", help="benches to run (default: every bench)")
-    sub.add_argument("--build", type=Path, default=Path("build"))
-    sub.add_argument("--sizing", type=Path, help="sizing JSON (default: build/sizing/NAME.json)")
-    sub.add_argument("--netlist", type=Path,
-                     help="schematic of the top cell (default: build/netlist/NAME.spice)")
+    schematic_arguments(sub)
     sub.add_argument("--config", type=Path, default=Path("signoff/frontend12.toml"),
                      help="signoff configuration whose post scripts measure the runs")
     sub.add_argument("--corner", action="append",

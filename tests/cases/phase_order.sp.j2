@@ -5,6 +5,8 @@
 *** Includes
 {{ models(cards, corner) }}
 .include {{ netlist }}
+* KLU, as in the benches; the 20 ps step resolves the gaps between the phases
+.options klu
 
 *** Parameters
 .param vdd={{ spec.vdd }} edge={{ spec.devices.edge | ns }} ts=5n tf={{ (5e-9 + track) | ns }}
