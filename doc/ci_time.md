@@ -1,40 +1,53 @@
 # CI time
 
-The wall and CPU time of every CI stage are recorded here. Time is recorded and never gated, so a slow stage does not fail CI. The budget is counted in core-minutes for a 2-core machine. `.ci/run` prints the times of its own stages at the end of every run and writes them to `build/ci/stages.txt`.
+The wall and CPU time of every CI stage are recorded here. Time is recorded and never gated, so a slow stage does not fail CI. The budget is counted in core-minutes for a 2-core machine: CI must end within 60 minutes under `taskset -c 0,1`, and a run over 120 minutes does not land. `.ci/run` prints the times of its own stages at the end of every run and writes them to `build/ci/stages.txt`, and `make test` prints the time at which each of its parts ends.
+
+## Budget
+
+The lines are the architecture's. Each bench line is the sum of its runs' CPU time, each run timed alone on one core beside one other run, at the decks' own settings (the deck runs of the convergence table below, `pawsizer convergence` on the netlists and benches of 2c45c20, which bc7ba09 keeps). The other lines were timed under `taskset -c 0,1` on a clean clone of bc7ba09, one make target at a time (`/usr/bin/time taskset -c 0,1 make TARGET`), and the signoff checks come from the report of the CI run below.
+
+| CI budget | runs | budget, core-minutes | measured, core-minutes | source |
+|---|---|---|---|---|
+| device sweeps, sizing of `frontend12`, netlists, benches, layout | | 10 | 4.0 | `make netlists benches layouts`: 166 s wall, 239 CPU-s |
+| pytest, with the THD form comparison on the reduced instance | | 12 | 14.9 | `make pytest`: 458 s wall, 605 CPU-s; `make pytest-signoff`: 158 s wall, 291 CPU-s |
+| signoff: DRC, LVS, extraction | | 6 | 0.4 | 12 s, 5 s and 5 s in signoff's report |
+| signoff: settling and hold at seven corners | 14 | 14 | 8.7 | 206 and 315 CPU-s |
+| signoff: msb and bridge at seven corners, noise at three | 17 | 10 | not built | |
+| signoff: pedestal at seven corners and 40 mismatch samples | 47 | 30 | 38.7 | 424 CPU-s at the corners, 40 samples of 47.5 CPU-s at tt |
+| signoff: thd and thd490 at seven corners | 14 | 7 | 6.9 | 197 and 218 CPU-s |
+| signoff: faults (three built, five planned) | 21 bench runs | 27 | 17.9 | two sizings of about 120 CPU-s, the settling row twice and the pedestal row once at seven corners |
+| studies: the 10-bit sizing (the studies themselves are not built) | | 4 | 2.5 | `make study`: 107 s wall, 149 CPU-s |
+| total | | 120 | 103 | `make test` in the CI run below took 6194 CPU-s, 103 core-minutes |
+
+The pedestal line is 8.7 core-minutes over its budget, and it is the only bench line that does not fit. pytest is 2.9 core-minutes over its line, of which the tests that read signoff's figures take 4.9 (the reduced-instance THD comparison runs its two decks among them). Every short form is at its cheapest converged setting, and the rest of the run makes up for it, so the whole run fits. The msb, bridge and noise benches and the layout of the top cell are still to come, with 10 core-minutes of budget for the first three and none spare for the extracted block's larger cost a run.
 
 ## Whole runs
 
-The figures below come from `bash .ci/run` in a fresh clone beside the shared folder with an empty HOME on an 8-core machine, at commits 007f5d8, f3509f5 and e53a103. The parts of `make test` are read from the file times of the run, pytest's own time and the check times in signoff's report. CPU is user plus system time.
+`taskset -c 0,1 bash .ci/run` on a clean clone of bc7ba09 beside the shared folder, with an empty HOME and nothing else on the machine, passed in 3445 s, 57.4 minutes (6223 CPU-s, 104 core-minutes). pytest: 1599 passed and 4 expected failures, then 8 passed and 1 expected failure of the tests that read signoff's figures. signoff: `SIGNOFF OPEN`, with the three faults caught.
 
-| stage | command | wall s, 007f5d8 | wall s, f3509f5 | wall s, e53a103 |
-|---|---|---|---|---|
-| install | `.ci/run` stage install (Debian check, venv, pip) | 52 | 43 | 30 |
-| build | `make all`: device sweeps (cold cache), sizing of both designs, netlists, benches, layouts | about 270 | about 250 | about 260 |
-| pytest | `make pytest` (1236 tests at f3509f5, 1293 at e53a103, 5 and 6 of them listed misses) | 965 | 1359, beside signoff | 1260, beside signoff |
-| signoff | `signoff run signoff/frontend12.toml -D form=short` | about 1580 | about 2200, beside pytest | about 1480, beside pytest |
-| signoff: spec | the short `settling` and `hold` benches at seven corners on the schematic | 634 | 986 | 505 |
-| signoff: faults | `m1_quarter_width` and `best_case_ron`, each rebuilt in a copy and judged on the settling row at seven corners | 942 | 1212 | 973 |
-| signoff: drc, lvs, pex, rebuilt | seven library cells, the committed netlists and benches | 15 | 19 | 12 |
-| make test | `.ci/run` stage make test | 2819 (13579 CPU s) | 2451 (15081 CPU s) | 1741 (11309 CPU s) |
-| whole run | `bash .ci/run` | 2871 (13631 CPU s) | 2494 (15123 CPU s) | 1771 (11338 CPU s) |
+| stage | wall s | CPU s | from |
+|---|---|---|---|
+| tools | 0 | 0 | `.ci/run` |
+| install | 29 | 28 | `.ci/run` |
+| build: device sweeps (cold), sizing of `frontend12`, netlists, benches, layouts | 157 | | `make test` prints |
+| signoff, beside the study and then pytest | 3137 | | `make test` prints |
+| signoff: spec check | 2299 | | signoff's report |
+| signoff: faults | 837 | | signoff's report |
+| signoff: drc, lvs, pex | 22 | | signoff's report |
+| study: sizing of `frontend10`, beside signoff | 154 | | `make test` prints |
+| pytest, beside signoff (1599 passed, 4 expected failures) | 1014 | | `make test` prints |
+| pytest of signoff's figures (8 passed, 1 expected failure) | 119 | | `make test` prints |
+| area and pending | 3 | | `make test` prints |
+| make test | 3416 | 6194 | `.ci/run` |
+| whole run | 3445 | 6223 | `.ci/run` |
 
-At e53a103 the sizing also simulates the phase generator's reset stage at every corner (seven small decks of a few seconds), and pytest runs the first-guess test of `frontend10` (about 3 minutes on two cores), the model-set comparison and four more settling decks on the schematic (the top-plate peak at ss_cold, tt, ff_cold and ff_hot). The whole run took 30 minutes on 8 cores and 189 CPU-minutes, still more than the 120 core-minutes of the two-core budget.
+Each signoff run took, from its deck to its log (mean wall s a run): settling 37.6, hold 41.2, thd 32.0, thd490 31.5, the pedestal 109.3 at the corners and 69.8 for the samples, where the first 19 minutes shared the two cores with the study and pytest. The faults ran `m1_quarter_width` and `best_case_ron` side by side and then `bottom_plate_order` on one core, leaving the other idle for about 6 minutes (mean 42.6, 28.5 and 99.6 s a run).
 
-The run at 86ae551, which adds transient tests and this record to e53a103, took 1839 s (install 29 s, make test 1810 s, 199 CPU-minutes), with pytest at 1320 s (1302 tests), the spec check at 546 s and the faults at 1024 s.
-
-`bash .ci/run` on a clean clone of edb7c9f, with the pedestal and THD benches, failed after 3787 s (install 30 s, `make test` 3757 s and 376 CPU-minutes). One test failed, the comparison of the two THD forms (listed in the document "Listed misses"), and signoff ended `SIGNOFF OPEN` with its spec check at 1964 s and the faults at 1519 s. The build took about 9 minutes, of which the 10-bit study was the last 4, and two to four ngspice runs of other work shared the machine during the last 20 minutes. From the next commit signoff starts as soon as the netlists, benches and layouts are built, beside the 10-bit study and then pytest.
-
-`bash .ci/run` on a clean clone of cfe07a1, where signoff starts as soon as the netlists, benches and layouts are built, passed in 3734 s, 62.2 minutes (install 44 s, `make test` 3690 s and 382 CPU-minutes), with nothing else on the machine. signoff started 3.5 minutes into `make test`, its spec check took 2052 s beside the 10-bit study and pytest (1446 passed, 7 expected failures, 2027 s), and the faults took 1431 s after it, of which the `best_case_ron` copy spent about 4 minutes rebuilding its device tables and sizing and the rest on the settling row at seven corners on two cores. The run is over the 60-minute limit by about 2 minutes, which is a listed miss. The spec check and the faults run one after the other, and the faults leave two of the eight cores idle.
-
-The run at c727a55, which adds only the line above to 86ae551, took 2075 s (install 33 s, make test 2042 s, 224 CPU-minutes), with pytest at 1457 s, the spec check at 567 s and the faults at 1215 s.
-
-At 007f5d8 `make test` ran pytest and then signoff. From f3509f5 it runs them side by side, since pytest is mostly one process long and signoff spreads its benches over the cores, and pytest's settling sweep has three sampling edges instead of five. The whole run went from 48 to 42 minutes on 8 cores, while each part took longer for sharing the cores.
-
-The whole run takes 227 to 252 CPU-minutes, against the 120 core-minutes of the architecture's budget for two cores. Most of it is ngspice: the spec check and the faults kept the 8 cores busy for 26 of the 48 minutes at 007f5d8, about 200 core-minutes. On two cores the run would take about two hours, which is a listed miss.
+The run before it, on a clean clone of 2c45c20 (the same benches and tests), failed after 3349 s (55.8 minutes, 6065 CPU-s) in the tests of signoff's figures, which did not read the two values that the `top_peak` row gives a corner in `values.csv`. Its spec check took 2209 s and its faults 796 s.
 
 ## Convergence
 
-A bench figure counts only where the transient has converged on it. Every bench deck sets its relative tolerance, its largest time step (also its print step) and its integration method, from `pawsizer.benches.ACCURACY`. `make convergence` runs each short form at the seven corners at that setting, picks tt and the worst corner of each judged figure, runs those again at ten times tighter `reltol` and half the step with the same method, measures both runs with the post scripts of `signoff/frontend12.toml`, and holds each pair within a tenth of the distance from the reference figure to the row's limit (for a stretch row that the figure misses, a tenth of the distance all the same). It then pairs the THD forms of the reduced instance that pytest runs, at tt and ss_cold. The table below was printed by `pawsizer convergence specs/frontend12.toml --form short --jobs 2` under `taskset -c 0,1`, on the schematic of the tree of this section's commit, with other runs on the remaining cores. The CPU time is that of each ngspice run alone, read by `wait4`. `tests/test_convergence.py` holds every committed deck of the forms that CI runs to the setting in this table.
+A bench figure counts only where the transient has converged on it. Every bench deck sets its relative tolerance, its largest time step (also its print step) and its integration method, from `pawsizer.benches.ACCURACY`. `make convergence` runs each short form at the seven corners at that setting, picks tt and the worst corner of each judged figure, runs those again at ten times tighter `reltol` and half the step with the same method, measures both runs with the post scripts of `signoff/frontend12.toml`, and holds each pair within a tenth of the distance from the reference figure to the row's limit (for a stretch row that the figure misses, a tenth of the distance all the same). It then pairs the THD forms of the reduced instance that pytest runs, at tt and ss_cold. The table below was printed by `pawsizer convergence specs/frontend12.toml --form short --jobs 2` under `taskset -c 0,1`, on the schematic of 2c45c20, whose netlists and benches bc7ba09 keeps, with other runs on the remaining cores. The CPU time is that of each ngspice run alone, read by `wait4`. `tests/test_convergence.py` holds every committed deck of the forms that CI runs to the setting in this table.
 
 | instance | bench | form | corner | figure | row | reltol | step | method | deck | reference | difference | a tenth of the margin | CPU s, deck | CPU s, reference | |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -204,5 +217,38 @@ At 1628 devices the short forms cost 3 to 12 times the architecture's lines for 
 The four bench lines (THD, pedestal, settling and hold, and the faults) hold 660 of those core-minutes against 86, so with the present short forms they fit their lines at about 1628 x 86 / 660 = 210 single-finger devices. That is the device ceiling of the block, about the 200 devices that the architecture's table assumed, and the switches alone take about 130 of it at one finger each. Of the 1308 transistors, 712 are switch fingers and 596 are drivers, gate logic and the phase generator. The sizing and the layout must therefore widen the fingers and cut the drivers by a factor of about 8 before the bench lines fit, or the short forms must be cut where their figures allow. Until then CI runs on the schematic with `m` for the fingers (622 instances), where a run costs about a third of the figures above, and fits 60 minutes on 8 cores only. This is a listed miss.
 
 ## Earlier records
+
+### Runs on 8 cores
+
+The figures below come from `bash .ci/run` in a fresh clone beside the shared folder with an empty HOME on an 8-core machine, at commits 007f5d8, f3509f5 and e53a103. The parts of `make test` are read from the file times of the run, pytest's own time and the check times in signoff's report. CPU is user plus system time.
+
+| stage | command | wall s, 007f5d8 | wall s, f3509f5 | wall s, e53a103 |
+|---|---|---|---|---|
+| install | `.ci/run` stage install (Debian check, venv, pip) | 52 | 43 | 30 |
+| build | `make all`: device sweeps (cold cache), sizing of both designs, netlists, benches, layouts | about 270 | about 250 | about 260 |
+| pytest | `make pytest` (1236 tests at f3509f5, 1293 at e53a103, 5 and 6 of them listed misses) | 965 | 1359, beside signoff | 1260, beside signoff |
+| signoff | `signoff run signoff/frontend12.toml -D form=short` | about 1580 | about 2200, beside pytest | about 1480, beside pytest |
+| signoff: spec | the short `settling` and `hold` benches at seven corners on the schematic | 634 | 986 | 505 |
+| signoff: faults | `m1_quarter_width` and `best_case_ron`, each rebuilt in a copy and judged on the settling row at seven corners | 942 | 1212 | 973 |
+| signoff: drc, lvs, pex, rebuilt | seven library cells, the committed netlists and benches | 15 | 19 | 12 |
+| make test | `.ci/run` stage make test | 2819 (13579 CPU s) | 2451 (15081 CPU s) | 1741 (11309 CPU s) |
+| whole run | `bash .ci/run` | 2871 (13631 CPU s) | 2494 (15123 CPU s) | 1771 (11338 CPU s) |
+
+At e53a103 the sizing also simulates the phase generator's reset stage at every corner (seven small decks of a few seconds), and pytest runs the first-guess test of `frontend10` (about 3 minutes on two cores), the model-set comparison and four more settling decks on the schematic (the top-plate peak at ss_cold, tt, ff_cold and ff_hot). The whole run took 30 minutes on 8 cores and 189 CPU-minutes, still more than the 120 core-minutes of the two-core budget.
+
+The run at 86ae551, which adds transient tests and this record to e53a103, took 1839 s (install 29 s, make test 1810 s, 199 CPU-minutes), with pytest at 1320 s (1302 tests), the spec check at 546 s and the faults at 1024 s.
+
+`bash .ci/run` on a clean clone of edb7c9f, with the pedestal and THD benches, failed after 3787 s (install 30 s, `make test` 3757 s and 376 CPU-minutes). One test failed, the comparison of the two THD forms (listed in the document "Listed misses"), and signoff ended `SIGNOFF OPEN` with its spec check at 1964 s and the faults at 1519 s. The build took about 9 minutes, of which the 10-bit study was the last 4, and two to four ngspice runs of other work shared the machine during the last 20 minutes. From the next commit signoff starts as soon as the netlists, benches and layouts are built, beside the 10-bit study and then pytest.
+
+`bash .ci/run` on a clean clone of cfe07a1, where signoff starts as soon as the netlists, benches and layouts are built, passed in 3734 s, 62.2 minutes (install 44 s, `make test` 3690 s and 382 CPU-minutes), with nothing else on the machine. signoff started 3.5 minutes into `make test`, its spec check took 2052 s beside the 10-bit study and pytest (1446 passed, 7 expected failures, 2027 s), and the faults took 1431 s after it, of which the `best_case_ron` copy spent about 4 minutes rebuilding its device tables and sizing and the rest on the settling row at seven corners on two cores. The run is over the 60-minute limit by about 2 minutes, which is a listed miss. The spec check and the faults run one after the other, and the faults leave two of the eight cores idle.
+
+The run at c727a55, which adds only the line above to 86ae551, took 2075 s (install 33 s, make test 2042 s, 224 CPU-minutes), with pytest at 1457 s, the spec check at 567 s and the faults at 1215 s.
+
+At 007f5d8 `make test` ran pytest and then signoff. From f3509f5 it runs them side by side, since pytest is mostly one process long and signoff spreads its benches over the cores, and pytest's settling sweep has three sampling edges instead of five. The whole run went from 48 to 42 minutes on 8 cores, while each part took longer for sharing the cores.
+
+The whole run takes 227 to 252 CPU-minutes, against the 120 core-minutes of the architecture's budget for two cores. Most of it is ngspice: the spec check and the faults kept the 8 cores busy for 26 of the 48 minutes at 007f5d8, about 200 core-minutes. On two cores the run would take about two hours, which is a listed miss.
+
+### Before the top cell
+
 
 The record of commit 6a3fc4e, before the top cell and its benches: a whole run of 338 s on 8 cores and 412 s under `taskset -c 0,1`, with the sizing (87.5 s on 8 cores) as the largest stage and pytest at 219 s. Before BLAS was held to one thread (commit 0003301), the sizing spent 307 s of CPU on 8 cores and 188 s on two. The earlier record, from commit 42872bb before the switches were sized, had a whole run of 99 s (8 cores) and 113 s (2 cores).
