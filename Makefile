@@ -16,11 +16,11 @@ FORM ?= full
 # Flags of the sizing, such as --unmet, which writes a sizing that misses a row
 SIZE_FLAGS ?=
 
-.PHONY: all venv netlists benches layouts devices sizing design study docs plots views test \
-	pytest pytest-signoff study-pytest signoff signoff-full judge area pending mc convergence \
+.PHONY: all venv netlists benches layouts extract devices sizing design study docs plots views \
+	test pytest pytest-signoff study-pytest signoff signoff-full judge area pending mc convergence \
 	clean
 
-all: netlists benches layouts study
+all: netlists benches layouts extract study
 
 # Install the package and its test tools into the project's own environment
 venv: $(STAMP)
@@ -38,6 +38,11 @@ benches: design
 
 layouts: design
 	$(PYTHON) -m pawsizer layout $(DESIGN) --build build
+
+# Extract the drawn cells one device a finger into build/extract, and merge the
+# parallel fingers into build/merged, which signoff matches and simulates
+extract: layouts
+	$(PYTHON) -m pawsizer extract --build build --schematics netlist
 
 # Characterise the switches at every corner, from the cache when it is current
 devices: $(STAMP)
@@ -67,10 +72,11 @@ views: netlists benches
 	$(foreach form,$(FORMS),mkdir -p benches/$(form) && \
 		cp $(addprefix build/benches/$(form)/,$(addsuffix .sp,$(BENCHES))) benches/$(form)/ &&) true
 
-# CI judges the short bench forms. signoff starts as soon as the views and layouts are
-# built, beside the 10-bit study and then pytest, since signoff takes the longest. The
-# tests that compare the engine with the benches read signoff's figures, so they follow it.
-test: netlists benches layouts
+# CI judges the short bench forms. signoff starts as soon as the views, layouts and
+# extractions are built, beside the 10-bit study and then pytest, since signoff takes the
+# longest. The tests that compare the engine with the benches read signoff's figures, so
+# they follow it.
+test: netlists benches layouts extract
 	@echo "make test: build done at $$(date +%T)"
 	$(MAKE) --no-print-directory --output-sync=target -j2 study-pytest judge FORM=short
 	@echo "make test: signoff, the study and pytest done at $$(date +%T)"

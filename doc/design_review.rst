@@ -239,7 +239,7 @@ The layout plan's review found R17 to R21, and the review of the short and full 
 Review of the sign-off cost and accuracy
 ----------------------------------------
 
-The review of the sign-off cost and accuracy found R27 to R31. R29 and R30 belong to the merged extraction and the mismatch of multi-finger instances, which a later part of the work builds.
+The review of the sign-off cost and accuracy found R27 to R31.
 
 .. list-table::
    :header-rows: 1
@@ -271,15 +271,15 @@ The review of the sign-off cost and accuracy found R27 to R31. R29 and R30 belon
      - high
      - Four fingers merged by ``ext2spice merge`` give their outer node 3.0 um2 of junction instead of 2.25 um2.
      - Magic extracts without merging, and pawsizer merges, summing every finger's junctions.
-     - Not built yet: the merged extraction.
-     - open (issue 29)
+     - ``make extract`` extracts every library cell with batch Magic, one device a finger (``ext2spice merge none``), and ``pawsizer.layout.merge`` merges the parallel fingers with ``m`` and ``mult`` equal to their count and the mean of their junctions. signoff's lvs and pex pass on the merged netlists, which ``library.extracted`` names. ``tests/test_merge.py`` holds every net's summed junction area and perimeter to the unmerged extraction's within 1e-9 and every port's capacitance within 1 percent on ``tgate``, ``m1gate`` and ``group_slice``, and ``tests/test_extraction_equivalence.py`` compares the settling of ``group_slice`` at ss_cold on the merged netlist and on signoff's own extraction.
+     - in this release
    * - R30
      - The fault copies judged a stale extraction
      - high
      - ``extracted`` names a file under ``build/`` that a fault's copy inherits, so the copy's match fails and its item is voided.
      - The extraction is a make target that depends on the GDS and ends every fault build that changes the layout.
-     - Not built yet: the layout of the top cell and its extraction.
-     - open (issue 29)
+     - The faults that change the sizing (``m1_quarter_width``, ``best_case_ron``) build with ``make views layouts extract``, so their copies are drawn and extracted again. The test that each spec fault's copy extracts a netlist other than the clean one waits for the layout of the top cell, and is a listed miss until then.
+     - partly, in this release
    * - R31
      - The reduced-instance THD comparison was looser than the block's rule
      - medium

@@ -1,6 +1,10 @@
-"""Copies of source files for the cache-key tests"""
+"""Copies of source files for the cache-key and fault tests"""
 
 import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def copy_files(paths, package, folder):
@@ -12,3 +16,13 @@ def copy_files(paths, package, folder):
         shutil.copyfile(path, copy)
         copies.append(copy)
     return copies
+
+
+def patched_source(patch, folder):
+    """A copy of src under folder with a planted fault applied."""
+    shutil.copytree(ROOT / "src", folder / "src")
+    print(f"applying {patch.name} to {folder}")
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "src"

@@ -51,7 +51,8 @@ def schematic_devices(text):
     """Return (name, model, L um, W um, m) for every transistor line of a netlist."""
     found = []
     for line in text.splitlines():
-        match = re.match(r"^(X\S+) .* (sky130_fd_pr__[np]fet_01v8) L=(\S+) W=(\S+) m=(\d+)$", line)
+        match = re.match(r"^(X\S+) .* (sky130_fd_pr__[np]fet_01v8) L=(\S+) W=(\S+) m=(\d+)"
+                         r"(?: mult=\5)?$", line)
         if match:
             found.append((match[1], match[2], float(match[3]), float(match[4]), int(match[5])))
     return found

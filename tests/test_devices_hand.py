@@ -30,7 +30,7 @@ CELL_POINTS = {"tgate": CHANNEL_POINTS, "m1gate": CHANNEL_POINTS, "nswitch": (0.
                "pswitch": (0.9, 1.5)}
 RAMP = (0.85, 0.95, 10e-9)
 INSTANCE = re.compile(r"^(X\S+)(?:\s+\S+){4}\s+(sky130_fd_pr__[np]fet_01v8)\s+L=(\S+)\s+W=(\S+)"
-                      r"\s+m=(\d+)\s*$", re.M)
+                      r"\s+m=(\d+)(?:\s+mult=\5)?\s*$", re.M)
 # Listed misses: these cases fail and stay in, as the document "Listed misses" records
 OFF_SWITCH_MISS = pytest.mark.xfail(strict=True, reason=(
     "listed miss: the on-resistance table stops at 1 Tohm a finger where the switch is off"))

@@ -1,8 +1,8 @@
 """Planted fault bottom_plate_order against the phase generator"""
 
-import shutil
-import subprocess
 from pathlib import Path
+
+from code_copies import patched_source
 
 ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "faults" / "bottom_plate_order.patch"
@@ -16,11 +16,7 @@ def test_patch_starts_with_its_purpose():
 
 def test_patch_swaps_the_falling_edges_in_a_copy(tmp_path):
     copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "src", copy / "src")
-    print(f"applying {PATCH.name} to {copy}")
-    result = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, capture_output=True,
-                            text=True, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
+    patched_source(PATCH, copy)
 
     # Check that M1 now falls with the delayed sample and M2/M3 with sample itself
     text = (copy / "src" / "pawsizer" / "frontend.py").read_text()

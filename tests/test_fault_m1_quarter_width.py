@@ -1,14 +1,14 @@
 """Planted fault m1_quarter_width against the engine's settling prediction"""
 
 import math
-import shutil
-import subprocess
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from pawsizer.sizing.transient import OutsideTables
+
+from code_copies import patched_source
 
 ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "faults" / "m1_quarter_width.patch"
@@ -23,11 +23,7 @@ def test_patch_starts_with_its_purpose():
 
 def test_patch_applies_to_a_copy_and_quarters_m1(tmp_path):
     copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "src", copy / "src")
-    print(f"applying {PATCH.name} to {copy}")
-    result = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, capture_output=True,
-                            text=True, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
+    patched_source(PATCH, copy)
     text = (copy / "src" / "pawsizer" / "sizing" / "engine.py").read_text()
     assert "m1_n=max(1, sizing.counts.m1_n // 4)" in text
     assert "m1_p=max(1, sizing.counts.m1_p // 4)" in text

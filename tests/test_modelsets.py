@@ -65,7 +65,10 @@ def test_deck_names_its_library(spec, devices, model_set, folder):
     # Check the finger counts of the sizing file
     for device in devices:
         line = next(line for line in text.splitlines() if line.startswith(f"X{device.role} "))
-        assert line.endswith(f"m={device.fingers}"), line
+        count = f"m={device.fingers}"
+        if device.fingers > 1:
+            count += f" mult={device.fingers}"
+        assert line.endswith(count), line
 
 
 def test_unknown_kit_fails():

@@ -1,7 +1,6 @@
 """Pedestal and THD benches of frontend12 on its schematic"""
 
 import math
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -16,6 +15,7 @@ from pawsizer.schematic import Design, run
 from pawsizer.sizing.pedestal import feedthrough_step, injection_step
 from pawsizer.sizing.saved import load_sizing
 
+from code_copies import patched_source
 import signoff_run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,11 +45,7 @@ def design():
 def faulted(tmp_path_factory):
     """The schematic of a copy of the source with bottom_plate_order applied."""
     folder = tmp_path_factory.mktemp("bottom_plate_order")
-    shutil.copytree(ROOT / "src", folder / "src")
-    print(f"applying {FAULT.name} to {folder}")
-    result = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=folder, capture_output=True,
-                            text=True, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
+    patched_source(FAULT, folder)
     result = subprocess.run([sys.executable, "-m", "pawsizer", "netlist", str(SPEC), "--out",
                              str(folder / "netlist"), "--fingers", str(folder / "fingers")],
                             cwd=ROOT, capture_output=True, text=True, timeout=600,

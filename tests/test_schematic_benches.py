@@ -177,7 +177,7 @@ def r14_netlist(folder):
     """The schematic with R13's PMOS half of M1 and M1L: ten 1.5 um fingers at L = 0.15 um."""
     text = NETLIST.read_text()
     changed, count = re.subn(r"(?m)^(XM1L?P \S+ \S+ \S+ \S+ sky130_fd_pr__pfet_01v8) L=\S+ W=\S+ "
-                             r"m=\d+$", r"\1 L=0.15 W=1.5 m=10", text)
+                             r"m=\d+(?: mult=\d+)?$", r"\1 L=0.15 W=1.5 m=10 mult=10", text)
     assert count == 2, "the schematic holds no M1P and M1LP to replace"
     path = Path(folder) / "frontend12_r14.spice"
     path.write_text(changed)

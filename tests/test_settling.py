@@ -180,7 +180,7 @@ def discharge_deck(spec, corner_name, fingers):
         "* M1 discharging the top plate at " + corner_name, "",
         "* Models", *corner_cards(corner), f".temp {corner.temp:g}", "",
         "* Sources", f"vgate gate 0 {spec.vdd:g}", f"vcm vcm 0 {VCM:g}", "",
-        "* DUT", f"Xm1 top gate vcm 0 {M1_FINGER.spice()} m={fingers}",
+        "* DUT", f"Xm1 top gate vcm 0 {M1_FINGER.spice()} m={fingers} mult={fingers}",
         f"ctop top 0 {R1_FARADS:g} ic={R1_START:g}", "",
         ".control",
         f"tran {R16_STEP:g} {2 * R1_TRACK:g} 0 {R16_STEP:g} uic",

@@ -7,6 +7,7 @@ from pathlib import Path
 from . import ngspice
 from .cells import ParameterError
 from .layout.magic import LayoutError
+from .layout.merge import MergeError
 from .ngspice import SimulationError
 from .spec import SpecError
 from .devices import DeviceDataError, KitError
@@ -14,6 +15,7 @@ from .frontend import FrontendError
 from .benches import BenchError
 from .convergence import ConvergenceError
 from .reduced import ReducedError
+from .mismatch import MultError, check_mult
 
 from .sizing.array import SizingError
 from .sizing.bridge import BridgeError
@@ -41,12 +43,18 @@ def _cells(args):
     return sized_cells(spec, sizing)
 
 
+def checked(path):
+    """Check the mult of every kit device in a file just written."""
+    check_mult(Path(path).read_text(), path)
+
+
 def netlist(args):
     from .frontend import build
     from .netlist import render_top, write_cells
     from .spec import load_spec
 
     for path in write_cells(_cells(args), args.spec.as_posix(), args.out):
+        checked(path)
         print(f"netlist: wrote {path}")
 
     # Render the top cell, and with --fingers the view with one device a finger
@@ -54,11 +62,13 @@ def netlist(args):
     top = build(spec, args.sizing or args.build / "sizing" / f"{spec.name}.json")
     path = args.out / f"{spec.name}.spice"
     path.write_text(render_top(top, args.spec.as_posix()))
+    checked(path)
     print(f"netlist: wrote {path} ({top.devices()} instances)")
     if args.fingers:
         args.fingers.mkdir(parents=True, exist_ok=True)
         path = args.fingers / f"{spec.name}.spice"
         path.write_text(render_top(top, args.spec.as_posix(), expand=True))
+        checked(path)
         print(f"netlist: wrote {path}, one device a finger")
 
 
@@ -72,6 +82,7 @@ def benches(args):
     sizing = args.sizing or args.build / "sizing" / f"{spec.name}.json"
     top = build(spec, sizing)
     for path in write_all(spec, top, load_sizing(sizing), args.spec.as_posix(), args.out):
+        checked(path)
         print(f"benches: wrote {path}")
 
 
@@ -145,6 +156,26 @@ def layout(args):
     cells = _cells(args)
     for name, count in build_all(cells, args.build, args.cell):
         print(f"layout: {name}: Magic DRC errors {count}, GDS in {args.build}/gds/{name}.gds")
+
+
+def extract(args):
+    from concurrent.futures import ThreadPoolExecutor
+
+    from .layout.extract import LIBRARY, extract_cell
+    from .layout.merge import merge_file
+
+    def one(cell):
+        unmerged = extract_cell(cell, args.build, args.schematics / f"{cell}.spice")
+        merged = args.build / "merged" / f"{cell}.spice"
+        before, after = merge_file(args.build / "extract" / unmerged.name, merged, cell)
+        checked(merged)
+        return f"extract: {cell}: {before} instances from Magic, {after} merged, in {merged}"
+
+    # Extract the cells side by side, one Magic run folder each
+    cells = args.cell or list(LIBRARY)
+    with ThreadPoolExecutor(max_workers=args.jobs or ngspice.workers()) as pool:
+        for line in pool.map(one, cells):
+            print(line)
 
 
 def positive(text):
@@ -283,6 +314,14 @@ def main(argv=None):
     sub.add_argument("--cell", action="append", help="draw only this cell")
     sub.set_defaults(run=layout)
 
+    sub = commands.add_parser("extract", help="extract the drawn cells and merge their fingers")
+    sub.add_argument("--build", type=Path, default=Path("build"))
+    sub.add_argument("--schematics", type=Path, default=Path("netlist"),
+                     help="folder of the schematics that give the port order (default: netlist)")
+    sub.add_argument("--cell", action="append", help="extract only this cell")
+    sub.add_argument("--jobs", type=positive, help="Magic runs at a time (default: the cores)")
+    sub.set_defaults(run=extract)
+
     sub = commands.add_parser("devices", help="characterise the switches at every corner")
     sub.add_argument("spec", type=Path)
     sub.add_argument("--build", type=Path, default=Path("build"))
@@ -300,8 +339,9 @@ def main(argv=None):
     args.argv = argv
     try:
         args.run(args)
-    except (ParameterError, LayoutError, SpecError, SimulationError, FrontendError, BenchError,
-            ConvergenceError, ReducedError, *DeviceError, *SizingErrors) as error:
+    except (ParameterError, LayoutError, MergeError, SpecError, SimulationError, FrontendError,
+            BenchError, ConvergenceError, ReducedError, MultError, *DeviceError,
+            *SizingErrors) as error:
         print(f"pawsizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,11 +1,11 @@
-{% from "macros.j2" import header, nmos, pmos, delay with context %}{{ header(top.name, source) }}
+{% from "macros.j2" import header, multiplier, nmos, pmos, delay with context %}{{ header(top.name, source) }}
 {%- macro device(name, d, g, s, b, dev) -%}
 {%- if expand and dev.fingers > 1 -%}
 {%- for index in range(dev.fingers) %}
 X{{ name }}_f{{ index }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} L={{ '%g' % dev.length_um }} W={{ '%g' % dev.finger_um }} m=1
 {%- endfor -%}
 {%- else %}
-X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} L={{ '%g' % dev.length_um }} W={{ '%g' % dev.finger_um }} m={{ dev.fingers }}
+X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} L={{ '%g' % dev.length_um }} W={{ '%g' % dev.finger_um }} {{ multiplier(dev.fingers) }}
 {%- endif -%}
 {%- endmacro -%}
 {%- macro chain(item) -%}
@@ -84,7 +84,7 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} L={{ '%g' % dev.leng
 XC{{ group.group }}_u{{ index }} {{ node }} bot{{ group.group }} sky130_fd_pr__cap_mim_m3_1 W={{ '%g' % unit.w_um }} L={{ '%g' % unit.l_um }} m=1
 {%- endfor %}
 {%- else %}
-XC{{ group.group }} {{ node }} bot{{ group.group }} sky130_fd_pr__cap_mim_m3_1 W={{ '%g' % unit.w_um }} L={{ '%g' % unit.l_um }} m={{ group.units }}
+XC{{ group.group }} {{ node }} bot{{ group.group }} sky130_fd_pr__cap_mim_m3_1 W={{ '%g' % unit.w_um }} L={{ '%g' % unit.l_um }} {{ multiplier(group.units) }}
 {%- endif %}
 {%- endfor %}
 XCT lsb vcm sky130_fd_pr__cap_mim_m3_1 W={{ '%g' % unit.w_um }} L={{ '%g' % unit.l_um }} m=1

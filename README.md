@@ -20,8 +20,8 @@ You need two commands, both run from the repository root.
 
 | command | what it does |
 |---|---|
-| `make` | characterises the switches at every corner into `build/devices/`, sizes `frontend12` and the 10-bit study into `build/sizing/`, and builds every netlist, bench and layout from source into `build/` |
-| `make test` | the same build, with `signoff run signoff/frontend12.toml -D form=short` started as soon as the netlists, benches and layouts are built, beside the 10-bit study and then pytest, each printing its output when it ends; then the tests that compare the engine with the benches, which read signoff's figures and run logs of that run (`pytest -m signoff`), the comparison of the predicted cell areas with signoff's, and `signoff/pending` at the end |
+| `make` | characterises the switches at every corner into `build/devices/`, sizes `frontend12` and the 10-bit study into `build/sizing/`, and builds every netlist, bench, layout and extraction from source into `build/` |
+| `make test` | the same build, with `signoff run signoff/frontend12.toml -D form=short` started as soon as the netlists, benches, layouts and their extractions are built, beside the 10-bit study and then pytest, each printing its output when it ends; then the tests that compare the engine with the benches, which read signoff's figures and run logs of that run (`pytest -m signoff`), the comparison of the predicted cell areas with signoff's, and `signoff/pending` at the end |
 
 `make signoff-full` runs signoff on the full forms of the benches, as a release does, and then compares the full `thd` form at ss_cold with the short form of the last short run on the same build (`pytest -m release`). `make signoff` runs signoff on the form that `FORM` names (full by default) without that comparison, and `make signoff FORM=short` on the short forms. `make convergence` runs the convergence pairs of the benches outside CI (see "Benches").
 
@@ -62,6 +62,8 @@ Every switch uses L = 0.15 um, except the PMOS half of M1 at L = 0.5 um, and is 
 At the switch gates of the schematic, M2/M3 close 0.9 ns (ss_cold) and 0.7 ns (ff_hot) after M4 of the last MSB group opens, and open 425 ps and 390 ps after M1 (`tests/test_schematic_benches.py::test_phase_order`, at commit 829e969).
 
 The N side's bank takes `dk` on its `up` inputs and `uk` on its `dn` inputs, so that `uk` moves the P side to `vrefp` and the N side to `vrefm`. The bottom-plate nets (`botp_k`, `botn_k`), the LSB nodes (`lsbp`, `lsbn`) and the phases are nets of the top cell, so that a bench can probe them under a layout fault. `make netlists` also writes `build/netlist_fingers/frontend12.spice`, the same schematic with every finger and every unit a device of its own, as the extraction will give it, to time the benches.
+
+The kit's models scale the mismatch of a device by its `mult` parameter, never by `m`, so every kit device that the project writes with `m` above one also carries `mult` equal to `m`, in the schematic, the schematic of one device a finger and the merged extraction. `pawsizer netlist`, `pawsizer benches` and `pawsizer extract` check every file they write and stop on a device that lacks it.
 
 The device names M1 to M6 follow the reference thesis, *Applying the "Split-ADC" Architecture to a 16 bit, 1MS/s differential Successive Approximation Analog-to-Digital Converter* (C. K. Y. Chan, M.S. thesis, Worcester Polytechnic Institute, 2008).
 
@@ -124,6 +126,8 @@ The pedestal and THD benches drive the inputs without the bond wire's inductance
 
 `make mc SAMPLES=N` runs the pedestal bench with N mismatch samples at tt through `signoff sim` (the form that `FORM` names, full by default) and prints the mean, the sigma, the range of `span_mv` and the worst sample with its seed (`pawsizer.measure.spread`).
 
+The 40 samples of the short form at tt on the schematic read a `span_mv` of 0.0556 mV mean and 0.0057 mV sigma (0.0467 to 0.0700 mV) while the netlists gave `m` alone, in signoff's run of the CI job at bc7ba09. With `mult` equal to `m`, `make mc SAMPLES=40 FORM=short` on the tree of the commit that added `mult` read 0.0561 mV mean and 0.0024 mV sigma (0.0512 to 0.0613 mV, worst at seed 39), against 0.0566 mV without mismatch. Each MiM group, M1 and M2/M3 had drawn the mismatch of a single finger before, which made the sigma 2.4 times as large.
+
 Every deck sets its relative tolerance and its largest time step, which is also its print step (`pawsizer.benches.ACCURACY`). A figure counts only where it has converged: `make convergence` runs every bench of the short forms (`CONVERGENCE_FORMS="short full"` adds the full ones) at the seven corners at the deck's own setting, and at tt and the worst corner of each judged figure once more at ten times tighter `reltol` and half the step with the same method, measures both runs with the post scripts of `signoff/frontend12.toml`, and holds each pair within a tenth of its row's margin. It then pairs the THD forms of the reduced instance that pytest compares (`pawsizer.reduced`) at tt and ss_cold. It writes the tables of pairs, with the CPU time of every run, to `build/convergence/table.md` and `reduced.md`, and ends with the tests that need them (`pytest -m accuracy`). The table of the committed decks is kept in the document "CI time", and a test holds every committed deck to the setting recorded there.
 
 `pawsizer.schematic` runs the same decks on the schematic with pawsizer's own ngspice runner, at any corner of the limits file. The tests use it only for runs that signoff does not make (the phase order, the hold bench with R13's M1, the pedestal under the order fault, the reduced THD instance and the convergence pairs), and read every other bench figure from signoff's run. From the command line, `pawsizer bench specs/frontend12.toml pedestal thd --corner ss_cold --form short --jobs 2` runs the named benches (all of them by default, in both forms unless `--form` is given) and prints the time of each run; `--netlist build/netlist_fingers/frontend12.spice` runs them on the schematic of one device a finger.
@@ -137,6 +141,8 @@ Every deck sets its relative tolerance and its largest time step, which is also 
 | `build/netlist_fingers/` | the top cell with one device a finger | no |
 | `build/gds/` | the GDS of every cell | no |
 | `build/mag/` | the Magic view of every cell | no |
+| `build/extract/` | Magic's extraction of every cell, one device a finger, with its run folders | no |
+| `build/merged/` | the extraction with parallel fingers merged, which signoff matches and simulates | no |
 | `build/devices/` | the device tables, one file per corner and device class, the MiM data of every corner, and the ngspice run folders | no |
 | `build/sizing/*.json` | the sizing of each design, which the generators read | no |
 | `build/delays/` | the reset stage's delay at every corner, which the sizing keeps for its next run | no |

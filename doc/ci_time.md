@@ -43,7 +43,9 @@ The pedestal line is 8.7 core-minutes over its budget, and it is the only bench 
 
 Each signoff run took, from its deck to its log (mean wall s a run): settling 37.6, hold 41.2, thd 32.0, thd490 31.5, the pedestal 109.3 at the corners and 69.8 for the samples, where the first 19 minutes shared the two cores with the study and pytest. The faults ran `m1_quarter_width` and `best_case_ron` side by side and then `bottom_plate_order` on one core, leaving the other idle for about 6 minutes (mean 42.6, 28.5 and 99.6 s a run).
 
-The run before it, on a clean clone of 2c45c20 (the same benches and tests), failed after 3349 s (55.8 minutes, 6065 CPU-s) in the tests of signoff's figures, which did not read the two values that the `top_peak` row gives a corner in `values.csv`. Its spec check took 2209 s and its faults 796 s.
+`taskset -c 0,1 bash .ci/run` on a clean clone of 0988c76, which adds only records to bc7ba09, passed in 3562 s, 59.4 minutes (6405 CPU-s), while `make convergence`, `make mc` and `make test` of other trees ran on the other six cores. The build took 157 s, the study 184 s, pytest 936 s (1599 passed, 4 expected failures), signoff 3199 s (spec check 2264 s, faults 933 s, drc, lvs and pex 30 s) and the tests of signoff's figures 142 s. It took two minutes longer than bc7ba09's run of the same work. The other runs on the machine are the likely cause, which was not measured, so a timed run keeps the machine otherwise idle.
+
+The run before bc7ba09's, on a clean clone of 2c45c20 (the same benches and tests), failed after 3349 s (55.8 minutes, 6065 CPU-s) in the tests of signoff's figures, which did not read the two values that the `top_peak` row gives a corner in `values.csv`. Its spec check took 2209 s and its faults 796 s.
 
 ## Convergence
 
@@ -100,6 +102,8 @@ The settings were chosen from the runs below, at tt unless named, each deck besi
 | `thd`, ss_cold | gear, 1e-3, 10 ns | -72.935 dBc | gear, 1e-4, 5 ns | -72.935 dBc | 33 |
 
 The hold rows above come from the hold bench in one transient, which was tried and dropped (see "Cost of the benches"), so the table of the block holds the settings of the two-run hold bench that the decks run.
+
+`taskset -c 2,3 make convergence` on a clean clone of bc7ba09, beside the CI run of 0988c76 on cores 0 and 1, printed every figure of both tables to the digits shown, passed all 24 pairs, and passed the two accuracy tests (the pedestal pair against its record, and the settling reference in the same transient against the two runs it replaced).
 
 ### The full THD form
 

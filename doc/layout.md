@@ -66,6 +66,53 @@ Every cell takes its devices from the sizing of `frontend12`. The finger of each
 
 The switches of a small group fall to one finger at the 0.42 um floor. In `group_slice` a PMOS gate feed is landed above or below the metal2 band, whichever side is free, and the row grows when a landing would come within 0.2 um of the NMOS gate jog or the shared nwell within 0.34 um of an NMOS diffusion. The area model of the sizing calls the same row-height function.
 
+## Extraction
+
+`make extract` extracts every library cell from its GDS and writes the netlist that `signoff` matches and simulates, named by `extracted` in `signoff/frontend12.toml`. It draws the layouts first. You can run the step alone with `pawsizer extract`, and `--cell` limits it to one cell.
+
+Batch Magic reads `build/gds/CELL.gds` with the kit's rc file in a run folder of its own under `build/extract/run/`, numbers the ports in the order of the schematic in `netlist/`, and extracts the cell flat with capacitance only. These settings are used:
+
+    extract do local
+    extract do capacitance
+    extract no resistance
+    extract all
+    ext2spice lvs
+    ext2spice format ngspice
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice merge none
+    ext2spice cthresh 0
+
+Every finger and every MiM unit is a device of its own in this netlist, which is kept as `build/extract/CELL.spice`. The step fails when the ports of the extracted subcircuit differ from the schematic's in name or order.
+
+`pawsizer.layout.merge` then merges the parallel MOS fingers into `build/merged/CELL.spice`. Fingers merge when model, W, L, gate, bulk and the unordered pair of drain and source nets agree. Each finger is turned to the drain and source of the first finger of its group, so that its drain area and perimeter go with the drain net and its source area and perimeter with the source net. The merged instance has `m` and `mult` equal to the finger count and carries the mean of each junction area and perimeter, so that `m` times the mean is the sum. MiM units, parasitic capacitors and comments are written unchanged. A netlist that is missing or empty, a line that cannot be read, a device of an unknown model and a device without `w` or `l` stop the step.
+
+Magic's own merge is not used, because it writes the junctions of one finger times the count (design review R29).
+
+| cell | instances from Magic | merged |
+|---|---|---|
+| `unitcap` | 1 | 1 |
+| `tgate` | 105 | 2 |
+| `m1gate` | 18 | 2 |
+| `nswitch` | 1 | 1 |
+| `pswitch` | 3 | 1 |
+| `inverter` | 2 | 2 |
+| `group_slice` | 25 | 22 |
+
+The merged netlists pass signoff's lvs and pex checks with the same wiring capacitance as signoff's own extraction (95.95 fF in `tgate`, 50.87 fF in `group_slice`). `tests/test_merge.py` builds `tgate`, `m1gate` and `group_slice` from the sizing and checks that every net's summed junction area and perimeter equal the unmerged extraction's within 1e-9 and that every port's capacitance at tt agrees within 1 percent. The capacitance is read from an AC run at 10 MHz with each port driven in turn, the supplies at 1.8 V and 0, the analog ports at 0.9 V and every switch off.
+
+The merged netlist must simulate as signoff's own extraction does. `tests/test_extraction_equivalence.py` runs the settling of the bottom plate of `group_slice` through M2/M3 at ss_cold on both (the input at the positive full scale, the plate from `vrefm`, the top plate held at `vcm`), finds the time at which signoff's extraction settles to the settling row's 0.5 LSB, and reads the merged netlist's error at that time. The difference must stay within a tenth of the margin of the block's settling row at ss_cold in the same CI run, and the reference run at ten times tighter `reltol` and half the step must agree to the same bound.
+
+| netlist | instances | CPU s | settled to 0.5 LSB after the edge | error at that time |
+|---|---|---|---|---|
+| signoff's extraction (`signoff extract`) | 25 | 0.59 | 0.6283 ns | -0.5000 LSB |
+| the same, reltol 1e-4 and a 1 ps step | 25 | | | -0.5016 LSB |
+| merged (`make extract`) | 22 | 0.52 | 0.6283 ns | -0.5000 LSB |
+
+The bound was 0.0469 LSB, from the block's 0.0307 LSB at ss_cold in signoff's run of the CI job at bc7ba09. These figures come from the test's fixture run by hand on the working tree that added the merge, with that figure in place of the current run's, since no signoff run of that tree had finished yet. CI runs the test after signoff on every landing.
+
+The faults that change the sizing also change the drawn cells, so their build ends with `make layouts extract`, and signoff never matches a clean extraction against a faulted schematic (design review R30). The step costs about 4 CPU seconds for the seven cells.
+
 ## Unit capacitor
 
 The unit capacitor `unitcap` is a `sky130_fd_pr__cap_mim_m3_1` drawn from its layers by `pawsizer.layout.mim`, so that units of different DAC groups can sit at the tightest pitch the kit allows. The capm rectangle (w by l) sits on a met3 bottom plate that encloses it by 0.14 um. Magic's `mimcc` is painted over the capm less 0.08 um on every side, and Magic cuts it into a grid of 0.2 um via3 at 0.4 um pitch (81 cuts in a 4 x 4 um unit), which keeps the top-plate resistance low. Metal4 covers the whole capm and is the top plate that the array joins.

@@ -36,3 +36,5 @@ A miss is a case that the project has written and that fails, or a weakness that
 | The reduced instance of the THD form comparison keeps the input gate's soft turn-on devices as sized for the input gates of every MSB group of the block, so its one gate (70 + 35 fingers) turns on about twice as fast as `[drivers] turn_on` intends. M1's NMOS and PMOS junctions are scaled together, because the sizing stores only their sum. | reasoning on `pawsizer.reduced` | Open. The comparison is of the track phase and the held samples, not of the turn-on edge, and the junctions are under 0.01 percent of the top node. |
 | The sizing key holds more than the sizing reads: the templates of the cell netlists and the whole of `signoff/frontend12.toml`, so an edit there sizes again for nothing. A kept sizing JSON keeps the command and commit of the run that wrote it, so a report written from it by `make docs` can name `make design`. The fault tests copy `build/devices` into their copies but not `build/delays`, so each copy runs the reset-stage decks again (about 25 CPU-s). | the sizing key and its tests | Open. None of them reuses a stale sizing. |
 | Some readers of the device tables still live in files that the cache key holds (`Curve.at` and the field lookup of `DeviceData` in `tables.py`, `MimData.capacitance` in `mim.py`), so an edit of them sweeps the tables again although the tables do not change. | keying the device cache by the code that makes the tables | Open. It costs a sweep, never a stale table. |
+| A spec fault's copy is not shown to extract a netlist other than the clean one (design review R30). The sizing faults now build with `make views layouts extract`, and in signoff's fault run of `make test` on the tree that added the merge, the copies extracted `m1gate` with 4 fingers (`m1_quarter_width`) and 12 (`best_case_ron`) against the clean 18 (build logs of each fault in signoff's run folder), but the spec items that the faults fail are judged on the schematic of `frontend12`, which has no layout to extract. | the issue of the merged extraction | Open until the top cell is laid out. The test then applies each spec fault to a copy, runs its build and compares the copy's merged `frontend12` with the clean one. |
+| `group_slice` is drawn with its ports numbered `top bot trk z up dn vin vcm vrefp vrefm vdd vss`, while its schematic begins `vin vcm`. `make extract` numbers the ports in the schematic's order before it writes the netlist, so signoff's match is not affected, but a LEF or symbol taken from the drawn cell would carry the drawn order. | reading Magic's port indices during the extraction work | Open. The layout generator should number the ports in the schematic's order. |
