@@ -17,8 +17,8 @@ FORM ?= full
 SIZE_FLAGS ?=
 
 .PHONY: all venv netlists benches layouts extract devices sizing design study docs plots views \
-	test pytest pytest-signoff study-pytest signoff signoff-full judge area pending mc convergence \
-	clean
+	test pytest pytest-signoff study-pytest spec-judged signoff signoff-full judge area pending mc \
+	convergence clean
 
 all: netlists benches layouts extract study
 
@@ -75,19 +75,21 @@ views: netlists benches
 # CI judges the short bench forms. signoff starts as soon as the views, layouts and
 # extractions are built, beside the 10-bit study and then pytest, since signoff takes the
 # longest. The tests that compare the engine with the benches read signoff's figures, so
-# they follow it.
+# they start once its spec check has written them and run beside its faults.
 test: netlists benches layouts extract
 	@echo "make test: build done at $$(date +%T)"
+	rm -f build/judge.ended && touch build/judge.started
 	$(MAKE) --no-print-directory --output-sync=target -j2 study-pytest judge FORM=short
 	@echo "make test: signoff, the study and pytest done at $$(date +%T)"
-	$(MAKE) --no-print-directory pytest-signoff
-	@echo "make test: the tests of signoff's figures done at $$(date +%T)"
 	$(MAKE) --no-print-directory area pending FORM=short
 
 study-pytest: study
 	@echo "study-pytest: study done at $$(date +%T)"
 	$(MAKE) --no-print-directory pytest
 	@echo "study-pytest: pytest done at $$(date +%T)"
+	$(MAKE) --no-print-directory spec-judged
+	$(MAKE) --no-print-directory pytest-signoff
+	@echo "study-pytest: the tests of signoff's figures done at $$(date +%T)"
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -m "not signoff and not accuracy and not release"
@@ -96,14 +98,28 @@ pytest: $(STAMP)
 pytest-signoff: $(STAMP)
 	$(PYTHON) -m pytest -m signoff
 
+# Wait until the signoff run that make test started has written the figures of its spec
+# check, which it does before it runs the faults. The poll fails when signoff ends without
+# them, and gives up after two hours.
+JUDGED = build/signoff/frontend12-$(FORM)
+spec-judged:
+	@for poll in $$(seq 1440); do \
+		if [ $(JUDGED)/spec/values.csv -nt build/judge.started ] && \
+			{ [ -d $(JUDGED)/faults ] || [ -e build/judge.ended ]; }; then \
+			echo "spec-judged: signoff's spec figures written, at $$(date +%T)"; exit 0; fi; \
+		if [ -e build/judge.ended ]; then \
+			echo "spec-judged: signoff ended without the figures of its spec check"; exit 1; fi; \
+		sleep 5; \
+	done; echo "spec-judged: no figures of the spec check after 1440 polls"; exit 1
+
 signoff: all
 	$(MAKE) --no-print-directory judge
 
 # Signoff on what is built
 judge:
 	@echo "judge: signoff started at $$(date +%T)"
-	signoff run $(CONFIG) -D form=$(FORM)
-	@echo "judge: signoff done at $$(date +%T)"
+	status=0; signoff run $(CONFIG) -D form=$(FORM) || status=$$?; touch build/judge.ended; \
+		echo "judge: signoff done at $$(date +%T)"; exit $$status
 
 # The release forms of every bench, then the comparison of the full THD form with the short
 # one of the last short run on the same build

@@ -21,7 +21,7 @@ You need two commands, both run from the repository root.
 | command | what it does |
 |---|---|
 | `make` | characterises the switches at every corner into `build/devices/`, sizes `frontend12` and the 10-bit study into `build/sizing/`, and builds every netlist, bench, layout and extraction from source into `build/` |
-| `make test` | the same build, with `signoff run signoff/frontend12.toml -D form=short` started as soon as the netlists, benches, layouts and their extractions are built, beside the 10-bit study and then pytest, each printing its output when it ends; then the tests that compare the engine with the benches, which read signoff's figures and run logs of that run (`pytest -m signoff`), the comparison of the predicted cell areas with signoff's, and `signoff/pending` at the end |
+| `make test` | the same build, with `signoff run signoff/frontend12.toml -D form=short` started as soon as the netlists, benches, layouts and their extractions are built, beside the 10-bit study and then pytest, each printing its output when it ends. The tests that compare the engine with the benches, which read signoff's figures and run logs of that run (`pytest -m signoff`), start once signoff's spec check has written them and run beside its faults. Then come the comparison of the predicted cell areas with signoff's, and `signoff/pending` at the end |
 
 `make signoff-full` runs signoff on the full forms of the benches, as a release does, and then compares the full `thd` form at ss_cold with the short form of the last short run on the same build (`pytest -m release`). `make signoff` runs signoff on the form that `FORM` names (full by default) without that comparison, and `make signoff FORM=short` on the short forms. `make convergence` runs the convergence pairs of the benches outside CI (see "Benches").
 
