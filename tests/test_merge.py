@@ -77,13 +77,17 @@ def net_junctions(text):
     return sums
 
 
+def paired(merged, unmerged):
+    """Keys found on both sides, and a difference for each key found on one side only."""
+    keys = sorted(set(merged) | set(unmerged))
+    both = [key for key in keys if key in merged and key in unmerged]
+    return both, [f"{key}: on one side only" for key in keys if key not in both]
+
+
 def junction_differences(merged, unmerged, tolerance=JUNCTION_TOLERANCE):
     """Nets whose summed area or perimeter differs by more than the tolerance."""
-    differences = []
-    for net in sorted(set(merged) | set(unmerged)):
-        if net not in merged or net not in unmerged:
-            differences.append(f"{net}: on one side only")
-            continue
+    nets, differences = paired(merged, unmerged)
+    for net in nets:
         for index, what in enumerate(("area", "perimeter")):
             new, old = merged[net][index], unmerged[net][index]
             if abs(new - old) > tolerance * abs(old):
@@ -93,11 +97,8 @@ def junction_differences(merged, unmerged, tolerance=JUNCTION_TOLERANCE):
 
 def capacitance_differences(merged, unmerged, tolerance=CAPACITANCE_TOLERANCE):
     """Ports whose capacitance differs by more than the tolerance, or is not positive."""
-    differences = []
-    for port in sorted(set(merged) | set(unmerged)):
-        if port not in merged or port not in unmerged:
-            differences.append(f"{port}: on one side only")
-            continue
+    ports, differences = paired(merged, unmerged)
+    for port in ports:
         new, old = merged[port], unmerged[port]
         if not old > 0 or not new > 0:
             differences.append(f"{port}: {new!r} and {old!r} are not both positive")

@@ -43,6 +43,24 @@ The pedestal line is 8.7 core-minutes over its budget, and it is the only bench 
 
 Each signoff run took, from its deck to its log (mean wall s a run): settling 37.6, hold 41.2, thd 32.0, thd490 31.5, the pedestal 109.3 at the corners and 69.8 for the samples, where the first 19 minutes shared the two cores with the study and pytest. The faults ran `m1_quarter_width` and `best_case_ron` side by side and then `bottom_plate_order` on one core, leaving the other idle for about 6 minutes (mean 42.6, 28.5 and 99.6 s a run).
 
+`taskset -c 0,1 bash .ci/run` on a clean clone of b361fc7 beside the shared folder, with an empty HOME and nothing else on the machine, passed in 3470 s, 57.8 minutes (6605 CPU-s, 110 core-minutes). signoff ran the order fault beside each sizing fault in turn, and the tests of signoff's figures started as soon as the spec check had written them. pytest: 1692 passed and 4 expected failures, then 9 passed and 1 expected failure of the tests that read signoff's figures. signoff: `SIGNOFF OPEN`, with the three faults caught and lvs and pex passing on the merged netlists of the seven library cells.
+
+| stage | wall s | CPU s | from |
+|---|---|---|---|
+| tools | 0 | 0 | `.ci/run` |
+| install | 30 | 30 | `.ci/run` |
+| build: device sweeps (cold), sizing of `frontend12`, netlists, benches, layouts, extraction | 142 | | `make test` prints |
+| signoff, beside the study, pytest and the tests of its figures | 3296 | | `make test` prints |
+| signoff: spec check | 2399 | | signoff's report and file times |
+| signoff: faults | 897 | | signoff's report |
+| study: sizing of `frontend10`, beside signoff | 168 | | `make test` prints |
+| pytest, beside signoff | 983 | | `make test` prints |
+| wait for signoff's spec figures | 1251 | | `make test` prints |
+| pytest of signoff's figures, beside the faults | 334 | | `make test` prints |
+| area and pending | 2 | | `make test` prints |
+| make test | 3440 | 6575 | `.ci/run` |
+| whole run | 3470 | 6605 | `.ci/run` |
+
 `taskset -c 0,1 bash .ci/run` on a clean clone of 950224b, which adds `mult`, the merged extraction and its tests, passed in 3673 s, 61.2 minutes (6657 CPU-s), over the limit, with the machine otherwise idle. The build took 193 s with the install, the study 155 s, pytest 995 s (1692 passed, 4 expected failures), signoff 3348 s (spec check 2365 s, faults 981 s) and the tests of signoff's figures about 130 s after it. In the faults the two sizing faults ran side by side, each sizing its copy and drawing and extracting its cells again (about 4 minutes), and the order fault ran its seven pedestal runs after them on one core while the other stood idle. The next commit lists the order fault first, so that it runs beside the two sizing faults in turn, and starts the tests of signoff's figures as soon as the spec check has written them, beside the faults.
 
 `taskset -c 0,1 bash .ci/run` on a clean clone of 0988c76, which adds only records to bc7ba09, passed in 3562 s, 59.4 minutes (6405 CPU-s), while `make convergence`, `make mc` and `make test` of other trees ran on the other six cores. The build took 157 s, the study 184 s, pytest 936 s (1599 passed, 4 expected failures), signoff 3199 s (spec check 2264 s, faults 933 s, drc, lvs and pex 30 s) and the tests of signoff's figures 142 s. It took two minutes longer than bc7ba09's run of the same work. The other runs on the machine are the likely cause, which was not measured, so a timed run keeps the machine otherwise idle.
