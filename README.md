@@ -1,6 +1,6 @@
 # pawsizer
 
-pawsizer sizes the sampling front end of a charge-redistribution SAR ADC from a specification file, writes its netlists and its layout, and hands the block to `signoff` for DRC, LVS, extraction and simulation over corners. The first block is `frontend12`, the 12-bit, 1 MS/s differential front end at 1.8 V on SKY130. It contains two capacitor DACs with their bottom-plate sampling switches, the DAC reference switches, the switch drivers and a sampling-phase generator.
+pawsizer sizes the sampling front end of a charge-redistribution SAR ADC from a specification file, writes its netlists and its layout, and hands the block to `signoff` for DRC, LVS, extraction and simulation over corners. The first block is `frontend12`, the 12-bit, 1 MS/s differential front end at 1.8 V on SKY130. It contains two capacitor DACs with their bottom-plate sampling switches, the DAC reference switches, the switch drivers and a sampling-phase generator. Every row is met at a supply of 1.8 V, the only supply that the sizing and the corners use. No supply tolerance is designed for. At 1.62 V and ss, -40 C, M1 no longer conducts at vcm and the acquisition fails the settling row.
 
 This release contains the skeleton of the tool, the first cells of the block, the device data of the kit's switches at every corner, the sizing engine, which sizes the capacitor array, every switch, the reset, the drivers and the area and predicts the figure of every row at every corner, the schematic of the whole top cell with its phase generator, and the `settling`, `hold`, `pedestal`, `thd` and `thd490` benches, which `signoff` runs on that schematic at every corner and the pedestal over 40 mismatch samples. The layout of the top cell, the `noise`, `msb` and `bridge` benches and the views come in later releases, and every item that is not built yet is listed on `signoff/pending`.
 
@@ -50,7 +50,7 @@ Every switch uses L = 0.15 um, except the PMOS half of M1 at L = 0.5 um, and is 
 | `group_slice` | one DAC group on one side (thesis Figure 5.17): the M2/M3 input gate, M4 to `vcm`, M5 to `vrefp`, M6 to `vrefm`, their drivers and two unit capacitors | `vin vcm vrefp vrefm top bot trk z up dn vdd vss` |
 | `frontend12` | the block: two `cdac`, two `bank` and `phases`, as a schematic (its layout comes later) | `vinp vinn vcm vrefp vrefm topp topn sample test_hold z0..z11 u0..u11 d0..d11 vdd vss` |
 
-`frontend12` holds three subcircuits of its own, each a cell that the layout will draw. `cdac` is one side's capacitor array: the MSB groups on the top plate, the LSB groups and the termination unit on the LSB node, and the bridge. `bank` is one side's switches: M1 and M1L, and M2/M3, M4, M5 and M6 of every group, with their drivers. One tapered chain drives M1 and M1L, with its complementary gate net taken from the stage before the last, and each group has its own chains for M4, M5 and M6. The NMOS and the PMOS halves of the MSB input gates have a chain each, whose last stage turns its half off at full strength and on through a few fingers of the minimum inverter's device alone. The input gate therefore turns on over a few nanoseconds, so that the input pin's bond wire does not ring the bottom plates past the input and kick the top plate above the `top_peak` bound (`[drivers] turn_on`, the shortest 10-90 % edge at any corner), while the sampling edge stays fast. M4 of an MSB group is on during `phi_reset`, or when `zk` is high and `phi_track` is low. `phases` makes the phases from `sample` and `test_hold`:
+`frontend12` holds three subcircuits of its own, each a cell that the layout will draw. `cdac` is one side's capacitor array: the MSB groups on the top plate, the LSB groups and the termination unit on the LSB node, and the bridge. `bank` is one side's switches: M1 and M1L, and M2/M3, M4, M5 and M6 of every group, with their drivers. One tapered chain drives M1 and M1L, with its complementary gate net taken from the stage before the last, and each group has its own chains for M4, M5 and M6. The NMOS and the PMOS halves of the MSB input gates have a chain each, whose last stage turns its half off at full strength and on through a few fingers of the minimum inverter's device alone. The input gate therefore turns on over a few nanoseconds, so that the input pin's bond wire does not ring the bottom plates past the input and kick the top plate above the `top_peak` bound (`[drivers] turn_on`, the shortest 10-90 % edge at any corner), while the sampling edge stays fast. M4 of an MSB group is on during `phi_reset`, or when `zk` is high and `phi_track` is low. The block does not mask M5 and M6. From the rise of `sample` until a group's bit cycle, the SAR logic must hold that group's `uk` and `dk` low and its `zk` high (an MSB group's `zk` is ignored during track). A code left on `uk` or `dk` during track joins the input to a reference and spoils the sample. `phases` makes the phases from `sample` and `test_hold`:
 
 | phase | high | drives |
 |---|---|---|
