@@ -23,6 +23,26 @@ The pedestal line is 8.7 core-minutes over its budget, and it is the only bench 
 
 ## Whole runs
 
+`taskset -c 0,1 bash .ci/run` on a clean clone of e09fb4b beside the shared folder, with an empty HOME and nothing else on the machine, passed in 3238 s, 54.0 minutes (6223 CPU-s, 104 core-minutes). e09fb4b changes only the README from 5e4145f. pytest: 1692 passed and 4 expected failures, then 9 passed and 1 expected failure of the tests that read signoff's figures. signoff: `SIGNOFF OPEN`, with the three faults caught and drc, lvs and pex passing on the seven library cells.
+
+| stage | wall s | CPU s | from |
+|---|---|---|---|
+| tools | 0 | 0 | `.ci/run` |
+| install | 30 | 28 | `.ci/run` |
+| build: device sweeps (cold), sizing of `frontend12`, netlists, benches, layouts, extraction | about 137 | | `make test` less its later stages |
+| signoff, beside the study, pytest and the tests of its figures | 3069 | | `make test` prints |
+| signoff: spec check | 2363 | | signoff's report |
+| signoff: faults | 705 | | signoff's report |
+| signoff: drc, lvs, pex | 21 | | signoff's report |
+| study: sizing of `frontend10`, beside signoff | 146 | | `make test` prints |
+| pytest, beside signoff | 1106 | | `make test` prints |
+| wait for signoff's spec figures | 1116 | | `make test` prints |
+| pytest of signoff's figures, beside the faults | 227 | | `make test` prints |
+| make test | 3208 | 6195 | `.ci/run` |
+| whole run | 3238 | 6223 | `.ci/run` |
+
+The same command on a clean clone of 5e4145f, with the machine otherwise idle, passed in 3139 s, 52.3 minutes (5951 CPU-s), with pytest 1042 s, the spec check 2244 s and the faults 712 s.
+
 `taskset -c 0,1 bash .ci/run` on a clean clone of bc7ba09 beside the shared folder, with an empty HOME and nothing else on the machine, passed in 3445 s, 57.4 minutes (6223 CPU-s, 104 core-minutes). pytest: 1599 passed and 4 expected failures, then 8 passed and 1 expected failure of the tests that read signoff's figures. signoff: `SIGNOFF OPEN`, with the three faults caught.
 
 | stage | wall s | CPU s | from |

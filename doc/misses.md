@@ -21,7 +21,7 @@ A miss is a case that the project has written and that fails, or a weakness that
 | The engine sized one reset length, 20 ns, at every corner, while the starved delay stage of the phase generator gave 21.4 ns at ss_cold and 20.5 ns at ff_hot on the schematic, and was drawn from fixed values, not from the sized reset. | reading `pawsizer.frontend` against `pawsizer.sizing.switches` | Mended. `pawsizer.sizing.delays` simulates the reset stage at every corner for capacitors from 0.5 to 12 um long, the sizing sets the capacitor for its reset at tt and integrates each corner with that corner's reset, and `tests/test_schematic_benches.py::test_phase_order` holds the generator's reset within 5 percent of the sizing's at ss_cold, ss_hot, ff_cold and ff_hot. |
 | At the sized M1 the hold bench reads 0.0026 LSB at ff_hot for a +full-scale sample against the engine's 0.0037 LSB, 31 percent under it and outside the 30 percent target (M1 14 + 4 fingers, efcda8e). The difference between the two runs is about 1.3 uV on the top plates, near what the transient resolves over a microsecond. With the KLU solver of the benches (540e006) the same run reads 0.0013 LSB, which shows how far the solver alone moves a difference of that size. With R13's ten L = 0.15 um PMOS fingers the two agree (bench 0.876 LSB, engine 0.832 LSB). | `tests/test_schematic_benches.py::test_hold_leak_against_engine`, which fails | Mended. The two runs of the hold bench were not converged at the default setting. With the gear method and a 2 ns step the bench reads 0.00418 LSB at ff_hot, within 9e-6 LSB of its reference at ten times tighter `reltol` and half the step (document "CI time", section "Convergence"), against the engine's 0.0037 LSB, so `tests/test_schematic_benches.py::test_hold_leak_against_engine` reads signoff's run of the same job and passes without the expected-failure mark. |
 | With `--unmet`, the sizing of `frontend10` under the `best_case_ron` patch keeps an M1 of 400 + 200 fingers, the closest on its grid, whose junctions leave no bridge that solves the LSB array, so that sizing stops. The fault's build therefore sizes `frontend12` alone (`make views`). | the build log of the `best_case_ron` fault in `signoff run` at aa4b9e5 | Open. An unmet search should keep the closest count that the rest of the sizing can use. |
-| The bench runs cost more than the budget lines of the architecture. On the schematic of one device a finger (1628 devices) the short forms that `signoff run` judges, with the faults, come to about 660 core-minutes against the 86 of their lines (the document "CI time", section "The budget, cut again"), and the device ceiling that fits them is about 210 single-finger devices. On the schematic with `m` for the fingers, where CI runs them until the layout exists, `signoff run -D form=short` took 68 minutes and 367 CPU-minutes on 8 cores with the Sparse solver at 6628ad4, before the benches asked for KLU. With the pedestal and THD benches, `.ci/run` on a clean clone of cfe07a1 took 62.2 minutes on 8 cores (382 CPU-minutes), over the 60-minute limit, and it does not fit 2 cores. | the document "CI time" | Narrowed. With every short form at its cheapest converged setting (gear or trapezoidal with KLU, 2 to 20 ns steps, the settling reference in the same transient), `taskset -c 0,1 bash .ci/run` on a clean clone of bc7ba09 passed in 57.4 minutes and 104 core-minutes, inside the limit, and 0988c76 in 59.4 minutes. 950224b, which adds the merged extraction and its tests, took 61.2 minutes, over the limit, and b361fc7, which runs the longest fault first and the tests of signoff's figures beside the faults, passed in 57.8 minutes (document "CI time", section "Whole runs"). The margin is about two minutes. Still open: the pedestal line takes 38.7 core-minutes against its 30 and pytest 14.9 against its 12 (document "CI time", section "Budget"), the msb, bridge and noise benches and the extracted top cell are not built and have 10 core-minutes between them, and the one-device-a-finger schematic still costs about 2.9 times the schematic a run. |
+| The bench runs cost more than the budget lines of the architecture. On the schematic of one device a finger (1628 devices) the short forms that `signoff run` judges, with the faults, come to about 660 core-minutes against the 86 of their lines (the document "CI time", section "The budget, cut again"), and the device ceiling that fits them is about 210 single-finger devices. On the schematic with `m` for the fingers, where CI runs them until the layout exists, `signoff run -D form=short` took 68 minutes and 367 CPU-minutes on 8 cores with the Sparse solver at 6628ad4, before the benches asked for KLU. With the pedestal and THD benches, `.ci/run` on a clean clone of cfe07a1 took 62.2 minutes on 8 cores (382 CPU-minutes), over the 60-minute limit, and it does not fit 2 cores. | the document "CI time" | Narrowed. With every short form at its cheapest converged setting (gear or trapezoidal with KLU, 2 to 20 ns steps, the settling reference in the same transient), `taskset -c 0,1 bash .ci/run` on a clean clone of bc7ba09 passed in 57.4 minutes and 104 core-minutes, inside the limit, and 0988c76 in 59.4 minutes. 950224b, which adds the merged extraction and its tests, took 61.2 minutes, over the limit, and b361fc7, which runs the longest fault first and the tests of signoff's figures beside the faults, passed in 57.8 minutes, 5e4145f in 52.3 minutes and e09fb4b in 54.0 minutes (document "CI time", section "Whole runs"). The margin is two to eight minutes. Still open: the pedestal line takes 38.7 core-minutes against its 30 and pytest 14.9 against its 12 (document "CI time", section "Budget"), the msb, bridge and noise benches and the extracted top cell are not built and have 10 core-minutes between them, and the one-device-a-finger schematic still costs about 2.9 times the schematic a run. |
 | The switch sizing depended on its first guess. It sized the input gate once, with the M4, M5 and M6 of `START` loading the bottom plates, so a first guess of 32 M5 fingers instead of 16 gave the MSB M2 of `frontend10` 13 NMOS fingers instead of 12. The sizing of `frontend12` did not move. | a mutant that the random fault draw of issue 18 (seed 20261220) left alive, one of three that the issue names of its four survivors | Mended. The input gate, hold gate and DAC switches are sized in turn until no count moves, which gives `frontend10` 11 + 6 input gate fingers from either guess and keeps `frontend12` at 70 + 35. `tests/test_first_guess.py::test_frontend10_switches_do_not_depend_on_the_first_guess` fails on the old sizing (12 against 13 fingers). With the mended sizing the mutant gives the same devices, so no test can tell it apart. |
 | No test placed a node between 1 nV and 2 nV below the first point of a drain-current table, so a lower tolerance of 2 nV instead of 1 nV in the table check of `Switch.current` and `Circuit.simulate` passed. | a mutant of the same draw, named in the issue | Mended. `tests/test_transient.py::test_a_node_just_below_the_first_table_point_fails` places a node 1.5 nV below the table and expects `OutsideTables` from both, and fails with either half of the mutant. A node 0.5 nV below still runs. |
 | No test checks the device plots, so a changed figure size or line width of the off-current plot in `pawsizer.devices.plots` passes. | a mutant of the same draw, named in the issue | Open and not tested. The plots are drawn by `make plots` for the documents, and no sizing or bench reads them. |
